@@ -1,0 +1,128 @@
+# ==============================================================================
+# test_fft.py  Tests of the spectrum script
+# ==============================================================================
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "benches", "fft.py")
+CASES = os.path.join(ROOT, "tests", "cases")
+TONE = 100e3
+
+
+# ---- Helpers ----------------------------------------------------------------
+
+def write_record(folder, output, stimulus, time, name="top_wave.dat"):
+    with open(os.path.join(folder, name), "w") as handle:
+        for t, out, stim in zip(time, output, stimulus):
+            handle.write(f" {t:.12e}  {out:.12e}  {t:.12e}  {stim:.12e}\n")
+
+
+def run(folder, *extra):
+    command = [sys.executable, SCRIPT, "--tone", str(TONE), "--folder", str(folder), *extra]
+    result = subprocess.run(command, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+def record(amplitude=0.6, gain=3.0, hd2=10 ** -2.5, hd3=10 ** -2.25, lag_deg=40.0, periods=5, points=2000):
+    time = 60e-6 + np.arange(points * periods + 1) * (1 / TONE / points)
+    phase = 2 * math.pi * TONE * time
+    lag = math.radians(lag_deg)
+    stimulus = (amplitude / gain) * np.sin(phase)
+    output = amplitude * (np.sin(phase - lag) + hd2 * np.sin(2 * phase + 0.3) + hd3 * np.sin(3 * phase - 1.1))
+    return time, output + 1e-3, stimulus
+
+
+# ---- Known answers ----------------------------------------------------------
+
+def test_tone_and_harmonics(tmp_path):
+    time, output, stimulus = record()
+    write_record(tmp_path, output, stimulus, time)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["thd_db"] == pytest.approx(10 * math.log10(10 ** -5 + 10 ** -4.5), abs=0.02)
+    assert figures["hd2_db"] == pytest.approx(-50, abs=0.02)
+    assert figures["hd3_db"] == pytest.approx(-45, abs=0.02)
+    assert figures["vout_vpp"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["pass_db"] == pytest.approx(20 * math.log10(3), abs=0.01)
+    assert figures["pass_phase_deg"] == pytest.approx(-40, abs=0.1)
+
+
+def test_factor_of_two_in_amplitude(tmp_path):
+    time, output, stimulus = record(amplitude=1.2)
+    write_record(tmp_path, output, stimulus, time)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["vout_vpp"] == pytest.approx(2.4, rel=1e-3)
+    assert figures["pass_db"] == pytest.approx(20 * math.log10(3), abs=0.01)
+
+
+def test_swapped_sign_of_output(tmp_path):
+    time, output, stimulus = record()
+    write_record(tmp_path, -output, stimulus, time)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["pass_phase_deg"] == pytest.approx(140, abs=0.1)
+
+
+# ---- Bad input --------------------------------------------------------------
+
+def test_missing_record_fails(tmp_path):
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def test_garbled_record_fails(tmp_path):
+    shutil.copytree(os.path.join(CASES, "fft_garbled"), tmp_path, dirs_exist_ok=True)
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def test_partial_period_fails(tmp_path):
+    time, output, stimulus = record(periods=5, points=2000)
+    keep = len(time) - 500
+    write_record(tmp_path, output[:keep], stimulus[:keep], time[:keep])
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def test_uneven_step_fails(tmp_path):
+    time, output, stimulus = record()
+    time = time.copy()
+    time[100] += 0.3 * (time[101] - time[100])
+    write_record(tmp_path, output, stimulus, time)
+    code, _ = run(tmp_path)
+    assert code != 0
+
+
+# ---- Window -----------------------------------------------------------------
+
+def test_window_inside_longer_record(tmp_path):
+    time, output, stimulus = record(periods=8)
+    write_record(tmp_path, output, stimulus, time)
+    code, figures = run(tmp_path, "--start", str(time[0] + 2 / TONE), "--periods", "5")
+    assert code == 0
+    assert figures["hd3_db"] == pytest.approx(-45, abs=0.02)
+    assert figures["vout_vpp"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_window_past_record_end_fails(tmp_path):
+    time, output, stimulus = record(periods=5)
+    write_record(tmp_path, output, stimulus, time)
+    code, figures = run(tmp_path, "--start", str(time[0] + 2 / TONE), "--periods", "5")
+    assert code != 0
+    assert not figures
