@@ -41,8 +41,8 @@ def write_loop(folder, name, loop_values, frequency):
             handle.write(f" {f:.8e}  {value.real:.8e}  {value.imag:.8e}\n")
 
 
-def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT, str(folder)], capture_output=True, text=True)
+def run(folder, *options):
+    result = subprocess.run([sys.executable, SCRIPT, str(folder), *options], capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         name, _, value = line.partition(" = ")
@@ -80,6 +80,55 @@ def test_positive_feedback_reads_unstable(tmp_path):
     assert figures["pm_deg"] < 0
 
 
+# ---- Open loop with a right-half-plane pole ----------------------------------
+
+def inner_positive(frequency, outer, inner, pole, sign=1):
+    """Outer gain over a node whose positive inner loop has DC gain inner > 1."""
+    s = 1j * frequency
+    node = 1 / (s / pole + 1 - inner / (1 + s / pole))
+    return sign * outer * node / (1 + s / 1e8)
+
+
+def test_open_rhp_stable_margin(tmp_path):
+    loop = inner_positive(FREQUENCY, 40, 3, 1e4)
+    write_loop(tmp_path, "node2", loop, FREQUENCY)
+    code, figures = run(tmp_path, "--open-rhp", "node2")
+    crossing = np.argmin(np.abs(np.abs(loop) - 1))
+    expected = 180 - abs(math.degrees(np.angle(loop[crossing])))
+    assert code == 0
+    assert loop[0].real < -1
+    assert figures["pm_deg"] == pytest.approx(expected, abs=1)
+    assert 20 < figures["pm_deg"] < 120
+
+
+def test_open_rhp_mirror_reads_unstable(tmp_path):
+    write_loop(tmp_path, "node2", np.conj(inner_positive(FREQUENCY, 40, 3, 1e4)), FREQUENCY)
+    code, figures = run(tmp_path, "--open-rhp", "node2")
+    assert code == 0
+    assert figures["pm_deg"] < 0
+
+
+def test_open_rhp_without_option_reads_unstable(tmp_path):
+    write_loop(tmp_path, "node2", inner_positive(FREQUENCY, 40, 3, 1e4), FREQUENCY)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["pm_deg"] < 0
+
+
+def test_open_rhp_on_ordinary_loop_fails(tmp_path):
+    write_loop(tmp_path, "node2", two_pole(FREQUENCY, 1000, 10, 1e4), FREQUENCY)
+    code, figures = run(tmp_path, "--open-rhp", "node2")
+    assert code != 0
+    assert "pm_deg" not in figures
+
+
+def test_open_rhp_missing_loop_fails(tmp_path):
+    write_loop(tmp_path, "node1", two_pole(FREQUENCY, 1000, 10, 1e4), FREQUENCY)
+    code, figures = run(tmp_path, "--open-rhp", "node2")
+    assert code != 0
+    assert "pm_deg" not in figures
+
+
 # ---- Worst of several loops -------------------------------------------------
 
 @pytest.mark.parametrize("names", [("node1", "node2"), ("node2", "node1")])
@@ -111,7 +160,9 @@ def test_bad_file_fails(tmp_path, case):
     assert "pm_deg" not in figures
 
 
-def test_gain_below_unity_fails(tmp_path):
+def test_gain_below_unity_reads_no_margin(tmp_path):
     write_loop(tmp_path, "booster", two_pole(FREQUENCY, 0.5, 10, 1e4), FREQUENCY)
-    code, _ = run(tmp_path)
-    assert code != 0
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["pm_deg"] == -180
+    assert figures["loop_dc_db_booster"] == pytest.approx(20 * math.log10(abs(two_pole(1.0, 0.5, 10, 1e4))), abs=0.01)

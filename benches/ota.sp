@@ -1,0 +1,191 @@
+ota bench: folded-cascode amplifier in the tuning loop of the master
+* ==============================================================================
+* ota.sp  Tuning loop of the master, loop gain and DC gain
+* ==============================================================================
+
+* The master is drawn here from its leaves, as in tune_master, so that its
+* loops can be opened inside it. It is held in the tracking state (pre low,
+* no phase active). The hold nodes are driven by sources at vcm +- 0.25 V, so
+* the timing and hold capacitors and their switches are left out.
+
+* ---- Supplies and bias --------------------------------------------------------
+vdda    vdda  0     {vdd}
+iiref   vdda  iref  10u
+xbias   vdda  0     iref  vbn   vbp   vcm   vtune0      bias
+
+* ---- Phases, tracking state ---------------------------------------------------
+vlow    low   0     0
+vhigh   high  0     {vdd}
+
+* ---- Hold nodes ---------------------------------------------------------------
+vgpr    gpr   vcm   0.25
+vgnr    gnr   vcm   -0.25
+
+* ---- Triode array ------------------------------------------------------------
+* The whole array, so the replica pair is the drawn one. The filter's gates sit
+* at vcm.
+xarray  vcm   vcm   dp1a  dn1a  vcm   vcm   dp1b  dn1b  vcm   vcm   dp1c  dn1c
++       vcm   vcm   dp2   dn2   vcm   vcm   dp3   dn3   vcm   vcm   dp4   dn4
++       vcm   vcm   dp5   dn5   vcm   vcm   dp6   dn6   gpr   gnr   dpr   dnr   0
++       gm_array
+cw_dp1a dp1a  0     20f
+cw_dn1a dn1a  0     20f
+cw_dp1b dp1b  0     20f
+cw_dn1b dn1b  0     20f
+cw_dp1c dp1c  0     20f
+cw_dn1c dn1c  0     20f
+cw_dp2  dp2   0     20f
+cw_dn2  dn2   0     20f
+cw_dp3  dp3   0     20f
+cw_dn3  dn3   0     20f
+cw_dp4  dp4   0     20f
+cw_dn4  dn4   0     20f
+cw_dp5  dp5   0     20f
+cw_dn5  dn5   0     20f
+cw_dp6  dp6   0     20f
+cw_dn6  dn6   0     20f
+cw_dpr  dpr   0     20f
+cw_dnr  dnr   0     20f
+
+* ---- Filter units and cmff, the load of vprog ---------------------------------
+* Their outputs are held at a copy of vcm, which removes the ladder and its
+* CM loops from the operating point. Only the booster inputs load vprog.
+ehold   hold  0     vcm   0     1
+xcmff   vdda  0     vcm   vprog vbpff vbp   cmff
+xgm1a   vdda  0     dp1a  dn1a  hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm1b   vdda  0     dp1b  dn1b  hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm1c   vdda  0     dp1c  dn1c  hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm2    vdda  0     dp2   dn2   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm3    vdda  0     dp3   dn3   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm4    vdda  0     dp4   dn4   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm5    vdda  0     dp5   dn5   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm6    vdda  0     dp6   dn6   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+
+* ---- Local current reference --------------------------------------------------
+xrefs   nref  vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u
+xrefd   nref  nref  0     0     sg13_hv_nmos w=6u   l=8u  ng=3
+xib1    x     nref  0     0     sg13_hv_nmos w=24u  l=8u  ng=12
+xib2n   in2   nref  0     0     sg13_hv_nmos w=2u   l=8u
+xib2r   pref  nref  0     0     sg13_hv_nmos w=2u   l=8u
+xpref   pref  pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u
+xib2p   ip2   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u
+xstp0   ip2   vcm   high  low   vdda  0     tgate
+xstn0   in2   vcm   high  low   vdda  0     tgate
+
+* ---- Replica and side mirror --------------------------------------------------
+xrep    vdda  0     dpr   dnr   rp    x     vprog vdda  vdda  vbn   vbp   gm_unit
+xmm1    cm1   rp    vdda  vdda  sg13_hv_pmos w=160u l=3u  ng=16
+xmm2    cm2   rp    vdda  vdda  sg13_hv_pmos w=160u l=3u  ng=16
+xmc1    rp    vcasm cm1   vdda  sg13_hv_pmos w=40u  l=1u  ng=4
+xmc2    x     vcasm cm2   vdda  sg13_hv_pmos w=40u  l=1u  ng=4
+xcasd   vcasm vcasm vdda  vdda  sg13_hv_pmos w=2u   l=4u
+xcass   vcasm nref  0     0     sg13_hv_nmos w=2u   l=8u
+
+* ---- Integrator ---------------------------------------------------------------
+* The amplifier is opened at its inverting input, where every loop around it
+* meets: C_I, the replica path and its own reverse transmission.
+vprba   x     xin   dc 0 ac 0
+iprba   0     x     dc 0 ac 0
+xota    vdda  0     vcm   xin   oo    vbn   vbp   ota_fc
+xout1   oo    vtune high  low   vdda  0     tgate
+xout2   oo    vtune high  low   vdda  0     tgate
+xcix    ci    x     high  low   vdda  0     tgate
+xci1    ci    vtune cap_cmim w=20u l=20u
+xci2    ci    vtune cap_cmim w=20u l=20u
+xci3    ci    vtune cap_cmim w=20u l=20u
+xci4    ci    vtune cap_cmim w=20u l=20u
+xci5    ci    vtune cap_cmim w=20u l=20u
+xci6    ci    vtune cap_cmim w=20u l=20u
+xci7    ci    vtune cap_cmim w=20u l=20u
+xci8    ci    vtune cap_cmim w=20u l=20u
+xci9    ci    vtune cap_cmim w=20u l=20u
+xci10   ci    vtune cap_cmim w=20u l=20u
+
+* ---- Preset switches, open ----------------------------------------------------
+xpciv   ci    vcm   low   high  vdda  0     tgate
+xpvt    vtune vtune0 low  high  vdda  0     tgate
+xpoo    oo    x     low   high  vdda  0     tgate
+
+* ---- Lag and vprog follower ---------------------------------------------------
+* The follower gate is opened at fg, between the lag network and the gate.
+xlag1   vtune fl    0           rhigh        w=0.5u l=130u
+xlag2   fl    lz    0           rhigh        w=0.5u l=32u
+xcl1    lz    0     cap_cmim w=20u l=20u
+xcl2    lz    0     cap_cmim w=20u l=20u
+xcl3    lz    0     cap_cmim w=20u l=20u
+xcl4    lz    0     cap_cmim w=20u l=20u
+xcl5    lz    0     cap_cmim w=20u l=20u
+xcl6    lz    0     cap_cmim w=20u l=20u
+xcl7    lz    0     cap_cmim w=20u l=20u
+xcl8    lz    0     cap_cmim w=20u l=20u
+xcl9    lz    0     cap_cmim w=20u l=20u
+xcl10   lz    0     cap_cmim w=20u l=20u
+vprbf   fl    fg    dc 0 ac 0
+iprbf   0     fl    dc 0 ac 0
+
+xfol    vdda  fg    vprog 0     sg13_hv_nmos w=20u  l=1u
+xfsk    vprog vfb   0     0     sg13_hv_nmos w=20u  l=1u
+xfsd    vfb   vfb   0     0     sg13_hv_nmos w=20u  l=1u
+xfss    vfb   vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u
+
+* ---- vprog clamp --------------------------------------------------------------
+xclr    vcl   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u
+xclrr   vcl   0     0           rppd         w=0.5u l=288u
+xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u
+xcla    0     vprog ctl   ctl   sg13_hv_pmos w=10u  l=1u
+xclb    cmr   vcl   ctl   ctl   sg13_hv_pmos w=10u  l=1u
+xcld    cmr   cmr   0     0     sg13_hv_nmos w=2u   l=2u
+xclm    vtune cmr   0     0     sg13_hv_nmos w=8u   l=2u  ng=4
+
+* ---- Starting point -----------------------------------------------------------
+* The loop has a DC gain near 140 dB, so the operating point starts from the
+* locked state.
+.nodeset v(x)=1.52 v(ci)=1.52 v(vprog)=0.2 v(vtune)=1.0 v(xin)=1.52 v(oo)=1.0
++        v(fl)=1.0 v(fg)=1.0 v(lz)=1.0
+
+.control
+set wr_singlescale
+set wr_vecnames=false
+option noinit
+
+* ---- Working point ------------------------------------------------------------
+op
+echo "vcm_v = $&v(vcm)"
+echo "vtune_v = $&v(vtune)"
+echo "vprog_v = $&v(vprog)"
+let x_offset_mv = 1000*(v(x) - v(vcm))
+echo "x_offset_mv = $&x_offset_mv"
+
+* ---- Loop seen by the amplifier ----------------------------------------------
+alter @vprba[acmag] = 1
+ac dec 40 1 1g
+let vx = v(x)
+let ix = i(vprba)
+set vplot = $curplot
+
+* Amplifier gain at 1 Hz, output at its working level
+let gain = db(v(oo)/(v(vcm) - v(xin)))
+let gain_db = gain[0]
+echo "gain_db = $&gain_db"
+
+alter @vprba[acmag] = 0
+alter @iprba[acmag] = 1
+ac dec 40 1 1g
+let t = -1/(1 - 1/(2*({$vplot}.ix*v(x) - {$vplot}.vx*i(vprba)) + {$vplot}.vx + i(vprba)))
+wrdata loopgain_amplifier.dat t
+alter @iprba[acmag] = 0
+
+* ---- Tuning loop at the follower gate -----------------------------------------
+alter @vprbf[acmag] = 1
+ac dec 40 1 1g
+let vx = v(fl)
+let ix = i(vprbf)
+set vplot = $curplot
+alter @vprbf[acmag] = 0
+alter @iprbf[acmag] = 1
+ac dec 40 1 1g
+let t = -1/(1 - 1/(2*({$vplot}.ix*v(fl) - {$vplot}.vx*i(vprbf)) + {$vplot}.vx + i(vprbf)))
+wrdata loopgain_tuning.dat t
+alter @iprbf[acmag] = 0
+.endc
+.end

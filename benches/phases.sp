@@ -1,0 +1,151 @@
+phases: tuning phase logic, level shifters and ph1 window
+* ==============================================================================
+* phases.sp  Phase logic and drivers from supply-up to tune_ready
+* ==============================================================================
+
+.include ../spice/phase_drv.spice
+
+.csparam vdda_level = {vdd}
+.csparam vddd_level = {vddd}
+
+* ---- Solver -----------------------------------------------------------------
+* The default sparse solver stops with "timestep too small" at a clock edge
+* once the kit cells drive the level shifters. KLU runs through, and this deck
+* has no .noise, which KLU would break.
+.option klu
+
+* ---- Supplies ----------------------------------------------------------------
+vdda    vdda    0  pwl(0 0 100n {vdd})
+vddd    vddd    0  pwl(0 0 100n {vddd})
+
+* ---- Clock and reset ---------------------------------------------------------
+* Rising clock edges fall on whole multiples of 500 ns, and rst_n is released
+* 2 us after the supplies, 100 ns into a high phase.
+vclk    clk_src 0  pulse(0 {vddd} 500n 2n 2n 248n 500n)
+rclk    clk_src clk 50
+cclk    clk      0  100f
+vrst    rst_src 0  pwl(0 0 2.1u 0 2.102u {vddd})
+rrst    rst_src rst_n 50
+crst    rst_n    0  100f
+
+* ---- Logic and drivers -------------------------------------------------------
+xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready vddd 0
++       lpf_phases
+xdrv    vdda vddd 0 ph1_start ph1_end ph2_logic ph3_logic pre_logic
++       ph1 ph1b ph2 ph2b ph3 ph3b pre preb phase_drv
+
+* ---- Loads -------------------------------------------------------------------
+* Each phase drives a few transmission gates of the tuning master.
+cph1    ph1     0  100f
+cph1b   ph1b    0  100f
+cph2    ph2     0  100f
+cph2b   ph2b    0  100f
+cph3    ph3     0  100f
+cph3b   ph3b    0  100f
+cpre    pre     0  100f
+cpreb   preb    0  100f
+cready  tune_ready 0 10f
+
+.tran 10n 67u
+
+.control
+save v(ph1) v(ph2) v(ph3) v(pre) v(tune_ready) v(rst_n) i(vdda) i(vddd)
+run
+
+let half = vdda_level / 2
+let halfd = vddd_level / 2
+set vh = "$&half"
+set vhd = "$&halfd"
+let release = 2.101e-6
+
+* ---- Reset -------------------------------------------------------------------
+* Every phase must stay low until the first clock edge after release.
+meas tran reset_ph1 max v(ph1) from=0.2u to=2.4u
+meas tran reset_ph2 max v(ph2) from=0.2u to=2.4u
+meas tran reset_ph3 max v(ph3) from=0.2u to=2.4u
+let reset_max = reset_ph1
+if reset_ph2 > reset_max
+  let reset_max = reset_ph2
+end
+if reset_ph3 > reset_max
+  let reset_max = reset_ph3
+end
+
+* ---- Preset and ready --------------------------------------------------------
+meas tran pre_fall   when v(pre)=$vh fall=1
+meas tran ready_rise when v(tune_ready)=$vhd rise=1
+
+* ---- Cycles ------------------------------------------------------------------
+* Cycle n is ph3, ph1 and ph2 in that order, with ph3 of cycle n+1 closing it.
+* A failed meas keeps its old value, so the loop ends when ph1 of the next
+* cycle stops moving forward.
+let cycles = 0
+let t1_first = 0
+let t1_worst = 500
+let gap_min = 1
+let cycle_ns = 0
+let cycle_start = 0
+let n = 1
+let more = 1
+while more > 0
+  let n1 = n + 1
+  set k = "$&n"
+  set k1 = "$&n1"
+  meas tran ph3_down when v(ph3)=$vh fall=$k
+  meas tran ph1_up   when v(ph1)=$vh rise=$k
+  meas tran ph1_down when v(ph1)=$vh fall=$k
+  meas tran ph2_up   when v(ph2)=$vh rise=$k
+  meas tran ph2_down when v(ph2)=$vh fall=$k
+  meas tran ph3_next when v(ph3)=$vh rise=$k1
+  meas tran ph1_next when v(ph1)=$vh rise=$k1
+  if ph1_next > ph1_up
+    let window = (ph1_down - ph1_up) * 1e9
+    let gaps = vector(3)
+    let gaps[0] = ph1_up - ph3_down
+    let gaps[1] = ph2_up - ph1_down
+    let gaps[2] = ph3_next - ph2_down
+    if vecmin(gaps) < gap_min
+      let gap_min = vecmin(gaps)
+    end
+    if ph1_up > pre_fall + 2e-6
+      if t1_first = 0
+        let t1_first = window
+        let cycle_ns = (ph1_next - ph1_up) * 1e9
+        let cycle_start = ph3_next - 2e-6
+      end
+      if abs(window - 500) > abs(t1_worst - 500)
+        let t1_worst = window
+      end
+    end
+    let cycles = n
+    let n = n + 1
+  else
+    let more = 0
+  end
+end
+
+* ---- Supply current ----------------------------------------------------------
+let cycle_stop = cycle_start + 2e-6
+meas tran idda_avg avg i(vdda) from=$&cycle_start to=$&cycle_stop
+meas tran iddd_avg avg i(vddd) from=$&cycle_start to=$&cycle_stop
+
+* ---- Figures -----------------------------------------------------------------
+let t1_ns         = t1_first
+let t1_worst_ns   = t1_worst
+let gap_min_ns    = gap_min * 1e9
+let tune_ready_us = (ready_rise - release) * 1e6
+let idda_ua       = -idda_avg * 1e6
+let iddd_ua       = -iddd_avg * 1e6
+let reset_max_v   = reset_max
+echo "t1_ns = $&t1_ns"
+echo "t1_worst_ns = $&t1_worst_ns"
+echo "gap_min_ns = $&gap_min_ns"
+echo "cycle_ns = $&cycle_ns"
+echo "cycles = $&cycles"
+echo "tune_ready_us = $&tune_ready_us"
+echo "idda_ua = $&idda_ua"
+echo "iddd_ua = $&iddd_ua"
+echo "reset_max_v = $&reset_max_v"
+.endc
+
+.end

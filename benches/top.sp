@@ -1,0 +1,84 @@
+* ==============================================================================
+* top.sp  Whole filter from supply-up with a 100 kHz tone
+* ==============================================================================
+
+.include ../spice/lpf_top.spice
+
+* ---- Solver -----------------------------------------------------------------
+* The default sparse solver stops with "timestep too small" at a clock edge
+* once the kit cells drive the level shifters. KLU runs through, and this deck
+* has no .noise, which KLU would break.
+.option klu
+
+* ---- Supplies and reference --------------------------------------------------
+vdda    vdda  0  pwl(0 0 1u {vdd})
+vddd    vddd  0  pwl(0 0 1u {vddd})
+iref    vdda  iref  dc 10u
+
+* ---- Clock and reset ---------------------------------------------------------
+vclk    clk_src  0  pulse(0 {vddd} 1.25u 2n 2n 248n 500n)
+rclk    clk_src  clk  50
+cclk    clk      0  100f
+vrst    rst_src  0  pwl(0 0 3u 0 3.002u {vddd})
+rrst    rst_src  rst_n  50
+crst    rst_n    0  100f
+
+* ---- Driver ------------------------------------------------------------------
+* 0.36 Vpp differential at the source gives at least 1 Vpp at the output at
+* the lowest gain of the row.
+evcm    vcm_buf  0  vcm  0  1
+vin     drive  0  dc 0  sin(0 0.18 100k)
+einp    src_p  vcm_buf  drive  0   1
+einn    src_n  vcm_buf  drive  0  -1
+rinp    src_p  inp  1k
+rinn    src_n  inn  1k
+
+* ---- Next stage --------------------------------------------------------------
+cloadp  outp  0  1p
+cloadn  outn  0  1p
+
+xdut vdda vddd 0 iref clk rst_n inp inn outp outn vcm vtune tune_ready lpf_top
+
+.control
+save v(outp) v(outn) v(inp) v(inn) v(vtune) v(tune_ready) v(xdut.xcore.ph1) v(vdda)
++    i(vdda) i(vddd)
+tran 10n 120u 0 10n
+
+* ---- Tuning ------------------------------------------------------------------
+meas tran t_ready when v(tune_ready)=0.6 rise=1
+meas tran vtune_100 find v(vtune) at=100u
+meas tran vtune_end find v(vtune) at=120u
+let vtune_err_pct = 100 * abs(vtune_100 - vtune_end) / vtune_end
+let ready_us = 1e6 * (t_ready - 3u)
+echo "tune_ready_us = $&ready_us"
+echo "vtune_err_pct = $&vtune_err_pct"
+
+* ---- ph1 window at vdda ------------------------------------------------------
+meas tran vdda_run find v(vdda) at=100u
+let half = vdda_run / 2
+meas tran ph1_on  when v(xdut.xcore.ph1)=$&half rise=1 td=100u
+meas tran ph1_off when v(xdut.xcore.ph1)=$&half fall=1 td=$&ph1_on
+let t1_ns = 1e9 * (ph1_off - ph1_on)
+echo "t1_ns = $&t1_ns"
+
+* ---- Supply current, tuned ---------------------------------------------------
+* The reference current is drawn from vdda here, so it is counted.
+meas tran ia avg i(vdda) from=70u to=120u
+meas tran id avg i(vddd) from=70u to=120u
+let idd_ma = -1000 * (ia + id)
+echo "idd_ma = $&idd_ma"
+
+* ---- Record for the spectrum -------------------------------------------------
+* No record is written when tune_ready comes after the window starts, which
+* fails the spectrum.
+if t_ready < 70u
+  linearize v(outp) v(outn) v(inp) v(inn)
+  let vout = v(outp) - v(outn)
+  let vin = v(inp) - v(inn)
+  wrdata top_wave.dat vout vin
+else
+  echo "top.sp: tune_ready later than the spectrum window"
+end
+.endc
+
+.end

@@ -1,0 +1,15 @@
+* ==============================================================================
+* cmff.spice  Common-mode feedforward replica of the transconductor
+* ==============================================================================
+
+.subckt cmff vdda vss vcm vprog vbpff vbp
+
+* ---- Replica branch -----------------------------------------------------------
+xtri    dr    vcm   vss   vss   sg13_hv_nmos w=10u l=4u  ng=2      $ same as one array device
+xcas    vbpff vc    dr    vss   sg13_hv_nmos w=40u l=1u  ng=4      $ same as a unit cascode
+xbst    vdda  vss   dr    vprog vc    vbp   regcas
+
+* ---- Mirror diode -------------------------------------------------------------
+xdiode  vbpff vbpff vdda  vdda  sg13_hv_pmos w=72u l=4u  ng=6      $ six fingers against five in each unit
+
+.ends cmff

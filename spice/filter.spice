@@ -1,0 +1,192 @@
+* ==============================================================================
+* filter.spice  Third-order Gm-C ladder of the channel-select filter
+* ==============================================================================
+
+.subckt filter vdda vss inp inn outp outn vprog vcm vbn vbp
++ cmo1 cmi1 cmo2 cmi2 cmo3 cmi3 gpr gnr dpr dnr
+
+* ---- Triode array -------------------------------------------------------------
+xarray  inp   inn   dp1a  dn1a  inp   inn   dp1b  dn1b  inp   inn   dp1c  dn1c
++       n1p   n1n   dp2   dn2   n1p   n1n   dp3   dn3   n2p   n2n   dp4   dn4
++       n2p   n2n   dp5   dn5   outp  outn  dp6   dn6   gpr   gnr   dpr   dnr   vss
++       gm_array
+
+* ---- Common-mode feedforward --------------------------------------------------
+xcmff   vdda  vss   vcm   vprog vbpff vbp   cmff
+
+* ---- Units --------------------------------------------------------------------
+* Every unit inverts a side. Gm4 and Gm5 cross their outputs: Gm4 closes the
+* node 1 and node 2 loop with negative feedback, Gm5 puts outp in phase with inp.
+xgm1a   vdda  vss   dp1a  dn1a  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit
+xgm1b   vdda  vss   dp1b  dn1b  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit
+xgm1c   vdda  vss   dp1c  dn1c  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit
+xgm2    vdda  vss   dp2   dn2   n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit
+xgm3    vdda  vss   dp3   dn3   n2p   n2n   vprog vbpff cmi2  vbn   vbp   gm_unit
+xgm4    vdda  vss   dp4   dn4   n1n   n1p   vprog vbpff cmi1  vbn   vbp   gm_unit
+xgm5    vdda  vss   dp5   dn5   outn  outp  vprog vbpff cmi3  vbn   vbp   gm_unit
+xgm6    vdda  vss   dp6   dn6   outp  outn  vprog vbpff cmi3  vbn   vbp   gm_unit
+
+* ---- Common-mode feedback -----------------------------------------------------
+* units matches the transconductors on each node, so g_cm and the range follow.
+xcmfb1  vdda  vss   n1p   n1n   vcm   cmo1  vbn   vbp   cmfb units=5
+xcmfb2  vdda  vss   n2p   n2n   vcm   cmo2  vbn   vbp   cmfb units=1
+xcmfb3  vdda  vss   outp  outn  vcm   cmo3  vbn   vbp   cmfb units=2
+
+* ---- Capacitors ---------------------------------------------------------------
+* Built of one unit, cap_cmim w=20u l=20u (0.603 pF), with one trim piece a
+* half where needed. Each floating capacitor is two equal halves in
+* anti-parallel. Differential values count half of every grounded capacitance.
+*
+* Node 1: C1 = 23.73 pF. Floating 2 x 18 units (21.72 pF), grounded 5 units a
+* side (1.51 pF), absorbed parasitics about 1.0 pF a side (0.50 pF): five unit
+* outputs, two unit gates, the cmfb pair and wiring.
+xc1a1  n1p   n1n             cap_cmim     w=20u l=20u
+xc1a2  n1p   n1n             cap_cmim     w=20u l=20u
+xc1a3  n1p   n1n             cap_cmim     w=20u l=20u
+xc1a4  n1p   n1n             cap_cmim     w=20u l=20u
+xc1a5  n1p   n1n             cap_cmim     w=20u l=20u
+xc1a6  n1p   n1n             cap_cmim     w=20u l=20u
+xc1a7  n1p   n1n             cap_cmim     w=20u l=20u
+xc1a8  n1p   n1n             cap_cmim     w=20u l=20u
+xc1a9  n1p   n1n             cap_cmim     w=20u l=20u
+xc1a10 n1p   n1n             cap_cmim     w=20u l=20u
+xc1a11 n1p   n1n             cap_cmim     w=20u l=20u
+xc1a12 n1p   n1n             cap_cmim     w=20u l=20u
+xc1a13 n1p   n1n             cap_cmim     w=20u l=20u
+xc1a14 n1p   n1n             cap_cmim     w=20u l=20u
+xc1a15 n1p   n1n             cap_cmim     w=20u l=20u
+xc1a16 n1p   n1n             cap_cmim     w=20u l=20u
+xc1a17 n1p   n1n             cap_cmim     w=20u l=20u
+xc1a18 n1p   n1n             cap_cmim     w=20u l=20u
+xc1b1  n1n   n1p             cap_cmim     w=20u l=20u
+xc1b2  n1n   n1p             cap_cmim     w=20u l=20u
+xc1b3  n1n   n1p             cap_cmim     w=20u l=20u
+xc1b4  n1n   n1p             cap_cmim     w=20u l=20u
+xc1b5  n1n   n1p             cap_cmim     w=20u l=20u
+xc1b6  n1n   n1p             cap_cmim     w=20u l=20u
+xc1b7  n1n   n1p             cap_cmim     w=20u l=20u
+xc1b8  n1n   n1p             cap_cmim     w=20u l=20u
+xc1b9  n1n   n1p             cap_cmim     w=20u l=20u
+xc1b10 n1n   n1p             cap_cmim     w=20u l=20u
+xc1b11 n1n   n1p             cap_cmim     w=20u l=20u
+xc1b12 n1n   n1p             cap_cmim     w=20u l=20u
+xc1b13 n1n   n1p             cap_cmim     w=20u l=20u
+xc1b14 n1n   n1p             cap_cmim     w=20u l=20u
+xc1b15 n1n   n1p             cap_cmim     w=20u l=20u
+xc1b16 n1n   n1p             cap_cmim     w=20u l=20u
+xc1b17 n1n   n1p             cap_cmim     w=20u l=20u
+xc1b18 n1n   n1p             cap_cmim     w=20u l=20u
+xcg1p1  n1p   vss             cap_cmim     w=20u l=20u
+xcg1p2  n1p   vss             cap_cmim     w=20u l=20u
+xcg1p3  n1p   vss             cap_cmim     w=20u l=20u
+xcg1p4  n1p   vss             cap_cmim     w=20u l=20u
+xcg1p5  n1p   vss             cap_cmim     w=20u l=20u
+xcg1n1  n1n   vss             cap_cmim     w=20u l=20u
+xcg1n2  n1n   vss             cap_cmim     w=20u l=20u
+xcg1n3  n1n   vss             cap_cmim     w=20u l=20u
+xcg1n4  n1n   vss             cap_cmim     w=20u l=20u
+xcg1n5  n1n   vss             cap_cmim     w=20u l=20u
+
+* Node 2: C2 = 8.15 pF. Floating 2 x 6 units (7.24 pF) and a 2.5 pF trim pair,
+* grounded 2 units a side (0.60 pF), absorbed parasitics about 0.5 pF a side
+* (0.25 pF): one unit output, two unit gates, the cmfb pair and wiring.
+xc2a1  n2p   n2n             cap_cmim     w=20u l=20u
+xc2a2  n2p   n2n             cap_cmim     w=20u l=20u
+xc2a3  n2p   n2n             cap_cmim     w=20u l=20u
+xc2a4  n2p   n2n             cap_cmim     w=20u l=20u
+xc2a5  n2p   n2n             cap_cmim     w=20u l=20u
+xc2a6  n2p   n2n             cap_cmim     w=20u l=20u
+xc2at  n2p   n2n             cap_cmim     w=20u l=2.2u
+xc2b1  n2n   n2p             cap_cmim     w=20u l=20u
+xc2b2  n2n   n2p             cap_cmim     w=20u l=20u
+xc2b3  n2n   n2p             cap_cmim     w=20u l=20u
+xc2b4  n2n   n2p             cap_cmim     w=20u l=20u
+xc2b5  n2n   n2p             cap_cmim     w=20u l=20u
+xc2b6  n2n   n2p             cap_cmim     w=20u l=20u
+xc2bt  n2n   n2p             cap_cmim     w=20u l=2.2u
+xcg2p1  n2p   vss             cap_cmim     w=20u l=20u
+xcg2p2  n2p   vss             cap_cmim     w=20u l=20u
+xcg2n1  n2n   vss             cap_cmim     w=20u l=20u
+xcg2n2  n2n   vss             cap_cmim     w=20u l=20u
+
+* Node 3: C3 = 23.73 pF. Floating 2 x 18 units and a trim pair (22.20 pF),
+* grounded 3 units a side (0.90 pF), absorbed parasitics about 1.25 pF a side
+* (0.63 pF): the next stage's 1 pF, two unit outputs, one unit gate and wiring.
+xc3a1  outp  outn            cap_cmim     w=20u l=20u
+xc3a2  outp  outn            cap_cmim     w=20u l=20u
+xc3a3  outp  outn            cap_cmim     w=20u l=20u
+xc3a4  outp  outn            cap_cmim     w=20u l=20u
+xc3a5  outp  outn            cap_cmim     w=20u l=20u
+xc3a6  outp  outn            cap_cmim     w=20u l=20u
+xc3a7  outp  outn            cap_cmim     w=20u l=20u
+xc3a8  outp  outn            cap_cmim     w=20u l=20u
+xc3a9  outp  outn            cap_cmim     w=20u l=20u
+xc3a10 outp  outn            cap_cmim     w=20u l=20u
+xc3a11 outp  outn            cap_cmim     w=20u l=20u
+xc3a12 outp  outn            cap_cmim     w=20u l=20u
+xc3a13 outp  outn            cap_cmim     w=20u l=20u
+xc3a14 outp  outn            cap_cmim     w=20u l=20u
+xc3a15 outp  outn            cap_cmim     w=20u l=20u
+xc3a16 outp  outn            cap_cmim     w=20u l=20u
+xc3a17 outp  outn            cap_cmim     w=20u l=20u
+xc3a18 outp  outn            cap_cmim     w=20u l=20u
+xc3at  outp  outn            cap_cmim     w=20u l=8u
+xc3b1  outn  outp            cap_cmim     w=20u l=20u
+xc3b2  outn  outp            cap_cmim     w=20u l=20u
+xc3b3  outn  outp            cap_cmim     w=20u l=20u
+xc3b4  outn  outp            cap_cmim     w=20u l=20u
+xc3b5  outn  outp            cap_cmim     w=20u l=20u
+xc3b6  outn  outp            cap_cmim     w=20u l=20u
+xc3b7  outn  outp            cap_cmim     w=20u l=20u
+xc3b8  outn  outp            cap_cmim     w=20u l=20u
+xc3b9  outn  outp            cap_cmim     w=20u l=20u
+xc3b10 outn  outp            cap_cmim     w=20u l=20u
+xc3b11 outn  outp            cap_cmim     w=20u l=20u
+xc3b12 outn  outp            cap_cmim     w=20u l=20u
+xc3b13 outn  outp            cap_cmim     w=20u l=20u
+xc3b14 outn  outp            cap_cmim     w=20u l=20u
+xc3b15 outn  outp            cap_cmim     w=20u l=20u
+xc3b16 outn  outp            cap_cmim     w=20u l=20u
+xc3b17 outn  outp            cap_cmim     w=20u l=20u
+xc3b18 outn  outp            cap_cmim     w=20u l=20u
+xc3bt  outn  outp            cap_cmim     w=20u l=8u
+xcg3p1  outp  vss             cap_cmim     w=20u l=20u
+xcg3p2  outp  vss             cap_cmim     w=20u l=20u
+xcg3p3  outp  vss             cap_cmim     w=20u l=20u
+xcg3n1  outn  vss             cap_cmim     w=20u l=20u
+xcg3n2  outn  vss             cap_cmim     w=20u l=20u
+xcg3n3  outn  vss             cap_cmim     w=20u l=20u
+
+* ---- Estimated wiring ----------------------------------------------------------
+* Estimated wire loads of the array's nets. They go once gm_array is drawn and
+* extracted.
+cw_dp1a  dp1a  vss   20f
+cw_dn1a  dn1a  vss   20f
+cw_dp1b  dp1b  vss   20f
+cw_dn1b  dn1b  vss   20f
+cw_dp1c  dp1c  vss   20f
+cw_dn1c  dn1c  vss   20f
+cw_dp2   dp2   vss   20f
+cw_dn2   dn2   vss   20f
+cw_dp3   dp3   vss   20f
+cw_dn3   dn3   vss   20f
+cw_dp4   dp4   vss   20f
+cw_dn4   dn4   vss   20f
+cw_dp5   dp5   vss   20f
+cw_dn5   dn5   vss   20f
+cw_dp6   dp6   vss   20f
+cw_dn6   dn6   vss   20f
+cw_dpr   dpr   vss   20f
+cw_dnr   dnr   vss   20f
+cw_ginp  inp   vss   30f
+cw_ginn  inn   vss   30f
+cw_gn1p  n1p   vss   20f
+cw_gn1n  n1n   vss   20f
+cw_gn2p  n2p   vss   20f
+cw_gn2n  n2n   vss   20f
+cw_goutp outp  vss   10f
+cw_goutn outn  vss   10f
+cw_ggpr  gpr   vss   10f
+cw_ggnr  gnr   vss   10f
+
+.ends filter

@@ -1,0 +1,25 @@
+* ==============================================================================
+* regcas.spice  Regulated-cascode booster of the triode transconductor
+* ==============================================================================
+
+* The input pair sits at vprog (0.11 V to 0.40 V), so it is PMOS. Its wells are
+* tied to vdda: the body effect lifts |V_TP| to about 1.25 V, which keeps the
+* pair saturated with the output at vprog + V_GS of the cascode.
+
+.subckt regcas vdda vss sense ref out vbp
+
+* ---- Tail ---------------------------------------------------------------------
+xtail   tail  vbp   vdda  vdda  sg13_hv_pmos w=6u  l=2u            $ one PMOS unit, 10 uA
+
+* ---- Input pair ---------------------------------------------------------------
+xsense  out   sense tail  vdda  sg13_hv_pmos w=10u l=2u            $ 5 uA
+xref    mir   ref   tail  vdda  sg13_hv_pmos w=10u l=2u
+
+* ---- Mirror load --------------------------------------------------------------
+xmird   mir   mir   vss   vss   sg13_hv_nmos w=2u  l=2u            $ short and narrow, mirror pole well above the loop
+xmiro   out   mir   vss   vss   sg13_hv_nmos w=2u  l=2u
+
+* ---- Compensation -------------------------------------------------------------
+xcomp   out   vss               cap_cmim     w=10u l=10u           $ 0.15 pF, dominant pole with the cascode gate
+
+.ends regcas

@@ -1,0 +1,141 @@
+* ==============================================================================
+* tune_master.spice  Master of the Gm-C tuning loop
+* ==============================================================================
+
+* The loop holds the replica at g_dev = Ib1*C_T/(2*Ib2*T1), about 80 uA/V, with
+* Ib1/Ib2 = 12, C_T = 11 unit capacitors per side and T1 = 500 ns.
+
+.subckt tune_master vdda vss vcm vbn vbp vtune0 ph1 ph1b ph2 ph2b ph3 ph3b
++ pre preb gpr gnr dpr dnr vtune vprog
+
+* ---- Local current reference --------------------------------------------------
+* Ib1 and Ib2 come from one diode of long fingers, so their ratio is set by
+* finger count alone.
+xrefs   nref  vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u           $ one PMOS unit, 10 uA
+xrefd   nref  nref  vss   vss   sg13_hv_nmos w=6u   l=8u  ng=3     $ 3.33 uA a finger, long for matching
+xib1    x     nref  vss   vss   sg13_hv_nmos w=24u  l=8u  ng=12    $ Ib1 = 40 uA
+xib2n   in2   nref  vss   vss   sg13_hv_nmos w=2u   l=8u           $ Ib2 = 3.33 uA, sink side
+xib2r   pref  nref  vss   vss   sg13_hv_nmos w=2u   l=8u
+xpref   pref  pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u
+xib2p   ip2   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u           $ Ib2 = 3.33 uA, source side
+
+* ---- Timing capacitor pair ----------------------------------------------------
+* Ib2 is parked on vcm outside ph1, so its sources stay saturated and their
+* drains start each ph1 at the level of the reset.
+xstp1   ip2   ta    ph1   ph1b  vdda  vss   tgate
+xstp0   ip2   vcm   ph1b  ph1   vdda  vss   tgate
+xstn1   in2   tb    ph1   ph1b  vdda  vss   tgate
+xstn0   in2   vcm   ph1b  ph1   vdda  vss   tgate
+xrsta   ta    vcm   ph3   ph3b  vdda  vss   tgate
+xrstb   tb    vcm   ph3   ph3b  vdda  vss   tgate
+
+xcta1   ta    vss   cap_cmim w=20u l=20u
+xcta2   ta    vss   cap_cmim w=20u l=20u
+xcta3   ta    vss   cap_cmim w=20u l=20u
+xcta4   ta    vss   cap_cmim w=20u l=20u
+xcta5   ta    vss   cap_cmim w=20u l=20u
+xcta6   ta    vss   cap_cmim w=20u l=20u
+xcta7   ta    vss   cap_cmim w=20u l=20u
+xcta8   ta    vss   cap_cmim w=20u l=20u
+xcta9   ta    vss   cap_cmim w=20u l=20u
+xcta10  ta    vss   cap_cmim w=20u l=20u
+xcta11  ta    vss   cap_cmim w=20u l=20u
+xctb1   tb    vss   cap_cmim w=20u l=20u
+xctb2   tb    vss   cap_cmim w=20u l=20u
+xctb3   tb    vss   cap_cmim w=20u l=20u
+xctb4   tb    vss   cap_cmim w=20u l=20u
+xctb5   tb    vss   cap_cmim w=20u l=20u
+xctb6   tb    vss   cap_cmim w=20u l=20u
+xctb7   tb    vss   cap_cmim w=20u l=20u
+xctb8   tb    vss   cap_cmim w=20u l=20u
+xctb9   tb    vss   cap_cmim w=20u l=20u
+xctb10  tb    vss   cap_cmim w=20u l=20u
+xctb11  tb    vss   cap_cmim w=20u l=20u
+
+* ---- Hold capacitor pair ------------------------------------------------------
+* The hold pair is small against C_T, so one share brings it within 16% and
+* each later share cuts the rest by the same factor. During pre it is reset to
+* vcm in ph3 only, which leaves it one share from the target when pre ends.
+xshp    ta    gpr   ph2   ph2b  vdda  vss   tgate
+xshn    tb    gnr   ph2   ph2b  vdda  vss   tgate
+xhrp1   gpr   hrp   pre   preb  vdda  vss   tgate
+xhrp2   hrp   vcm   ph3   ph3b  vdda  vss   tgate
+xhrn1   gnr   hrn   pre   preb  vdda  vss   tgate
+xhrn2   hrn   vcm   ph3   ph3b  vdda  vss   tgate
+
+xchp1   gpr   vss   cap_cmim w=20u l=20u
+xchp2   gpr   vss   cap_cmim w=20u l=20u
+xchn1   gnr   vss   cap_cmim w=20u l=20u
+xchn2   gnr   vss   cap_cmim w=20u l=20u
+
+* ---- Replica and side mirror --------------------------------------------------
+* Side p's current is copied into side n's output, node X, by a cascoded
+* mirror, and Ib1 is taken from X. A replica short of g_dev lets X fall, which
+* raises vtune.
+xrep    vdda  vss   dpr   dnr   rp    x     vprog vdda  vdda  vbn   vbp   gm_unit
+xmm1    cm1   rp    vdda  vdda  sg13_hv_pmos w=160u l=3u  ng=16    $ long and wide, side match well under 0.1%
+xmm2    cm2   rp    vdda  vdda  sg13_hv_pmos w=160u l=3u  ng=16
+xmc1    rp    vcasm cm1   vdda  sg13_hv_pmos w=40u  l=1u  ng=4     $ holds both mirror drains at one V_SD
+xmc2    x     vcasm cm2   vdda  sg13_hv_pmos w=40u  l=1u  ng=4
+xcasd   vcasm vcasm vdda  vdda  sg13_hv_pmos w=2u   l=4u           $ narrow diode, about 0.35 V above the mirror's V_SG
+xcass   vcasm nref  vss   vss   sg13_hv_nmos w=2u   l=8u
+
+* ---- Integrator ---------------------------------------------------------------
+xota    vdda  vss   vcm   x     oo    vbn   vbp   ota_fc
+xout1   oo    vtune preb  pre   vdda  vss   tgate
+xout2   oo    vtune preb  pre   vdda  vss   tgate
+xcix    ci    x     preb  pre   vdda  vss   tgate
+
+xci1    ci    vtune cap_cmim w=20u l=20u
+xci2    ci    vtune cap_cmim w=20u l=20u
+xci3    ci    vtune cap_cmim w=20u l=20u
+xci4    ci    vtune cap_cmim w=20u l=20u
+xci5    ci    vtune cap_cmim w=20u l=20u
+xci6    ci    vtune cap_cmim w=20u l=20u
+xci7    ci    vtune cap_cmim w=20u l=20u
+xci8    ci    vtune cap_cmim w=20u l=20u
+xci9    ci    vtune cap_cmim w=20u l=20u
+xci10   ci    vtune cap_cmim w=20u l=20u
+
+* ---- Preset -------------------------------------------------------------------
+* While pre is high, C_I is charged to vtune0 - vcm and the amplifier follows X
+* in unity gain, so the loop closes with vtune at vtune0 and X at vcm.
+xpciv   ci    vcm   pre   preb  vdda  vss   tgate
+xpvt    vtune vtune0 pre  preb  vdda  vss   tgate
+xpoo    oo    x     pre   preb  vdda  vss   tgate
+
+* ---- vprog follower and lag ---------------------------------------------------
+* The lag network on the follower's gate cuts the tuning loop's gain by five
+* above 60 kHz. Without it the loop crosses near 10 MHz, above the integrator's
+* own bandwidth. It sits on the gate, not on vprog, because the gate load of
+* vprog would add a pole near 1 MHz behind the resistors.
+xlag1   vtune fg    vss         rhigh        w=0.5u l=130u         $ 354 kOhm
+xlag2   fg    lz    vss         rhigh        w=0.5u l=32u          $ 88 kOhm, zero at 300 kHz
+xcl1    lz    vss   cap_cmim w=20u l=20u
+xcl2    lz    vss   cap_cmim w=20u l=20u
+xcl3    lz    vss   cap_cmim w=20u l=20u
+xcl4    lz    vss   cap_cmim w=20u l=20u
+xcl5    lz    vss   cap_cmim w=20u l=20u
+xcl6    lz    vss   cap_cmim w=20u l=20u
+xcl7    lz    vss   cap_cmim w=20u l=20u
+xcl8    lz    vss   cap_cmim w=20u l=20u
+xcl9    lz    vss   cap_cmim w=20u l=20u
+xcl10   lz    vss   cap_cmim w=20u l=20u
+
+xfol    vdda  fg    vprog vss   sg13_hv_nmos w=20u  l=1u           $ same as the vtune0 diode in bias
+xfsk    vprog vfb   vss   vss   sg13_hv_nmos w=20u  l=1u           $ low V_DSsat, vprog can be 0.11 V
+xfsd    vfb   vfb   vss   vss   sg13_hv_nmos w=20u  l=1u
+xfss    vfb   vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u           $ one PMOS unit, 10 uA
+
+* ---- vprog clamp --------------------------------------------------------------
+* Past 0.5 V the pair steers its tail into a mirror that pulls vtune down
+* harder than the amplifier can pull it up.
+xclr    vcl   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u           $ 3.33 uA
+xclrr   vcl   vss   vss         rppd         w=0.5u l=288u         $ 150 kOhm, 0.5 V
+xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u           $ 3.33 uA
+xcla    vss   vprog ctl   ctl   sg13_hv_pmos w=10u  l=1u
+xclb    cmr   vcl   ctl   ctl   sg13_hv_pmos w=10u  l=1u
+xcld    cmr   cmr   vss   vss   sg13_hv_nmos w=2u   l=2u
+xclm    vtune cmr   vss   vss   sg13_hv_nmos w=8u   l=2u  ng=4     $ four times the tail, beats the amplifier's 10 uA
+
+.ends tune_master
