@@ -8,16 +8,22 @@ LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON      ?= python3
 YOSYS       ?= yosys
-IVERILOG    ?= iverilog
 BUILD       := build/phases
-COSIM       := build/cosim
 
-.PHONY: all spice cosim clean
+SIGNOFF     ?= signoff
+TOP_RUN     := build/signoff/lpf.sim.top/spec/top/tt
 
-all: spice cosim
+.PHONY: all spice netlist xspice deps test top clean
+
+all: netlist xspice
 
 # ---- Phase logic netlist -----------------------------------------------------
-spice: spice/lpf_phases.spice
+# The netlist is generated into build/ and copied into spice/ by `make spice`.
+# The sign-off compares the two, so a changed RTL needs `make spice` and a commit.
+netlist: $(BUILD)/lpf_phases.spice
+
+spice: $(BUILD)/lpf_phases.spice
+	cp $< spice/lpf_phases.spice
 
 # abc hangs when TMPDIR is long, so it is pinned to /tmp.
 $(BUILD)/lpf_phases.json: rtl/lpf_phases.sv scripts/lpf_phases.tcl
@@ -25,20 +31,33 @@ $(BUILD)/lpf_phases.json: rtl/lpf_phases.sv scripts/lpf_phases.tcl
 	PHASES_LIBERTY=$(LIBERTY) PHASES_JSON=$@ TMPDIR=/tmp \
 	  $(YOSYS) -q -l $(@D)/yosys.log -c scripts/lpf_phases.tcl
 
-spice/lpf_phases.spice: $(BUILD)/lpf_phases.json scripts/netlist_spice.py
+$(BUILD)/lpf_phases.spice: $(BUILD)/lpf_phases.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py --json $< --cells $(CELLS_SPICE) \
 	  --top lpf_phases --supplies vddd vss --source rtl/lpf_phases.sv \
 	  --title "Tuning phase logic of kit standard cells" -o $@
 
-# ---- Phase logic for co-simulation -------------------------------------------
-# d_cosim loads this with the ivlng.so and ivlng.vpi that ngspice installs.
-# The wrapper carries the timescale, so it must stay first.
-cosim: $(COSIM)/lpf_phases.vvp
+# ---- Phase logic as XSPICE gates for the ac bench ----------------------------
+xspice: $(BUILD)/lpf_phases_xspice.spice
 
-$(COSIM)/lpf_phases.vvp: benches/cosim/lpf_phases_wrap.sv rtl/lpf_phases.sv
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s lpf_phases_wrap -o $@ $^
+$(BUILD)/lpf_phases_xspice.spice: $(BUILD)/lpf_phases.json scripts/netlist_xspice.py
+	$(PYTHON) scripts/netlist_xspice.py --json $< --liberty $(LIBERTY) \
+	  --top lpf_phases --source rtl/lpf_phases.sv -o $@
+
+# ---- Python packages ---------------------------------------------------------
+deps:
+	$(PYTHON) -m pip install --no-cache-dir -q numpy pytest matplotlib
+
+# ---- Tests of the measurement scripts ----------------------------------------
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+# ---- Main job: the whole IP at the typical corner ------------------------------
+# The top bench runs about half an hour on one core.
+top: deps all
+	$(SIGNOFF) sim signoff/lpf.toml top --corner tt
+	$(PYTHON) scripts/plot_top.py $(TOP_RUN)/top_wave.dat -o doc/top_tt.png \
+	  --title "top bench, tt, schematic: differential output and spectrum"
 
 # ---- Housekeeping ------------------------------------------------------------
 clean:
-	rm -rf $(BUILD) $(COSIM)
+	rm -rf $(BUILD)

@@ -1,13 +1,16 @@
+ac bench: tuned filter, frequency response and noise
 * ==============================================================================
 * ac.sp  Frequency response and noise of the tuned filter
 * ==============================================================================
 
-.include ../spice/lpf_top.spice
+.include ../spice/lpf_core.spice
+.include ../build/phases/lpf_phases_xspice.spice
 
 * ---- Supplies and reference --------------------------------------------------
 vdda    vdda  0  pwl(0 0 1u {vdd})
 vddd    vddd  0  pwl(0 0 1u {vddd})
 iref    vdda  iref  dc 10u
+ciref   iref  0  1p
 
 * ---- Clock and reset ---------------------------------------------------------
 * Logic levels follow vddd. The clock runs from the end of the supply ramp and
@@ -38,10 +41,17 @@ vhold   hold   0  dc 0
 * ---- Capacitor corner, printed so that a shift is seen -----------------------
 vcarea  carea  0  dc {cap_carea*1e15}
 
-xdut vdda vddd 0 iref clk rst_n inp inn outp outn vcm vtune tune_ready lpf_top
+* ---- Filter, with the phase logic as XSPICE gates ------------------------------
+* lpf_top with its kit cells replaced by XSPICE models of the same gate
+* netlist, which keeps this run short. The top bench runs the cells as
+* transistors.
+xcore   vdda vddd 0 iref inp inn outp outn vcm vtune
++       ph1_start ph1_end ph2_logic ph3_logic pre_logic     lpf_core
+xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
++       vddd 0                                              lpf_phases_xspice
 
 .control
-save v(vtune) v(tune_ready) v(carea)
+save v(vtune) v(tune_ready) v(carea) v(outp) v(outn) v(inp) v(inn)
 tran 10n 80u 0 20n
 
 * ---- Tuning from supply-up ---------------------------------------------------
@@ -77,6 +87,8 @@ echo "atten_db = $&atten_db"
 echo "vtune_v = $&vtune_v"
 
 * ---- Input-referred noise, vtune held ----------------------------------------
+* The save list of the transient would leave the noise analysis with nothing.
+delete all
 noise v(outp,outn) vin lin 2000 1k 500k
 setplot noise2
 let noise_uvrms = 1e6 * inoise_total

@@ -1,3 +1,4 @@
+cmfb bench: common-mode loops of the whole ladder
 * ==============================================================================
 * cmfb.sp  Common-mode feedback of the filter, loop by loop
 * ==============================================================================

@@ -82,34 +82,38 @@ xcasd   vcasm vcasm vdda  vdda  sg13_hv_pmos w=2u   l=4u
 xcass   vcasm nref  0     0     sg13_hv_nmos w=2u   l=8u
 
 * ---- Integrator ---------------------------------------------------------------
-* The amplifier is opened at its inverting input, where every loop around it
-* meets: C_I, the replica path and its own reverse transmission.
+* The amplifier is opened at its inverting input for its local loop through C_I.
 vprba   x     xin   dc 0 ac 0
 iprba   0     x     dc 0 ac 0
-xota    vdda  0     vcm   xin   oo    vbn   vbp   ota_fc
+xrvf    vcm   vcmf  0           rhigh        w=0.5u l=154u
+xcvf    vcmf  0     cap_cmim w=20u l=20u
+xota    vdda  0     vcmf  xin   oo    vbn   vbp   ota_fc
 xout1   oo    vtune high  low   vdda  0     tgate
 xout2   oo    vtune high  low   vdda  0     tgate
 xcix    ci    x     high  low   vdda  0     tgate
-xci1    ci    vtune cap_cmim w=20u l=20u
-xci2    ci    vtune cap_cmim w=20u l=20u
-xci3    ci    vtune cap_cmim w=20u l=20u
-xci4    ci    vtune cap_cmim w=20u l=20u
-xci5    ci    vtune cap_cmim w=20u l=20u
-xci6    ci    vtune cap_cmim w=20u l=20u
-xci7    ci    vtune cap_cmim w=20u l=20u
-xci8    ci    vtune cap_cmim w=20u l=20u
-xci9    ci    vtune cap_cmim w=20u l=20u
-xci10   ci    vtune cap_cmim w=20u l=20u
+xrz     ci    cz    0           rppd         w=1u  l=31u
+xci1    cz    vtune cap_cmim w=20u l=20u
+xci2    cz    vtune cap_cmim w=20u l=20u
+xci3    cz    vtune cap_cmim w=20u l=20u
+xci4    cz    vtune cap_cmim w=20u l=20u
+xci5    cz    vtune cap_cmim w=20u l=20u
+xci6    cz    vtune cap_cmim w=20u l=20u
+xci7    cz    vtune cap_cmim w=20u l=20u
+xci8    cz    vtune cap_cmim w=20u l=20u
+xci9    cz    vtune cap_cmim w=20u l=20u
+xci10   cz    vtune cap_cmim w=20u l=20u
+xcvt    vtune 0     cap_cmim w=20u l=20u
 
 * ---- Preset switches, open ----------------------------------------------------
 xpciv   ci    vcm   low   high  vdda  0     tgate
 xpvt    vtune vtune0 low  high  vdda  0     tgate
 xpoo    oo    x     low   high  vdda  0     tgate
+xplz    lz    vtune0 low  high  vdda  0     tgate
 
 * ---- Lag and vprog follower ---------------------------------------------------
 * The follower gate is opened at fg, between the lag network and the gate.
-xlag1   vtune fl    0           rhigh        w=0.5u l=130u
-xlag2   fl    lz    0           rhigh        w=0.5u l=32u
+xlag1   vtune fl    0           rhigh        w=0.5u l=259u
+xlag2   fl    lz    0           rhigh        w=0.5u l=64u
 xcl1    lz    0     cap_cmim w=20u l=20u
 xcl2    lz    0     cap_cmim w=20u l=20u
 xcl3    lz    0     cap_cmim w=20u l=20u
@@ -123,30 +127,75 @@ xcl10   lz    0     cap_cmim w=20u l=20u
 vprbf   fl    fg    dc 0 ac 0
 iprbf   0     fl    dc 0 ac 0
 
+* cvac grounds vprog for the integrator's local loop alone and is open otherwise.
 xfol    vdda  fg    vprog 0     sg13_hv_nmos w=20u  l=1u
 xfsk    vprog vfb   0     0     sg13_hv_nmos w=20u  l=1u
 xfsd    vfb   vfb   0     0     sg13_hv_nmos w=20u  l=1u
 xfss    vfb   vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u
+cvac    vprog 0     1e-18
 
 * ---- vprog clamp --------------------------------------------------------------
 xclr    vcl   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u
 xclrr   vcl   0     0           rppd         w=0.5u l=288u
-xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u
+xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=16u  l=8u  ng=2
 xcla    0     vprog ctl   ctl   sg13_hv_pmos w=10u  l=1u
 xclb    cmr   vcl   ctl   ctl   sg13_hv_pmos w=10u  l=1u
 xcld    cmr   cmr   0     0     sg13_hv_nmos w=2u   l=2u
+xclk    cmr   nref  0     0     sg13_hv_nmos w=2u   l=8u
 xclm    vtune cmr   0     0     sg13_hv_nmos w=8u   l=2u  ng=4
 
 * ---- Starting point -----------------------------------------------------------
-* The loop has a DC gain near 140 dB, so the operating point starts from the
-* locked state.
-.nodeset v(x)=1.52 v(ci)=1.52 v(vprog)=0.2 v(vtune)=1.0 v(xin)=1.52 v(oo)=1.0
-+        v(fl)=1.0 v(fg)=1.0 v(lz)=1.0
+* The loop has near 125 dB of DC gain, so Newton's method finds its operating
+* point only from the lock point itself. The control section finds vtune with
+* vtune and X held by the two helpers, then releases them. At 1e15 Ohm they
+* load neither node.
+.param  vtset = 1.0
+.param  xset  = 1.5
+vhelp   help  0     1.0
+rhelp   help  vtune 1e15
+vhx     hx    hold  0
+rhx     hx    x     1e15
+.nodeset v(x)={xset} v(xin)={xset} v(ci)={xset} v(vtune)={vtset} v(oo)={vtset}
++        v(fl)={vtset} v(fg)={vtset} v(lz)={vtset}
 
 .control
 set wr_singlescale
 set wr_vecnames=false
 option noinit
+
+* ---- Lock point ---------------------------------------------------------------
+* Secant search for the vtune at which the replica balances Ib1 with X at vcm
+alter rhelp = 1
+alter rhx = 1
+op
+set vt_old = "$&v(vtune0)"
+alter vhelp dc = $vt_old
+op
+set err_old = "$&i(vhx)"
+let preset_error_ua = 1e6*i(vhx)
+echo "preset_error_ua = $&preset_error_ua"
+let guess = $vt_old + 0.05
+set vt_new = "$&guess"
+set searching = 1
+repeat 8
+  if $searching = 1
+    alter vhelp dc = $vt_new
+    op
+    let err_new = i(vhx)
+    let slope = (err_new - $err_old)/($vt_new - $vt_old)
+    let guess = $vt_new - err_new/slope
+    set vt_old = $vt_new
+    set err_old = "$&err_new"
+    set vt_new = "$&guess"
+    if abs(guess - $vt_old) < 1e-5
+      set searching = 0
+    end
+  end
+end
+set x_lock = "$&v(vcm)"
+alterparam vtset = $vt_new
+alterparam xset = $x_lock
+reset
 
 * ---- Working point ------------------------------------------------------------
 op
@@ -156,24 +205,30 @@ echo "vprog_v = $&v(vprog)"
 let x_offset_mv = 1000*(v(x) - v(vcm))
 echo "x_offset_mv = $&x_offset_mv"
 
-* ---- Loop seen by the amplifier ----------------------------------------------
+* ---- Amplifier gain at 1 Hz -------------------------------------------------
+* The loop is opened at the amplifier input, so the output sits at its working
+* level and drives its own load: C_I, the lag, the follower and the clamp.
 alter @vprba[acmag] = 1
-ac dec 40 1 1g
+ac lin 1 1 1
+let gain_db = db(v(oo)/(v(vcmf) - v(xin)))
+echo "gain_db = $&gain_db"
+
+* ---- Integrator's local loop ---------------------------------------------------
+* vprog is grounded through 1 F, which leaves the replica path 170 dB down at
+* 10 kHz but not at 1 Hz, where that path has 125 dB of gain. The sweep starts
+* at 10 kHz for that reason.
+alter @cvac[capacitance] = 1
+ac dec 40 10k 1g
 let vx = v(x)
 let ix = i(vprba)
 set vplot = $curplot
-
-* Amplifier gain at 1 Hz, output at its working level
-let gain = db(v(oo)/(v(vcm) - v(xin)))
-let gain_db = gain[0]
-echo "gain_db = $&gain_db"
-
 alter @vprba[acmag] = 0
 alter @iprba[acmag] = 1
-ac dec 40 1 1g
+ac dec 40 10k 1g
 let t = -1/(1 - 1/(2*({$vplot}.ix*v(x) - {$vplot}.vx*i(vprba)) + {$vplot}.vx + i(vprba)))
-wrdata loopgain_amplifier.dat t
+wrdata loopgain_integrator.dat t
 alter @iprba[acmag] = 0
+alter @cvac[capacitance] = 1e-18
 
 * ---- Tuning loop at the follower gate -----------------------------------------
 alter @vprbf[acmag] = 1

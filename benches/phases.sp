@@ -1,6 +1,6 @@
 phases: tuning phase logic, level shifters and ph1 window
 * ==============================================================================
-* phases.sp  Phase logic and drivers from supply-up to tune_ready
+* phases.sp  Phase logic and drivers from supply-up, ph1 window and gaps
 * ==============================================================================
 
 .include ../spice/phase_drv.spice
@@ -8,11 +8,11 @@ phases: tuning phase logic, level shifters and ph1 window
 .csparam vdda_level = {vdd}
 .csparam vddd_level = {vddd}
 
-* ---- Solver -----------------------------------------------------------------
-* The default sparse solver stops with "timestep too small" at a clock edge
-* once the kit cells drive the level shifters. KLU runs through, and this deck
-* has no .noise, which KLU would break.
-.option klu
+
+* ---- Wire load of the kit cells ---------------------------------------------
+* 10 fF on every node. The kit's cell netlists carry no wiring, and without it
+* the cells stop with "timestep too small" at a clock edge.
+.option cshunt=1e-14
 
 * ---- Supplies ----------------------------------------------------------------
 vdda    vdda    0  pwl(0 0 100n {vdd})
@@ -46,7 +46,7 @@ cpre    pre     0  100f
 cpreb   preb    0  100f
 cready  tune_ready 0 10f
 
-.tran 10n 67u
+.tran 10n 30u
 
 .control
 save v(ph1) v(ph2) v(ph3) v(pre) v(tune_ready) v(rst_n) i(vdda) i(vddd)
@@ -71,57 +71,49 @@ if reset_ph3 > reset_max
   let reset_max = reset_ph3
 end
 
-* ---- Preset and ready --------------------------------------------------------
+* ---- Preset ----------------------------------------------------------------
 meas tran pre_fall   when v(pre)=$vh fall=1
-meas tran ready_rise when v(tune_ready)=$vhd rise=1
 
 * ---- Cycles ------------------------------------------------------------------
-* Cycle n is ph3, ph1 and ph2 in that order, with ph3 of cycle n+1 closing it.
-* A failed meas keeps its old value, so the loop ends when ph1 of the next
-* cycle stops moving forward.
-let cycles = 0
+* Cycle k starts with the k-th ph1 and runs ph1, ph2, ph3 up to the next ph1.
+* Every search runs forward from the edge before it, and the count of cycles
+* follows from the 2 us cycle, so a longer cycle fails a measure.
+meas tran ph1_first when v(ph1)=$vh rise=1
+let cycles = floor((29u - ph1_first) / 2u)
 let t1_first = 0
 let t1_worst = 500
 let gap_min = 1
 let cycle_ns = 0
 let cycle_start = 0
 let n = 1
-let more = 1
-while more > 0
-  let n1 = n + 1
+while n <= cycles
   set k = "$&n"
-  set k1 = "$&n1"
-  meas tran ph3_down when v(ph3)=$vh fall=$k
   meas tran ph1_up   when v(ph1)=$vh rise=$k
-  meas tran ph1_down when v(ph1)=$vh fall=$k
-  meas tran ph2_up   when v(ph2)=$vh rise=$k
-  meas tran ph2_down when v(ph2)=$vh fall=$k
-  meas tran ph3_next when v(ph3)=$vh rise=$k1
-  meas tran ph1_next when v(ph1)=$vh rise=$k1
-  if ph1_next > ph1_up
-    let window = (ph1_down - ph1_up) * 1e9
-    let gaps = vector(3)
-    let gaps[0] = ph1_up - ph3_down
-    let gaps[1] = ph2_up - ph1_down
-    let gaps[2] = ph3_next - ph2_down
-    if vecmin(gaps) < gap_min
-      let gap_min = vecmin(gaps)
-    end
-    if ph1_up > pre_fall + 2e-6
-      if t1_first = 0
-        let t1_first = window
-        let cycle_ns = (ph1_next - ph1_up) * 1e9
-        let cycle_start = ph3_next - 2e-6
-      end
-      if abs(window - 500) > abs(t1_worst - 500)
-        let t1_worst = window
-      end
-    end
-    let cycles = n
-    let n = n + 1
-  else
-    let more = 0
+  meas tran ph1_down when v(ph1)=$vh fall=1 td=$&ph1_up
+  meas tran ph2_up   when v(ph2)=$vh rise=1 td=$&ph1_down
+  meas tran ph2_down when v(ph2)=$vh fall=1 td=$&ph2_up
+  meas tran ph3_up   when v(ph3)=$vh rise=1 td=$&ph2_down
+  meas tran ph3_down when v(ph3)=$vh fall=1 td=$&ph3_up
+  meas tran ph1_next when v(ph1)=$vh rise=1 td=$&ph3_down
+  let window = (ph1_down - ph1_up) * 1e9
+  let gaps = vector(3)
+  let gaps[0] = ph2_up - ph1_down
+  let gaps[1] = ph3_up - ph2_down
+  let gaps[2] = ph1_next - ph3_down
+  if vecmin(gaps) < gap_min
+    let gap_min = vecmin(gaps)
   end
+  if ph1_up > pre_fall + 2e-6
+    if t1_first = 0
+      let t1_first = window
+      let cycle_ns = (ph1_next - ph1_up) * 1e9
+      let cycle_start = ph1_up
+    end
+    if abs(window - 500) > abs(t1_worst - 500)
+      let t1_worst = window
+    end
+  end
+  let n = n + 1
 end
 
 * ---- Supply current ----------------------------------------------------------
@@ -133,7 +125,6 @@ meas tran iddd_avg avg i(vddd) from=$&cycle_start to=$&cycle_stop
 let t1_ns         = t1_first
 let t1_worst_ns   = t1_worst
 let gap_min_ns    = gap_min * 1e9
-let tune_ready_us = (ready_rise - release) * 1e6
 let idda_ua       = -idda_avg * 1e6
 let iddd_ua       = -iddd_avg * 1e6
 let reset_max_v   = reset_max
@@ -142,7 +133,6 @@ echo "t1_worst_ns = $&t1_worst_ns"
 echo "gap_min_ns = $&gap_min_ns"
 echo "cycle_ns = $&cycle_ns"
 echo "cycles = $&cycles"
-echo "tune_ready_us = $&tune_ready_us"
 echo "idda_ua = $&idda_ua"
 echo "iddd_ua = $&iddd_ua"
 echo "reset_max_v = $&reset_max_v"

@@ -1,19 +1,22 @@
+top bench: whole filter from supply-up with a 100 kHz tone
 * ==============================================================================
 * top.sp  Whole filter from supply-up with a 100 kHz tone
 * ==============================================================================
 
 .include ../spice/lpf_top.spice
 
-* ---- Solver -----------------------------------------------------------------
-* The default sparse solver stops with "timestep too small" at a clock edge
-* once the kit cells drive the level shifters. KLU runs through, and this deck
-* has no .noise, which KLU would break.
-.option klu
+
+* ---- Wire load of the kit cells and tolerance -------------------------------
+* 10 fF on every node. The kit's cell netlists carry no wiring, and without it
+* the cells stop with "timestep too small" at a clock edge. reltol is relaxed
+* to 1e-3 here, which halves the run of the cells as transistors.
+.option cshunt=1e-14 reltol=1e-3
 
 * ---- Supplies and reference --------------------------------------------------
 vdda    vdda  0  pwl(0 0 1u {vdd})
 vddd    vddd  0  pwl(0 0 1u {vddd})
 iref    vdda  iref  dc 10u
+ciref   iref  0  1p
 
 * ---- Clock and reset ---------------------------------------------------------
 vclk    clk_src  0  pulse(0 {vddd} 1.25u 2n 2n 248n 500n)

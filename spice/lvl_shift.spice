@@ -5,8 +5,10 @@
 .subckt lvl_shift vdda vddd vss in out outb
 
 * ---- Input inverter at vddd --------------------------------------------------
-xmpi   inb     in      vddd  vddd  sg13_hv_pmos w=2u   l=0.45u ng=1   $ wide, 0.3 V overdrive at ss_cold
-xmni   inb     in      vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1
+* Core devices, like the logic that drives it. An hv pair at 1.2 V is barely on,
+* and its slow edge stopped the transient with "timestep too small".
+xmpi   inb     in      vddd  vddd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice the NMOS, even edges
+xmni   inb     in      vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---- Cross-coupled stage -----------------------------------------------------
 * The pull-downs see only 0.25 V to 0.4 V of overdrive at the slow corner, so

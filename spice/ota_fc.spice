@@ -5,23 +5,23 @@
 .subckt ota_fc vdda vss inp inn out vbn vbp
 
 * ---- Input pair ---------------------------------------------------------------
-xtail   tail  vbn   vss   vss   sg13_hv_nmos w=2u  l=2u            $ one bias unit, 10 uA
+xtail   tail  vbn   vss   vss   sg13_hv_nmos w=6u  l=2u  ng=3      $ three bias units, 30 uA
 xin1    fp    inp   tail  vss   sg13_hv_nmos w=8u  l=2u            $ inputs sit near vcm
 xin2    fn    inn   tail  vss   sg13_hv_nmos w=8u  l=2u
 
 * ---- Folding sources ----------------------------------------------------------
-xtop1   fp    vbp   vdda  vdda  sg13_hv_pmos w=6u  l=2u            $ one bias unit, 5 uA left per branch
-xtop2   fn    vbp   vdda  vdda  sg13_hv_pmos w=6u  l=2u
-xcasp1  mir   vcp   fp    vdda  sg13_hv_pmos w=8u  l=1u            $ wide, low V_SG keeps xtop saturated
-xcasp2  out   vcp   fn    vdda  sg13_hv_pmos w=8u  l=1u
+xtop1   fp    vbp   vdda  vdda  sg13_hv_pmos w=18u l=2u  ng=3      $ three bias units, 15 uA left per branch
+xtop2   fn    vbp   vdda  vdda  sg13_hv_pmos w=18u l=2u  ng=3
+xcasp1  mir   vcp   fp    vdda  sg13_hv_pmos w=24u l=1u  ng=3      $ wide, low V_SG keeps xtop saturated
+xcasp2  out   vcp   fn    vdda  sg13_hv_pmos w=24u l=1u  ng=3
 
 * ---- Cascoded mirror ----------------------------------------------------------
 * The NMOS cascodes take vbn as gate bias. Their sources settle one V_T below it,
 * which leaves the mirror devices about 0.35 V at every corner.
-xcasn1  mir   vbn   sn1   vss   sg13_hv_nmos w=10u l=1u            $ low V_GS for mirror headroom
-xcasn2  out   vbn   sn2   vss   sg13_hv_nmos w=10u l=1u
-xmir1   sn1   mir   vss   vss   sg13_hv_nmos w=4u  l=2u
-xmir2   sn2   mir   vss   vss   sg13_hv_nmos w=4u  l=2u
+xcasn1  mir   vbn   sn1   vss   sg13_hv_nmos w=30u l=1u  ng=3      $ low V_GS for mirror headroom
+xcasn2  out   vbn   sn2   vss   sg13_hv_nmos w=30u l=1u  ng=3
+xmir1   sn1   mir   vss   vss   sg13_hv_nmos w=12u l=2u  ng=3
+xmir2   sn2   mir   vss   vss   sg13_hv_nmos w=12u l=2u  ng=3
 
 * ---- Cascode bias -------------------------------------------------------------
 xbcp    vcp   vcp   vdda  vdda  sg13_hv_pmos w=2u  l=2u            $ narrow diode, sets vcp about 1.4 V below vdda

@@ -81,21 +81,31 @@ xcasd   vcasm vcasm vdda  vdda  sg13_hv_pmos w=2u   l=4u           $ narrow diod
 xcass   vcasm nref  vss   vss   sg13_hv_nmos w=2u   l=8u
 
 * ---- Integrator ---------------------------------------------------------------
-xota    vdda  vss   vcm   x     oo    vbn   vbp   ota_fc
+* xrz and the switches in series with C_I exceed 1/gm of the amplifier (10 kOhm),
+* which moves the integrator's right-half-plane zero into the left half plane
+* and gives the tuning loop its phase margin. xcvt sets the dominant pole of
+* the amplifier's own loop through C_I. The reference input takes vcm through
+* a 270 kHz lowpass, because the ph3 reset of C_T kicks vcm and the kick would
+* reach vtune as ripple.
+xrvf    vcm   vcmf  vss         rhigh        w=0.5u l=154u         $ 1 MOhm
+xcvf    vcmf  vss   cap_cmim w=20u l=20u
+xota    vdda  vss   vcmf  x     oo    vbn   vbp   ota_fc
 xout1   oo    vtune preb  pre   vdda  vss   tgate
 xout2   oo    vtune preb  pre   vdda  vss   tgate
 xcix    ci    x     preb  pre   vdda  vss   tgate
+xrz     ci    cz    vss         rppd         w=1u   l=31u         $ 8 kOhm
 
-xci1    ci    vtune cap_cmim w=20u l=20u
-xci2    ci    vtune cap_cmim w=20u l=20u
-xci3    ci    vtune cap_cmim w=20u l=20u
-xci4    ci    vtune cap_cmim w=20u l=20u
-xci5    ci    vtune cap_cmim w=20u l=20u
-xci6    ci    vtune cap_cmim w=20u l=20u
-xci7    ci    vtune cap_cmim w=20u l=20u
-xci8    ci    vtune cap_cmim w=20u l=20u
-xci9    ci    vtune cap_cmim w=20u l=20u
-xci10   ci    vtune cap_cmim w=20u l=20u
+xci1    cz    vtune cap_cmim w=20u l=20u
+xci2    cz    vtune cap_cmim w=20u l=20u
+xci3    cz    vtune cap_cmim w=20u l=20u
+xci4    cz    vtune cap_cmim w=20u l=20u
+xci5    cz    vtune cap_cmim w=20u l=20u
+xci6    cz    vtune cap_cmim w=20u l=20u
+xci7    cz    vtune cap_cmim w=20u l=20u
+xci8    cz    vtune cap_cmim w=20u l=20u
+xci9    cz    vtune cap_cmim w=20u l=20u
+xci10   cz    vtune cap_cmim w=20u l=20u
+xcvt    vtune vss   cap_cmim w=20u l=20u
 
 * ---- Preset -------------------------------------------------------------------
 * While pre is high, C_I is charged to vtune0 - vcm and the amplifier follows X
@@ -103,14 +113,17 @@ xci10   ci    vtune cap_cmim w=20u l=20u
 xpciv   ci    vcm   pre   preb  vdda  vss   tgate
 xpvt    vtune vtune0 pre  preb  vdda  vss   tgate
 xpoo    oo    x     pre   preb  vdda  vss   tgate
+xplz    lz    vtune0 pre  preb  vdda  vss   tgate
 
 * ---- vprog follower and lag ---------------------------------------------------
 * The lag network on the follower's gate cuts the tuning loop's gain by five
-* above 60 kHz. Without it the loop crosses near 10 MHz, above the integrator's
-* own bandwidth. It sits on the gate, not on vprog, because the gate load of
-* vprog would add a pole near 1 MHz behind the resistors.
-xlag1   vtune fg    vss         rhigh        w=0.5u l=130u         $ 354 kOhm
-xlag2   fg    lz    vss         rhigh        w=0.5u l=32u          $ 88 kOhm, zero at 300 kHz
+* above 25 kHz. Without it the loop crosses near 4 MHz, among the poles of the
+* replica and the integrator. Its zero sits at 130 kHz, a fifth of the lowest
+* crossover (ff_hot), so that the lag costs little phase there. It sits on the
+* gate, not on vprog, because the gate load of vprog would add a pole near
+* 1 MHz behind the resistors.
+xlag1   vtune fg    vss         rhigh        w=0.5u l=259u         $ 840 kOhm
+xlag2   fg    lz    vss         rhigh        w=0.5u l=64u          $ 210 kOhm, zero at 130 kHz
 xcl1    lz    vss   cap_cmim w=20u l=20u
 xcl2    lz    vss   cap_cmim w=20u l=20u
 xcl3    lz    vss   cap_cmim w=20u l=20u
@@ -129,13 +142,17 @@ xfss    vfb   vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u           $ one PMOS un
 
 * ---- vprog clamp --------------------------------------------------------------
 * Past 0.5 V the pair steers its tail into a mirror that pulls vtune down
-* harder than the amplifier can pull it up.
+* harder than the amplifier can pull it up. xclk sinks half the tail ahead of
+* the mirror diode, so the mirror stays dead until vprog reaches vcl. Without
+* it the subthreshold share of xclb, times 16, loads vtune in normal operation
+* and costs the amplifier nearly 60 dB of gain at ff_hot.
 xclr    vcl   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u           $ 3.33 uA
 xclrr   vcl   vss   vss         rppd         w=0.5u l=288u         $ 150 kOhm, 0.5 V
-xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u           $ 3.33 uA
+xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=16u  l=8u  ng=2     $ 6.67 uA
 xcla    vss   vprog ctl   ctl   sg13_hv_pmos w=10u  l=1u
 xclb    cmr   vcl   ctl   ctl   sg13_hv_pmos w=10u  l=1u
+xclk    cmr   nref  vss   vss   sg13_hv_nmos w=2u   l=8u           $ 3.33 uA dead zone
 xcld    cmr   cmr   vss   vss   sg13_hv_nmos w=2u   l=2u
-xclm    vtune cmr   vss   vss   sg13_hv_nmos w=8u   l=2u  ng=4     $ four times the tail, beats the amplifier's 10 uA
+xclm    vtune cmr   vss   vss   sg13_hv_nmos w=8u   l=2u  ng=4     $ 53 uA at full steer, beats the amplifier's 10 uA
 
 .ends tune_master

@@ -1,0 +1,84 @@
+.. ==============================================================================
+.. design_notes.rst  Design failures met on the filter and their fixes
+.. ==============================================================================
+
+============
+Design notes
+============
+
+1. Failures and fixes
+=====================
+
+Each failure below was met while the first cut of the filter was brought up at the typical corner.
+The entry names the bench and corner that showed it.
+
+1.1 CMFB loop gain read through an inductor break
+-------------------------------------------------
+
+The cmfb bench first opened each CMFB loop with a 1 GH inductor and a 1 F injection capacitor. The
+ladder's plain operating point does not converge, ngspice falls back to a transient operating
+point, and the huge inductor and capacitor never settle in it. At tt every node was left near
+3 V and the loop gains read about -120 dB. With the loops closed by 0 V sources the same fallback
+finds the normal point. The loops are now probed with Tian's method (a series voltage and a shunt
+current at the cmfb output, one .ac run each), which keeps the loop closed at DC and the loading
+exact. A series voltage alone is not enough, because the cmfb output is a high-impedance node, and
+it read a spurious loop gain of +5 dB above 100 MHz.
+
+1.2 Node 2's open loop holds a right-half-plane pole
+----------------------------------------------------
+
+With the node 2 CMFB opened, the positive Gm3 and Gm4 common-mode loop has a gain above unity, so
+the loop gain starts at about -63 (36 dB, 180 degrees) at tt and the loop-gain reader first took it
+for positive feedback. The reader now takes a list of loops whose open loop has one real
+right-half-plane pole. For those it checks that T starts below -1 and that the Nyquist plot circles
+-1 once counter-clockwise, and it reads the margin at the unity crossing.
+
+1.3 CMFB phase margin below 45 degrees
+--------------------------------------
+
+With pairs of w = 10 µm, l = 1 µm a unit, the node 1 CMFB loop crossed at 34 MHz with 42 degrees
+(cmfb bench, tt). The second pole is the cmfb output, a diode of 2.5 µA a unit. Doubling the
+grounded node capacitance only brought 48 degrees. The pairs are now w = 4 µm, l = 2 µm a unit,
+which gives 59, 63 and 80 degrees at nodes 1, 2 and 3 at tt, 66, 64 and 89 at ss_cold and
+52, 60 and 72 at ff_hot.
+
+1.4 Common-mode latch after an overload
+---------------------------------------
+
+At ss_cold the ladder stayed latched with node 2 1.3 V above vcm and node 1 0.15 V below it after
+both had been forced apart for 1.9 µs (cmfb bench, release case a). Gm3, with its gates at node 1,
+sinks less than node 2's main source, which the CMFB cannot cut. A common-mode catch was added to
+every cmfb (see the design review, case S1). Both release cases now end within 11 mV of the
+normal common mode at every corner.
+
+1.5 Timestep too small at the clock edges
+-----------------------------------------
+
+The phase logic as kit cells and the phase drivers, simulated together, stopped with "timestep too
+small" a few nanoseconds after a clock edge (phases bench, tt, at 14.0 µs), while each part ran
+alone. Looser or tighter tolerances, gear order 2, trapezoidal integration, a shunt resistance,
+more iterations a time point, pivot settings, a smooth clock and the KLU solver all still stopped,
+some later and some earlier. With the logic as XSPICE gates the ac bench stopped the same way, and
+ngspice then named the input inverter of the ph3 level shifter, an hv pair at vddd that is barely
+on at 1.2 V and switches slowly. Three changes let the runs through at tt. The input inverter of
+lvl_shift now uses core devices, like the logic that drives it. Every bench runs with a gmin of
+0.1 nS. The benches with the kit cells add 10 fF to every node (cshunt), since the kit's cell
+netlists carry no wiring. The cshunt does not help the ac bench, which has no kit cells, and is
+left out there.
+
+1.6 d_cosim on a transient with rejected steps
+----------------------------------------------
+
+The ac bench first ran the RTL of the phase logic through d_cosim with Icarus. Every run stopped
+with "time reversal in Icarus Shim VPI" whenever ngspice rejected a time step after a clock edge,
+and the Icarus design cannot restart for the .ac and .noise that follow. The ac bench now runs the
+same synthesised gate netlist as XSPICE digital models (d_lut tables from the kit's Liberty
+functions and d_dff flip-flops), which take part in ngspice's step rejection.
+
+1.7 Booster fault read as a missing figure
+------------------------------------------
+
+With the booster's inputs swapped, the unit latches and the booster loop has no gain above unity.
+The loop-gain reader first stopped on that, which voids every figure of the gm bench. It now reads
+such a loop as -180 degrees, a loop that does not regulate, and the gm bench's saturation margins
+show the latch too.

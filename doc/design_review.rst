@@ -1,0 +1,107 @@
+.. ==============================================================================
+.. design_review.rst  Review findings of the filter plan and their cover
+.. ==============================================================================
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan of the filter was reviewed before any circuit existed, by readers who had only the
+requirements, the limits and the plan. A second review of the plan followed later. Each finding
+below was worked as a concrete case. The table gives the failing case, its severity, the fix taken
+in the design and the test or run that covers it. A cover marked "not covered yet" has no bench or
+run in the project today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - The loop reads the replica's DC current, so every replica offset is an input offset over
+       the drive step. At ss_cold with a 10 µm² triode pair the cutoff error reaches 5.3% at 3σ.
+     - serious
+     - Replica driven at vcm ± ΔV/2 with ΔV ≈ 0.5 V, triode devices of 40 µm², mirrored side
+       currents with long wide devices, wide source bus planned for the drawn array.
+     - Row cutoff_mismatch (6 seeds at each corner). The hand budget of the replica offset is
+       not written yet.
+   * - R2
+     - At supply-up the hold pair starts at 0 V, the error has the wrong sign and vtune runs to
+       the rail.
+     - serious
+     - The pre phase shorts C_I, holds vtune at vtune0 and resets the hold pair to vcm. vprog
+       is clamped at 0.5 V.
+     - Row vtune_settling in the top bench. The runs with rst_n released at 0, 20 and 60 µs and
+       with vtune started at the rail are not run yet.
+   * - R3
+     - Each unit inverts the common mode, so the Gm3 and Gm4 loop is positive for it. A one-node
+       CMFB bench reads a good margin while the ladder has a right-half-plane pole.
+     - serious
+     - A CMFB at every node, scaled with the units that it drives. The cmfb bench opens each
+       CMFB loop in the whole ladder with a Tian probe. Node 2's open loop holds the positive
+       inner loop, and its margin is read with a Nyquist count (one open-loop right-half-plane
+       pole). g_cm itself is not printed yet.
+     - Row cmfb_stability (cmfb bench, every corner). The 50 mV common-mode input step is in
+       the cmfb bench (cm_settle_us, printed, no row).
+   * - R4
+     - vprog = vtune − V_GS, so a vtune error is about seven times larger in fc. A loop that just
+       meets 1% at 100 µs is 1.9% off in fc at the hold.
+     - serious
+     - The ac bench holds vtune 10 µs after tune_ready and prints the drift of vtune over the
+       last 10 µs before the hold.
+     - Rows cutoff, cutoff_mismatch and cutoff_cap_spread, with the printed drift of every ac
+       run.
+   * - R5
+     - Whole-IP transients with the logic as transistors take far longer than the CPU budget.
+     - serious
+     - The ac bench runs lpf_phases through d_cosim. The top bench keeps the kit cells as
+       transistors. Their measured minutes are in the README.
+     - The README's minutes and the CI log's time.
+   * - R6
+     - The level shifter's rise and fall delays differ by several ns at ss_cold, and T1 moves
+       with them.
+     - serious
+     - Both ph1 edges are rising outputs of twin shifters into a NOR latch at vdda.
+     - Row ph1_window of the project (phases bench, every corner) and t1_ns of the top bench.
+   * - R7
+     - A PMOS booster pair at vprog saturates only while V_GS3 ≤ |V_TP|.
+     - minor
+     - The booster's PMOS wells sit on vdda, so body effect raises |V_TP|.
+     - Row gm_headroom of the project: the gm bench prints every booster and cascode margin over
+       vprog 0.11 V to 0.40 V and 0.42 V of swing, at every corner.
+   * - R8
+     - Node 2 at ±0.42 V with vprog at 0.40 V needs about 66 µA a side, more than budgeted.
+     - minor
+     - Units budgeted at 1.20 mA.
+     - Row supply_current.
+   * - R9
+     - The noise budget left out the boosters, whose noise reaches I_D with a gain of 3 to 4.
+     - minor
+     - Boosters given their own line in the budget.
+     - Row noise. The list of contributions from .noise is not written yet.
+   * - S1
+     - A common-mode overload leaves node 2 at vdda and node 1 low. Gm3 is then weak, node 2's
+       own source holds it high, and a CMFB with 20% of Io cannot pull it back. The filter stays
+       dead after the overload.
+     - serious
+     - Every cmfb has a common-mode catch: a copy of the sum of its input halves, less a
+       threshold, drives NMOS sinks on both sides once the node's common mode is about 0.15 V
+       high. A differential swing leaves that sum unchanged. At ss_cold without the catch the
+       ladder stayed latched with node 2 1.3 V above vcm.
+     - Rows cm_release_high and cm_release_low of the project (cmfb bench, every corner):
+       nodes 1 and 2 forced to opposite rails for 1.9 µs each way, then released.
+   * - S2
+     - The binding rows must hold on the extracted array, but the ac and top benches run on the
+       schematic with estimated wire loads. A 3 mV drop on the source bus moves G by 2.7% at
+       vprog = 0.11 V while the schematic rows do not move.
+     - serious
+     - The ac and top benches will take the gm_array netlist extracted with wiring R and C for
+       every binding row, and the estimated wire loads will go only where that netlist is used.
+     - Not covered yet: the drawn array does not exist. Listed in signoff/pending.

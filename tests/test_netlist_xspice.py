@@ -1,0 +1,40 @@
+# ==============================================================================
+# test_netlist_xspice.py  Tests of the XSPICE gate netlist writer
+# ==============================================================================
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import netlist_xspice  # noqa: E402
+
+
+# ---- Truth tables -------------------------------------------------------------
+# Entry k is the output for inputs binary k, with the first input as the LSB.
+
+@pytest.mark.parametrize("inputs, function, table", [
+    (["A", "B"], "(A*B)", "0001"),
+    (["A_N", "B"], "!(!A_N*B)", "1101"),
+    (["A", "B_N"], "!(A+!B_N)", "0010"),
+    (["A1", "A2", "B1"], "((A1*A2)+B1)", "00011111"),
+    (["A1", "A2", "B1"], "!((A1+A2)*B1)", "11111000"),
+    (["A", "B"], "!(A^B)", "1001"),
+    (["A", "B"], "(A B)", "0001"),
+    (["A", "B"], "(A'+B)", "1011"),
+])
+def test_known_tables(inputs, function, table):
+    assert netlist_xspice.truth_table(inputs, function) == table
+
+
+def test_swapped_inputs_change_the_table():
+    assert netlist_xspice.truth_table(["B", "A_N"], "!(!A_N*B)") == "1011"
+
+
+@pytest.mark.parametrize("function", ["(A*B", "A*C", "A**"])
+def test_garbled_function_fails(function):
+    with pytest.raises(netlist_xspice.NetlistError):
+        netlist_xspice.truth_table(["A", "B"], function)
