@@ -3,14 +3,10 @@ top bench: whole filter from supply-up with a 100 kHz tone
 * top.sp  Whole filter from supply-up with a 100 kHz tone
 * ==============================================================================
 
-.include ../spice/lpf_top.spice
+.include ../spice/lpf_core.spice
+.include ../build/phases/lpf_phases_xspice.spice
 
 
-* ---- Wire load of the kit cells and tolerance -------------------------------
-* 10 fF on every node. The kit's cell netlists carry no wiring, and without it
-* the cells stop with "timestep too small" at a clock edge. reltol is relaxed
-* to 1e-3 here, which halves the run of the cells as transistors.
-.option cshunt=1e-14 reltol=1e-3
 
 * ---- Supplies and reference --------------------------------------------------
 vdda    vdda  0  pwl(0 0 1u {vdd})
@@ -31,8 +27,8 @@ crst    rst_n    0  100f
 * the lowest gain of the row.
 evcm    vcm_buf  0  vcm  0  1
 vin     drive  0  dc 0  sin(0 0.18 100k)
-einp    src_p  vcm_buf  drive  0   1
-einn    src_n  vcm_buf  drive  0  -1
+einp    src_p  vcm_buf  drive  0   0.5
+einn    src_n  vcm_buf  drive  0  -0.5
 rinp    src_p  inp  1k
 rinn    src_n  inn  1k
 
@@ -40,10 +36,17 @@ rinn    src_n  inn  1k
 cloadp  outp  0  1p
 cloadn  outn  0  1p
 
-xdut vdda vddd 0 iref clk rst_n inp inn outp outn vcm vtune tune_ready lpf_top
+* ---- Filter, with the phase logic as XSPICE gates ------------------------------
+* lpf_top with its kit cells replaced by XSPICE models of the same gate
+* netlist. With the cells as transistors this run stops with "timestep too
+* small" at a clock edge after about 84 us at tt.
+xcore   vdda vddd 0 iref inp inn outp outn vcm vtune
++       ph1_start ph1_end ph2_logic ph3_logic pre_logic     lpf_core
+xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
++       vddd 0                                              lpf_phases_xspice
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(vtune) v(tune_ready) v(xdut.xcore.ph1) v(vdda)
+save v(outp) v(outn) v(inp) v(inn) v(vtune) v(tune_ready) v(xcore.ph1) v(vdda)
 +    i(vdda) i(vddd)
 tran 10n 120u 0 10n
 
@@ -59,8 +62,8 @@ echo "vtune_err_pct = $&vtune_err_pct"
 * ---- ph1 window at vdda ------------------------------------------------------
 meas tran vdda_run find v(vdda) at=100u
 let half = vdda_run / 2
-meas tran ph1_on  when v(xdut.xcore.ph1)=$&half rise=1 td=100u
-meas tran ph1_off when v(xdut.xcore.ph1)=$&half fall=1 td=$&ph1_on
+meas tran ph1_on  when v(xcore.ph1)=$&half rise=1 td=100u
+meas tran ph1_off when v(xcore.ph1)=$&half fall=1 td=$&ph1_on
 let t1_ns = 1e9 * (ph1_off - ph1_on)
 echo "t1_ns = $&t1_ns"
 

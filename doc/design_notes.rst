@@ -64,7 +64,12 @@ on at 1.2 V and switches slowly. Three changes let the runs through at tt. The i
 lvl_shift now uses core devices, like the logic that drives it. Every bench runs with a gmin of
 0.1 nS. The benches with the kit cells add 10 fF to every node (cshunt), since the kit's cell
 netlists carry no wiring. The cshunt does not help the ac bench, which has no kit cells, and is
-left out there.
+left out there. With these changes the phases bench runs the cells and drivers at every corner.
+The whole IP with the cells as transistors still stopped at a clock edge (top bench, tt at 84.25 µs
+with reltol 1e-3, ff_hot at 15.75 µs), so the top bench now runs the logic as XSPICE gates like the
+ac bench, and the transistor cells in the whole IP stay on the pending list. The top bench with XSPICE gates
+runs through at tt but still stops at ff_hot, at 6.5 µs on a bridge output of the logic (ph3_logic),
+so the rows of the top bench other than those at tt alone stay open.
 
 1.6 d_cosim on a transient with rejected steps
 ----------------------------------------------
@@ -75,7 +80,14 @@ and the Icarus design cannot restart for the .ac and .noise that follow. The ac 
 same synthesised gate netlist as XSPICE digital models (d_lut tables from the kit's Liberty
 functions and d_dff flip-flops), which take part in ngspice's step rejection.
 
-1.7 Booster fault read as a missing figure
+1.7 Top bench input twice its size
+----------------------------------
+
+The first top run at tt drove ±0.18 V on each input instead of ±0.09 V, which gave 0.72 Vpp
+differential at the pins, 2.15 Vpp at the output and a THD of -17.5 dB (HD3 -18.4 dB). The driver
+gains are now ±0.5, so the source is 0.36 Vpp differential as planned.
+
+1.8 Booster fault read as a missing figure
 ------------------------------------------
 
 With the booster's inputs swapped, the unit latches and the booster loop has no gain above unity.

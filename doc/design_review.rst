@@ -61,15 +61,17 @@ run in the project today.
    * - R5
      - Whole-IP transients with the logic as transistors take far longer than the CPU budget.
      - serious
-     - The ac bench runs lpf_phases through d_cosim. The top bench keeps the kit cells as
-       transistors. Their measured minutes are in the README.
+     - The ac and top benches run the synthesised gate netlist as XSPICE models, every analog
+       block as transistors. The phases bench runs the kit cells as transistors. Their measured
+       minutes are in the README.
      - The README's minutes and the CI log's time.
    * - R6
      - The level shifter's rise and fall delays differ by several ns at ss_cold, and T1 moves
        with them.
      - serious
      - Both ph1 edges are rising outputs of twin shifters into a NOR latch at vdda.
-     - Row ph1_window of the project (phases bench, every corner) and t1_ns of the top bench.
+     - Row ph1_window of the project (phases bench with the kit cells as transistors, every
+       corner) and t1_ns of the top bench.
    * - R7
      - A PMOS booster pair at vprog saturates only while V_GS3 ≤ |V_TP|.
      - minor
