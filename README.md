@@ -91,7 +91,8 @@ with the logic as XSPICE gates, then .ac and .noise), 12 minutes for one top run
 the logic as XSPICE gates), 5 minutes for the phases bench (30 µs with the kit cells as
 transistors) and under a minute for each of the gm, cmfb and ota benches. The top bench with the
 kit cells as transistors had not finished 120 µs after 30 minutes. A whole `signoff run` took
-about 51 minutes on 8 cores, most of it in the 27 ac runs.
+about 67 minutes on 8 cores in the clean-clone CI run, most of it in the 27 ac runs and the top run at
+ss_cold (about 40 minutes on one core).
 
 ## 4. Contents
 
