@@ -52,7 +52,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # ---- Main job: the whole IP at the typical corner ------------------------------
-# The top bench runs about half an hour on one core.
+# The top bench runs about four minutes on one core.
 top: deps all
 	$(SIGNOFF) sim signoff/lpf.toml top --corner tt
 	$(PYTHON) scripts/plot_top.py $(TOP_RUN)/top_wave.dat -o doc/top_tt.png \

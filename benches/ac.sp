@@ -43,14 +43,22 @@ vcarea  carea  0  dc {cap_carea*1e15}
 
 * ---- Filter, with the phase logic as XSPICE gates ------------------------------
 * lpf_top with its kit cells replaced by XSPICE models of the same gate
-* netlist, which keeps this run short. The top bench runs the cells as
-* transistors.
+* netlist, as in the top bench. The phases bench runs the cells as transistors.
 xcore   vdda vddd 0 iref inp inn outp outn vcm vtune
 +       ph1_start ph1_end ph2_logic ph3_logic pre_logic     lpf_core
 xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
 +       vddd 0                                              lpf_phases_xspice
 
 .control
+* ---- Step control ------------------------------------------------------------
+* ngspice cuts trtol from 7 to 1 for the whole circuit once XSPICE gates are
+* present, which tripled the run time, so trtol and reltol go back to their
+* defaults. At ss_cold a few nodes have almost no conductance, and their tiny
+* pivots made ten times the fill-in. A 1 TOhm shunt on every node keeps the
+* pivots and the fill-in as at tt.
+set xtrtol=7
+option reltol=1e-3 rshunt=1e12
+
 save v(vtune) v(tune_ready) v(carea) v(outp) v(outn) v(inp) v(inn)
 tran 10n 80u 0 20n
 

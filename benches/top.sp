@@ -46,6 +46,15 @@ xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
 +       vddd 0                                              lpf_phases_xspice
 
 .control
+* ---- Step control ------------------------------------------------------------
+* ngspice cuts trtol from 7 to 1 for the whole circuit once XSPICE gates are
+* present, which tripled the run time, so trtol and reltol go back to their
+* defaults. At ss_cold a few nodes have almost no conductance, and their tiny
+* pivots made ten times the fill-in. A 1 TOhm shunt on every node keeps the
+* pivots and the fill-in as at tt.
+set xtrtol=7
+option reltol=1e-3 rshunt=1e12
+
 save v(outp) v(outn) v(inp) v(inn) v(vtune) v(tune_ready) v(xcore.ph1) v(vdda)
 +    i(vdda) i(vddd)
 tran 10n 120u 0 10n

@@ -94,3 +94,85 @@ With the booster's inputs swapped, the unit latches and the booster loop has no 
 The loop-gain reader first stopped on that, which voids every figure of the gm bench. It now reads
 such a loop as -180 degrees, a loop that does not regulate, and the gm bench's saturation margins
 show the latch too.
+
+1.9 Run time of the whole-IP benches
+------------------------------------
+
+A whole sign-off took 67 minutes on 8 cores, over its limit of 60. One ac run took about 8 minutes
+at tt, and the top run took about 40 minutes at ss_cold. ngspice's run statistics (`rusage all`)
+gave two causes. With any XSPICE device in the circuit, ngspice lowers the truncation-error factor
+trtol from 7 to 1 for the whole circuit, so every analog node took steps far shorter than it needs.
+At ss_cold the sparse solver also made 19,896 fill-ins against 2,279 at tt, and one factorisation
+took about twenty times longer. A pivot tolerance lowered from 1e-13 to 1e-15 brought the fill-in
+back to 2,301, so a few nodes there have almost no conductance.
+
+The ac and top benches now set trtol back to 7 (`set xtrtol=7`), reltol back to ngspice's default
+of 1e-3 (the project's option is 1e-4), and a shunt of 1 TΩ from every node to ground
+(`rshunt=1e12`), which keeps the fill-in at 2,283 at ss_cold. The shunt draws about 1.5 pA at vcm,
+against 3.3 µA in Ib2, the smallest current that it meets. The lowered pivot tolerance was tried
+first, and one ac run at ss_cold with the capacitors at −20% then stopped with "timestep too small"
+at 1.35 µs. The runs below compare the settings. Each is an own ngspice run of the deck that
+`signoff sim` wrote, on the schematic, with the logic as XSPICE gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 10 34
+
+   * - Bench and corner
+     - Settings
+     - Minutes
+     - Figures
+   * - ac, tt
+     - trtol 1, reltol 1e-4 (before)
+     - 8.3
+     - vtune 0.93093 V at the hold
+   * - ac, tt
+     - trtol 7, reltol 1e-4
+     - 5.0
+     - vtune 0.93042 V at the hold
+   * - ac, tt
+     - trtol 7, reltol 1e-3
+     - 2.4
+     - vtune 0.93072 V at the hold
+   * - top, tt
+     - trtol 1, reltol 1e-4 (before, the run of the first whole circuit)
+     - 12
+     - THD −49.3 dB, 1.055 Vpp, pass 9.34 dB, t1 500.2 ns, vtune error 0.041%, 1.70 mA
+   * - top, tt
+     - trtol 7, reltol 1e-3, shunt
+     - 4.0
+     - THD −49.38 dB, 1.055 Vpp, pass 9.34 dB, t1 499.9 ns, vtune error 0.006%, 1.70 mA
+   * - top, ss_cold
+     - trtol 1, reltol 1e-4 (before)
+     - 43
+     - THD −47.76 dB, 1.054 Vpp, pass 9.33 dB, t1 499.4 ns, vtune error 0.012%, 1.86 mA
+   * - top, ss_cold
+     - trtol 7, reltol 1e-3
+     - 14.3
+     - THD −47.75 dB, t1 500.0 ns, vtune error 0.009%, 1.86 mA
+   * - top, ss_cold
+     - trtol 7, reltol 1e-3, shunt
+     - 3.9
+     - THD −47.75 dB, 1.054 Vpp, pass 9.33 dB, t1 500.0 ns, vtune error 0.008%, 1.86 mA
+   * - top, ff_hot
+     - trtol 1, reltol 1e-4 (before)
+     - 
+     - stopped with "timestep too small" at 6.5 µs
+   * - top, ff_hot
+     - trtol 7, reltol 1e-3, shunt
+     - 4.0
+     - THD −49.55 dB, 1.056 Vpp, pass 9.35 dB, t1 499.6 ns, vtune error 0.094%, 1.52 mA
+
+The tuned vtune moves by less than 0.06% between the settings, less than its own drift of 0.11%
+over the 10 µs before the hold in the run before. The ff_hot top run, which stopped before, now
+runs through. These runs were made before the wire loads of note 1.10.
+
+1.10 Level shifters at power-up
+-------------------------------
+
+With the step control of note 1.9, the ac run at tt stopped with "timestep too small" at 0.48 µs
+(ngspice named node iref), while vdda was still ramping. The saved nodes showed the cross-coupled
+pairs of the ph2 and ph3 shifters flipping in that step, with nothing but gate capacitance on
+their nets. Every net of lvl_shift now carries an estimated wire load (2 fF to 5 fF), and the
+same run and the ac run at ss_cold with the capacitors at −20% run through. Estimated loads on the
+other blocks' internal nets are not added yet.

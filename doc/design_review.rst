@@ -10,8 +10,9 @@ Design review
 ===========
 
 The plan of the filter was reviewed before any circuit existed, by readers who had only the
-requirements, the limits and the plan. A second review of the plan followed later. Each finding
-below was worked as a concrete case. The table gives the failing case, its severity, the fix taken
+requirements, the limits and the plan. A second review of the plan followed later, and a third
+review read the first whole circuit, its benches and run logs (R10 to R18). Each finding below was
+worked as a concrete case. The table gives the failing case, its severity, the fix taken
 in the design and the test or run that covers it. A cover marked "not covered yet" has no bench or
 run in the project today.
 
@@ -62,9 +63,8 @@ run in the project today.
      - Whole-IP transients with the logic as transistors take far longer than the CPU budget.
      - serious
      - The ac and top benches run the synthesised gate netlist as XSPICE models, every analog
-       block as transistors. The phases bench runs the kit cells as transistors. Their measured
-       minutes are in the README.
-     - The README's minutes and the CI log's time.
+       block as transistors. The phases bench runs the kit cells as transistors. See also R18.
+     - The README's minutes of each bench at tt and the CI log's time.
    * - R6
      - The level shifter's rise and fall delays differ by several ns at ss_cold, and T1 moves
        with them.
@@ -88,6 +88,63 @@ run in the project today.
      - minor
      - Boosters given their own line in the budget.
      - Row noise. The list of contributions from .noise is not written yet.
+   * - R10
+     - The ac bench's .ac and .noise run on an unpowered filter, because its supplies and reset
+       are PWL sources with no dc value. With dc values the whole-IP operating point does not
+       converge.
+     - serious
+     - Not fixed yet.
+     - Rows cutoff, gain, attenuation and noise, not measured yet and listed in signoff/pending.
+   * - R11
+     - The logic-domain and level-shifter nets carry no wire load, and the runs stop at them
+       (ff_hot top run at 6.5 µs).
+     - serious
+     - Estimated wire loads on every net of lvl_shift. The step control of R18 lets the ff_hot
+       top run through. The other blocks' internal nets carry no estimated load yet.
+     - Rows function, thd and vtune_settling, top bench at every corner.
+   * - R12
+     - Booster offsets of about 4 mV set the replica's current and every unit's G, so the cutoff
+       and the gain move by several percent a sigma. Ib2 is one device.
+     - serious
+     - Not fixed yet.
+     - Rows cutoff_mismatch and gain, not measured yet. The hand budget of the replica's offset
+       is not written yet.
+   * - R13
+     - The vprog clamp sinks 13 µA at full steer while ota_fc can source 30 µA, so a vtune at the
+       rail is never pulled back.
+     - serious
+     - Not fixed yet.
+     - The run with vtune started at the rail is not run yet.
+   * - R14
+     - The gm bench holds vcm at 1.5 V, while the bias block's vcm is about 1.23 V at ff_hot, where
+       the triode margin with node 2's swing is −0.06 V to +0.04 V.
+     - serious
+     - Not fixed yet.
+     - Row gm_triode of the project, missed at ss_cold and listed in signoff/pending.
+   * - R15
+     - The gm and cmfb benches hold vprog at 0.20 V at every corner instead of the corner's tuned
+       value.
+     - serious
+     - Not fixed yet.
+     - Rows cmfb_stability and gm_loop_stability, at vprog 0.20 V today.
+   * - R16
+     - The top bench takes vtune's final value at 120 µs, 20 µs after the time that it judges.
+     - minor
+     - Not fixed yet.
+     - The long run of each corner outside CI is not run yet.
+   * - R17
+     - The vcm reference filter is about 0.5 MΩ, not the 1 MΩ of its comment, so its pole is near
+       530 kHz.
+     - minor
+     - Not fixed yet.
+     - Not covered yet.
+   * - R18
+     - A whole sign-off took 67 minutes on 8 cores, the top run at ss_cold alone about 40 minutes.
+     - serious
+     - The ac and top benches restore ngspice's trtol of 7, which XSPICE devices lower to 1, and
+       its default reltol, and shunt every node with 1 TΩ, which removes a tenfold fill-in of
+       the solver at ss_cold (design notes, run time of the whole-IP benches).
+     - The README's minutes of each bench at tt and the CI log's time.
    * - S1
      - A common-mode overload leaves node 2 at vdda and node 1 low. Gm3 is then weak, node 2's
        own source holds it high, and a CMFB with 20% of Io cannot pull it back. The filter stays

@@ -31,16 +31,18 @@ The signal path is at the bottom and the tuning master above it.
 
 The table below gives the figures of the rows at the typical corner and the worst over the three
 corners, from `signoff sim` runs of the benches in the sign-off configuration on the schematic
-netlist (no layout is extracted yet). Rows marked open are on the pending list.
+netlist (no layout is extracted yet). The top and phases figures come from runs with the present
+step control and level shifter, the others from the earlier runs of unchanged blocks. Rows marked
+open are on the pending list.
 
 | Row | Limit | tt | Worst of tt, ss_cold, ff_hot | Bench | State |
 |---|---|---|---|---|---|
 | function_typical, pass gain at 100 kHz | 9 to 11 dB | 9.34 dB | | top | met |
-| function | 9 to 11 dB | 9.34 dB | ff_hot stops at 6.5 µs | top | open |
-| vtune_settling | ≤ 1% | 0.041% | ff_hot stops at 6.5 µs | top | open |
+| function | 9 to 11 dB | 9.34 dB | 9.33 dB (ss_cold) | top | met |
+| vtune_settling | ≤ 1% | 0.007% | 0.060% (ff_hot) | top | met |
 | supply_current | ≤ 2.4 mA | 1.70 mA | | top | met |
-| thd | ≤ -40 dB | -49.3 dB at 1.055 Vpp | ff_hot stops at 6.5 µs | top | open |
-| thd_output_level | ≥ 1 Vpp | 1.055 Vpp | ff_hot stops at 6.5 µs | top | open |
+| thd | ≤ -40 dB | -49.4 dB at 1.055 Vpp | -47.7 dB (ss_cold) | top | met |
+| thd_output_level | ≥ 1 Vpp | 1.055 Vpp | 1.054 Vpp (ss_cold) | top | met |
 | cutoff, gain, attenuation, noise and their mismatch and capacitor rows | 470 to 530 kHz, 9 to 11 dB, ≥ 26 dB, ≤ 150 µV | not measured | not measured | ac | open |
 | ota_gain | ≥ 60 dB | 68.2 dB | 65.6 dB (ff_hot) | ota | met |
 | ota_stability | ≥ 45° | 70.3° | 61.5° (ff_hot) | ota | met |
@@ -49,13 +51,12 @@ netlist (no layout is extracted yet). Rows marked open are on the pending list.
 | gm_headroom (own row) | ≥ 100 mV | 242 mV | 178 mV (ss_cold) | gm | met |
 | gm_triode (own row) | ≥ 100 mV | 110 mV | 21.6 mV (ss_cold) | gm | open |
 | cm_release_high and cm_release_low (own rows) | ≤ 50 mV | 3.9 mV | 10.4 mV (ss_cold) | cmfb | met |
-| ph1_window (own row) | 499 to 501 ns | 499.87 ns | 499.85 ns (ss_cold) | phases | met |
-| phase_gap (own row) | ≥ 20 ns | 247.3 ns | 246.8 ns (ff_hot) | phases | met |
+| ph1_window (own row) | 499 to 501 ns | 499.88 ns | 499.86 ns (ss_cold) | phases | met |
+| phase_gap (own row) | ≥ 20 ns | 246.9 ns | 246.3 ns (ff_hot) | phases | met |
 
-The plot `doc/top_tt.png` is from that top run at tt. The top bench at tt also gave tune_ready 63.75 µs after reset release and t1_ns = 500.2 ns. The
-ac bench tunes from supply-up at every corner that ran through (tt: tune_ready 63.75 µs, vtune
-0.930 V, drift 0.11% over the last 10 µs before the hold), but the operating point of the whole IP
-for .ac and .noise does not converge after the transient, so its rows are not measured yet. The
+The plot `doc/top_tt.png` is from the top run at tt. That run also gave tune_ready 63.75 µs after
+reset release and t1_ns = 499.4 ns. The ac bench tunes from supply-up at every corner, but its .ac
+and .noise run on an unpowered filter (design review, R10), so its rows are not measured yet. The
 model, the logic bench and the flow are not built yet. The planted fault (booster sense inverted)
 is caught by gm_loop_stability at every corner (-180°).
 
@@ -86,13 +87,14 @@ the pending list. d_cosim with Icarus was tried first for the ac bench: it stops
 in Icarus Shim VPI" whenever ngspice rejects a time step after a clock edge, and its design cannot
 restart for the .ac and .noise that follow. The design notes give the details.
 
-The measured run times at tt on one core are about 8 minutes for one ac run (80 µs transient
-with the logic as XSPICE gates, then .ac and .noise), 12 minutes for one top run (120 µs with
-the logic as XSPICE gates), 5 minutes for the phases bench (30 µs with the kit cells as
-transistors) and under a minute for each of the gm, cmfb and ota benches. The top bench with the
-kit cells as transistors had not finished 120 µs after 30 minutes. A whole `signoff run` took
-about 67 minutes on 8 cores in the clean-clone CI run, most of it in the 27 ac runs and the top run at
-ss_cold (about 40 minutes on one core).
+The measured run times at tt on one core are about 2.5 minutes for one ac run (80 µs transient
+with the logic as XSPICE gates, then .ac and .noise), 4.5 minutes for one top run (120 µs with the
+logic as XSPICE gates), 5 minutes for the phases bench (30 µs with the kit cells as transistors,
+9 minutes at ss_cold) and under a minute for each of the gm, cmfb and ota benches. One ac run takes
+less than 4 minutes, so the ac bench keeps the XSPICE gates and does not need d_cosim. The ac and
+top benches restore ngspice's own step control, which the XSPICE gates would tighten, and shunt
+every node with 1 TΩ. The design notes compare their figures and minutes before and after that
+change. The top bench with the kit cells as transistors had not finished 120 µs after 30 minutes.
 
 ## 4. Contents
 
