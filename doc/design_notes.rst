@@ -176,3 +176,11 @@ pairs of the ph2 and ph3 shifters flipping in that step, with nothing but gate c
 their nets. Every net of lvl_shift now carries an estimated wire load (2 fF to 5 fF), and the
 same run and the ac run at ss_cold with the capacitors at −20% run through. Estimated loads on the
 other blocks' internal nets are not added yet.
+
+The whole sign-off of the clean-clone CI run still had 2 of its 27 ac runs stop in the same way,
+tt seed 3 at 0.48 µs and tt with the capacitors at +20% at 1.39 µs, again naming node iref while
+the ph2 and ph3 shifters flipped. Both decks ran past 4 µs after any one of these changes: 10 pF
+instead of 1 pF at iref, trtol 3, reltol 1e-4, a shunt of 10 GΩ, or no shunt. A stop that any
+small change of the step sequence removes is not a fault of those two cases alone, so none of
+these changes was kept. The cause is not found yet. The estimated loads on every other internal
+net (design review, R11) come next, and the ac rows stay open until then.

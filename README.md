@@ -30,10 +30,8 @@ The signal path is at the bottom and the tuning master above it.
 ## 2. Results
 
 The table below gives the figures of the rows at the typical corner and the worst over the three
-corners, from `signoff sim` runs of the benches in the sign-off configuration on the schematic
-netlist (no layout is extracted yet). The top and phases figures come from runs with the present
-step control and level shifter, the others from the earlier runs of unchanged blocks. Rows marked
-open are on the pending list.
+corners, from the `signoff run` of a CI run in a clean clone, on the schematic netlist (no layout
+is extracted yet). Rows marked open are on the pending list.
 
 | Row | Limit | tt | Worst of tt, ss_cold, ff_hot | Bench | State |
 |---|---|---|---|---|---|
@@ -87,7 +85,7 @@ the pending list. d_cosim with Icarus was tried first for the ac bench: it stops
 in Icarus Shim VPI" whenever ngspice rejects a time step after a clock edge, and its design cannot
 restart for the .ac and .noise that follow. The design notes give the details.
 
-The measured run times at tt on one core are about 2.5 minutes for one ac run (80 µs transient
+The measured run times at tt on one core are about 2.7 minutes for one ac run (80 µs transient
 with the logic as XSPICE gates, then .ac and .noise), 4.5 minutes for one top run (120 µs with the
 logic as XSPICE gates), 5 minutes for the phases bench (30 µs with the kit cells as transistors,
 9 minutes at ss_cold) and under a minute for each of the gm, cmfb and ota benches. One ac run takes
@@ -95,6 +93,9 @@ less than 4 minutes, so the ac bench keeps the XSPICE gates and does not need d_
 top benches restore ngspice's own step control, which the XSPICE gates would tighten, and shunt
 every node with 1 TΩ. The design notes compare their figures and minutes before and after that
 change. The top bench with the kit cells as transistors had not finished 120 µs after 30 minutes.
+The whole `.ci/run` took 18 minutes on 8 cores in a clean clone, with an empty HOME. In that run
+2 of the 27 ac runs (tt seed 3, and tt with the capacitors at +20%) stopped with "timestep too
+small" at power-up, before the tuning, and the design notes follow that up.
 
 ## 4. Contents
 
