@@ -27,9 +27,7 @@ xmpob  outb    in_hv   vdda  vdda  sg13_hv_pmos w=2u   l=0.45u ng=1
 xmnob  outb    in_hv   vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1
 
 * ---- Estimated wiring --------------------------------------------------------
-* out and outb include the short run to the gate that each drives. Without
-* these loads a whole-IP run stopped with "timestep too small" while the
-* shifters' latches settled at power-up.
+* out and outb include the short run to the gate that each drives.
 cw_inb    inb     vss   2f                                      $ one gate
 cw_inbhv  inb_hv  vss   3f                                      $ three gates
 cw_inhv   in_hv   vss   3f                                      $ three gates
