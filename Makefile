@@ -11,9 +11,12 @@ YOSYS       ?= yosys
 BUILD       := build/phases
 
 SIGNOFF     ?= signoff
+KLAYOUT     ?= klayout
+KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_IHP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TOP_RUN     := build/signoff/lpf.sim.top/spec/top/tt
 
-.PHONY: all spice netlist xspice deps test top clean
+.PHONY: all spice netlist xspice deps test top layout layout-plot clean
 
 all: netlist xspice
 
@@ -57,6 +60,19 @@ top: deps all
 	$(SIGNOFF) sim signoff/lpf.toml top --corner tt
 	$(PYTHON) scripts/plot_top.py $(TOP_RUN)/top_wave.dat -o doc/top_tt.png \
 	  --title "top bench, tt, schematic: differential output and spectrum"
+
+# ---- Drawn triode array ------------------------------------------------------
+# The kit's PCells load through KLAYOUT_PATH. The GDS stays in build/.
+layout: build/layout/gm_array.gds
+
+build/layout/gm_array.gds: layout/gm_array.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_IHP) $(KLAYOUT) -zz -r layout/gm_array.py -rd out=$@
+
+# Needs a Python with the klayout module.
+layout-plot: build/layout/gm_array.gds scripts/plot_layout.py
+	$(KLAYOUT_PY) scripts/plot_layout.py $< -o doc/gm_array.png \
+	  --layers $(KLAYOUT_IHP)/tech/sg13g2.lyp
 
 # ---- Housekeeping ------------------------------------------------------------
 clean:

@@ -34,9 +34,11 @@ xpr     dpr   gpr   vss   vss   sg13_hv_nmos w=10u l=4u ng=2
 xnr     dnr   gnr   vss   vss   sg13_hv_nmos w=10u l=4u ng=2
 
 * ---- Dummies ------------------------------------------------------------------
-xdum1   vss   vss   vss   vss   sg13_hv_nmos w=10u l=4u ng=2
-xdum2   vss   vss   vss   vss   sg13_hv_nmos w=10u l=4u ng=2
-xdum3   vss   vss   vss   vss   sg13_hv_nmos w=10u l=4u ng=2
-xdum4   vss   vss   vss   vss   sg13_hv_nmos w=10u l=4u ng=2
+* The drawn ring: a row of 20 fingers above and below the array and one finger
+* at each end of both active rows, every finger w=5u.
+xdumt   vss   vss   vss   vss   sg13_hv_nmos w=100u l=4u ng=20
+xdumb   vss   vss   vss   vss   sg13_hv_nmos w=100u l=4u ng=20
+xduml   vss   vss   vss   vss   sg13_hv_nmos w=10u  l=4u ng=2
+xdumr   vss   vss   vss   vss   sg13_hv_nmos w=10u  l=4u ng=2
 
 .ends gm_array
