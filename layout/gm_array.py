@@ -111,8 +111,8 @@ def main():
     # ---- Rows and columns --------------------------------------------------------
     columns = len(UPPER_ROW)
     column_x = [index * PITCH for index in range(-1, columns + 1)]
-    nets = [(kind + device, DEVICE_W[device]) for device in UPPER_ROW for kind in "dg"]
-    track_pitch = sum((DRAIN_WIRE if net[0] == "d" else GATE_WIRE) + WIRE_GAP for net, _ in nets)
+    nets = [kind + device for device in UPPER_ROW for kind in "dg"]
+    track_pitch = sum((DRAIN_WIRE if net[0] == "d" else GATE_WIRE) + WIRE_GAP for net in nets)
     upper_y = 0.0
     lower_y = -(PAD_BAND + track_pitch - WIRE_GAP + PAD_BAND)
     centre_x = (column_x[1] + column_x[columns] + finger_x) / 2
@@ -128,7 +128,7 @@ def main():
     # held at vprog and sees no other filter node beside it.
     tracks = {}
     y = upper_y - PAD_BAND
-    for net, _ in nets:
+    for net in nets:
         width = DRAIN_WIRE if net[0] == "d" else GATE_WIRE
         tracks[net] = (y - width / 2, width)
         y -= width + WIRE_GAP
@@ -143,8 +143,9 @@ def main():
             gate_contacts(trans)
             rect("m1", source_x[0], height, source_x[1], row_h + 0.5, trans)
             inverse = trans.inverted()
-            for net, stub, top_end, vias in (("d" + device, drain_stub, 0.05, (-0.205, 0.205)),
-                                             ("g" + device, gate_stub, -0.41, (0.0,))):
+            drain, gate = "d" + device, "g" + device
+            for net, stub, top_end, vias in ((drain, drain_stub, 0.05, (-0.205, 0.205)),
+                                             (gate, gate_stub, -0.41, (0.0,))):
                 track_v = (inverse * pya.DPoint(0, tracks[net][0])).y
                 middle = (stub[0] + stub[1]) / 2
                 rect("m1", stub[0], track_v - 0.15, stub[1], top_end, trans)
@@ -154,7 +155,7 @@ def main():
                     ends[net].append((trans * pya.DPoint(x, track_v)).x)
 
     for net, (y, width) in tracks.items():
-        left, right = min(ends[net]), max(ends[net])
+        left, right = min(ends[net] + [centre_x]), max(ends[net] + [centre_x])
         rect("m2", left - 0.16, y - width / 2, right + 0.16, y + width / 2)
         rect("m2pin", centre_x - 0.10, y - width / 2, centre_x + 0.10, y + width / 2)
         label("m2text", net, centre_x, y)
