@@ -20,23 +20,23 @@ DEVICE_W = {
     "p6":  10.0,  "n6":  10.0,
     "pr":  10.0,  "nr":  10.0,
 }
-LENGTH    = "4u"
-DUMMY_W   = 5.0
+LENGTH     = "4u"
+DUMMY_W    = 5.0
 
 # ---- Placement ---------------------------------------------------------------
 # Upper row, left to right. The lower row is the same list reversed and turned
 # by 180 degrees, so the two fingers of every device share the array's centre.
-UPPER_ROW = ["p4", "n4", "p2", "n2", "p6", "n6", "p1a", "n1a", "pr",
-             "nr", "p1b", "n1b", "p1c", "n1c", "p3", "n3", "p5", "n5"]
+UPPER_ROW  = ["p4", "n4", "p2", "n2", "p6", "n6", "p1a", "n1a", "pr",
+              "nr", "p1b", "n1b", "p1c", "n1c", "p3", "n3", "p5", "n5"]
 
-PITCH     = 5.40      # column pitch
-ROW_GAP   = 0.80      # active row to dummy row
-PAD_BAND  = 0.90      # gate contacts between a row and the first track
-GATE_WIRE = 0.24
+PITCH      = 5.40     # column pitch
+ROW_GAP    = 0.80     # active row to dummy row
+PAD_BAND   = 0.90     # gate contacts between a row and the first track
+GATE_WIRE  = 0.24
 DRAIN_WIRE = 0.38     # carries the finger current, kept under the 0.39 um wide-metal class
-WIRE_GAP  = 0.22
-TIE_GAP   = 1.20      # dummy Activ to substrate tie
-TIE_W     = 1.00
+WIRE_GAP   = 0.22
+TIE_GAP    = 1.20     # dummy Activ to substrate tie
+TIE_W      = 1.00
 
 # ---- Layers ------------------------------------------------------------------
 LAYERS = {
@@ -82,15 +82,10 @@ def main():
                 "nmosHV", "SG13_dev", {"w": f"{key}n", "l": LENGTH, "ng": "1"})
         return fingers[key]
 
-    for name, width in DEVICE_W.items():
-        finger_cell(width / 2)
-    finger_cell(DUMMY_W)
-
     probe = finger_cell(DUMMY_W)
-    activ = probe.dbbox_per_layer(layer["activ"])
+    finger_x = probe.dbbox_per_layer(layer["activ"]).width()
     poly = probe.dbbox_per_layer(layer["poly"])
-    finger_x = activ.width()
-    gate_x1, gate_x2 = poly.left, poly.right
+    gate_x1 = poly.left
     row_h = max(max(DEVICE_W.values()) / 2, DUMMY_W)
 
     # Local frame of a finger: Activ from (0, 0), source strip on the left,
