@@ -43,4 +43,13 @@ xdet    det   det   vss   vss   sg13_hv_nmos w={1u*units}  l=2u ng={units}
 xcatchp inp   det   vss   vss   sg13_hv_nmos w={16u*units} l=2u ng={2*units} $ 16 times the excess, 40 uA a side at full steer
 xcatchn inn   det   vss   vss   sg13_hv_nmos w={16u*units} l=2u ng={2*units}
 
+* ---- Estimated wiring --------------------------------------------------------
+cw_taila  taila  vss   2f                                       $ three drains
+cw_tailb  tailb  vss   2f
+cw_sum    sum    vss   3f                                       $ two gates, two drains
+cw_det    det    vss   4f                                       $ three gates, the catch spans both sides
+cw_ofs1   ofs1   vss   1f                                       $ series diffusion
+cw_ofs2   ofs2   vss   1f
+cw_ofs3   ofs3   vss   1f
+
 .ends cmfb

@@ -189,4 +189,7 @@ cw_goutn outn  vss   10f
 cw_ggpr  gpr   vss   10f
 cw_ggnr  gnr   vss   10f
 
+* Estimated wire load of the other nets of the ladder.
+cw_vbpff vbpff vss   20f                                        $ cmff to the eight units across the array
+
 .ends filter

@@ -25,4 +25,25 @@ xtune   vdda vss vcm vbn vbp vtune0 ph1 ph1b ph2 ph2b ph3 ph3b pre preb
 xdrive  vdda vddd vss ph1_start ph1_end ph2_logic ph3_logic pre_logic
 +       ph1 ph1b ph2 ph2b ph3 ph3b pre preb                   phase_drv
 
+* ---- Estimated wiring --------------------------------------------------------
+* Nets between blocks. The bias lines and vprog reach every unit, and the
+* phase lines run along the tuning master's switches.
+cw_vbn     vbn     vss   50f
+cw_vbp     vbp     vss   50f
+cw_vcm     vcm     vss   30f
+cw_vprog   vprog   vss   50f
+cw_vtune0  vtune0  vss   10f
+cw_vtune   vtune   vss   10f
+cw_cmfb1   cmfb1   vss   10f                                    $ five units
+cw_cmfb2   cmfb2   vss   5f
+cw_cmfb3   cmfb3   vss   5f
+cw_ph1     ph1     vss   20f                                    $ four switch gates each
+cw_ph1b    ph1b    vss   20f
+cw_ph2     ph2     vss   20f
+cw_ph2b    ph2b    vss   20f
+cw_ph3     ph3     vss   20f
+cw_ph3b    ph3b    vss   20f
+cw_pre     pre     vss   30f                                    $ nine switch gates each
+cw_preb    preb    vss   30f
+
 .ends lpf_core

@@ -69,4 +69,25 @@ xpren   pre      pre_a    vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
 xprebp  preb     pre_b    vdda  vdda  sg13_hv_pmos w=5u   l=0.45u ng=2
 xprebn  preb     pre_b    vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
 
+* ---- Estimated wiring --------------------------------------------------------
+* The shifter inputs include the run from the logic block. The twins' inputs
+* and latch nets are loaded alike so that the window stays symmetric.
+cw_start    ph1_start  vss   5f                                 $ route from the logic, three gates
+cw_end      ph1_end    vss   5f
+cw_ph2l     ph2_logic  vss   5f
+cw_ph3l     ph3_logic  vss   5f
+cw_prel     pre_logic  vss   5f
+cw_held     held       vss   1f                                 $ series diffusion
+cw_cleared  cleared    vss   1f
+cw_holdb    hold_b     vss   3f                                 $ two gates
+cw_window   window     vss   4f                                 $ four gates
+cw_windowb  window_b   vss   4f
+cw_windowd  window_d   vss   3f
+cw_ph2a     ph2_a      vss   4f
+cw_ph2b     ph2_b      vss   3f
+cw_ph3a     ph3_a      vss   4f
+cw_ph3b     ph3_b      vss   3f
+cw_prea     pre_a      vss   4f
+cw_preb     pre_b      vss   3f
+
 .ends phase_drv
