@@ -74,6 +74,7 @@ def build_subckt(module, top, orders, supplies):
     ports = [names[bit] for info in module["ports"].values() for bit in info["bits"]]
     lines = [f".subckt {top} " + " ".join(ports + [power, ground])]
     used = {}
+    pins_on = {}
 
     for index, (cell_name, cell) in enumerate(module["cells"].items()):
         kind = cell["type"]
@@ -92,6 +93,7 @@ def build_subckt(module, top, orders, supplies):
                 if len(bits) != 1:
                     raise ValueError(f"pin {pin} of {cell_name} is {len(bits)} bits wide")
                 nodes.append(net_of(bits[0], names))
+                pins_on[nodes[-1]] = pins_on.get(nodes[-1], 0) + 1
             else:
                 raise ValueError(f"pin {pin} of {cell_name} ({kind}) is not connected")
         extra = set(cell["connections"]) - set(orders[kind])
@@ -99,6 +101,11 @@ def build_subckt(module, top, orders, supplies):
             raise ValueError(f"{cell_name} ({kind}) has pins the kit cell lacks: {sorted(extra)}")
         lines.append(f"x{index} " + " ".join(nodes) + f" {kind}")
         used[kind] = used.get(kind, 0) + 1
+
+    # Estimated wiring, 1 fF for every cell pin on the net
+    lines.append("")
+    for net in sorted(pins_on):
+        lines.append(f"cw_{net} {net} {ground} {pins_on[net]}f")
 
     lines.append(f".ends {top}")
     return lines, used
