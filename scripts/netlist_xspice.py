@@ -192,12 +192,15 @@ def write_netlist(design, top, functions, source, output):
         lines.append(f'.model {model} d_lut table_values="{table}" input_load=1f')
 
     lines += ["", "* ---- Output drivers " + "-" * 58,
-              "* The resistors stand for a kit cell's output resistance."]
+              "* The resistors stand for a kit cell's output resistance. The 1 ns edges",
+              "* are the slow end of a cell driving the route to the level shifters. With",
+              "* 0.2 ns edges and the wire loads, the whole-IP transient stopped with",
+              "* \"timestep too small\" at a clock edge."]
     bridged = " ".join(f"d_{name}" for name in outputs)
     analog = " ".join(f"%vd({name}_src vss)" for name in outputs)
     lines.append(f"aout [{bridged}] [{analog}] xspice_out")
     lines.append(".model xspice_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}"
-                 " t_rise=0.2n t_fall=0.2n input_load=1f")
+                 " t_rise=1n t_fall=1n input_load=1f")
     for name in outputs:
         lines.append(f"r_{name} {name}_src {name} 1k")
     lines += ["", f".ends {top}_xspice", ""]
