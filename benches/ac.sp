@@ -7,9 +7,12 @@ ac bench: tuned filter, frequency response and noise
 .include ../build/phases/lpf_phases_xspice.spice
 
 * ---- Supplies and reference --------------------------------------------------
-vdda    vdda  0  pwl(0 0 1u {vdd})
-vddd    vddd  0  pwl(0 0 1u {vddd})
-iref    vdda  iref  dc 10u
+* The dc values set the operating point of .ac and .noise, and the transient
+* ramps from the PWL. The reference current comes up with vdda, because a full
+* 10 uA into an unpowered bias diode lifts iref and vbn above vdda.
+vdda    vdda  0  dc {vdd}   pwl(0 0 1u {vdd})
+vddd    vddd  0  dc {vddd}  pwl(0 0 1u {vddd})
+iref    vdda  iref  dc 10u  pwl(0 0 1u 10u)
 ciref   iref  0  1p
 
 * ---- Clock and reset ---------------------------------------------------------
@@ -18,7 +21,7 @@ ciref   iref  0  1p
 vclk    clk_src  0  pulse(0 {vddd} 1.25u 2n 2n 248n 500n)
 rclk    clk_src  clk  50
 cclk    clk      0  100f
-vrst    rst_src  0  pwl(0 0 3u 0 3.002u {vddd})
+vrst    rst_src  0  dc {vddd}  pwl(0 0 3u 0 3.002u {vddd})
 rrst    rst_src  rst_n  50
 crst    rst_n    0  100f
 
@@ -59,15 +62,29 @@ xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
 set xtrtol=7
 option reltol=1e-3 rshunt=1e12
 
-save v(vtune) v(tune_ready) v(carea) v(outp) v(outn) v(inp) v(inn)
+save v(vtune) v(tune_ready) v(carea) v(xcore.vprog) v(vcm) i(vdda)
++    v(xcore.xfilter.n1p) v(xcore.xfilter.n1n) v(xcore.xfilter.n2p)
++    v(xcore.xfilter.n2n) v(outp) v(outn)
 tran 10n 80u 0 20n
 
 * ---- Tuning from supply-up ---------------------------------------------------
+* Transient values are averages over the last tuning cycle (2 us) before the
+* hold, so that the ripple of vtune and vprog does not enter the held point.
 meas tran t_ready when v(tune_ready)=0.6 rise=1
 let t_hold = t_ready + 10u
-let t_back = t_ready
-meas tran vtune_hold find v(vtune) at=$&t_hold
-meas tran vtune_back find v(vtune) at=$&t_back
+let t_cycle = t_hold - 2u
+let t_back = t_ready - 2u
+meas tran vtune_hold  avg v(vtune) from=$&t_cycle to=$&t_hold
+meas tran vtune_back  avg v(vtune) from=$&t_back to=$&t_ready
+meas tran vprog_tran  avg v(xcore.vprog) from=$&t_cycle to=$&t_hold
+meas tran vcm_tran    avg v(vcm) from=$&t_cycle to=$&t_hold
+meas tran n1p_tran    avg v(xcore.xfilter.n1p) from=$&t_cycle to=$&t_hold
+meas tran n1n_tran    avg v(xcore.xfilter.n1n) from=$&t_cycle to=$&t_hold
+meas tran n2p_tran    avg v(xcore.xfilter.n2p) from=$&t_cycle to=$&t_hold
+meas tran n2n_tran    avg v(xcore.xfilter.n2n) from=$&t_cycle to=$&t_hold
+meas tran outp_tran   avg v(outp) from=$&t_cycle to=$&t_hold
+meas tran outn_tran   avg v(outn) from=$&t_cycle to=$&t_hold
+meas tran idda_tran   avg i(vdda) from=$&t_cycle to=$&t_hold
 meas tran carea find v(carea) at=1u
 let drift_mv = 1000 * (vtune_hold - vtune_back)
 let drift_pct = 100 * (vtune_hold - vtune_back) / vtune_hold
@@ -77,9 +94,48 @@ echo "vtune_drift_mv = $&drift_mv"
 echo "vtune_drift_pct = $&drift_pct"
 echo "cap_carea_ff = $&carea"
 
-* ---- Hold vtune and sweep ----------------------------------------------------
-alter vhold dc = vtune_hold
+* The .ac and .noise start a new plot, so the transient values are kept as
+* variables.
+let cm1_tran = (n1p_tran + n1n_tran) / 2
+let cm2_tran = (n2p_tran + n2n_tran) / 2
+let cm3_tran = (outp_tran + outn_tran) / 2
+let idda_tran_ma = -1000 * idda_tran
+set vhold_value   = $&vtune_hold
+set vprog_tran    = $&vprog_tran
+set vcm_tran      = $&vcm_tran
+set cm1_tran      = $&cm1_tran
+set cm2_tran      = $&cm2_tran
+set cm3_tran      = $&cm3_tran
+set idda_tran     = $&idda_tran_ma
+
+* ---- Held operating point ----------------------------------------------------
+* XSPICE flip-flops enter every operating point in their reset state, which
+* asserts pre, and with pre asserted the operating point does not converge.
+* The logic's outputs are set low for the .ac and .noise instead. That is the
+* state between ph3 and ph1 of every tuning cycle, with the ph1 latch cleared.
+alter vhold dc = $vhold_value
 alter rhold = 0.1
+altermod a.xlogic.aout out_high=0
+op
+let cm1_op = (v(xcore.xfilter.n1p) + v(xcore.xfilter.n1n)) / 2
+let cm2_op = (v(xcore.xfilter.n2p) + v(xcore.xfilter.n2n)) / 2
+let cm3_op = (v(outp) + v(outn)) / 2
+let idda_op = -1000 * i(vdda)
+let vtune_op = v(vtune)
+let vprog_op = v(xcore.vprog)
+let vcm_op = v(vcm)
+echo "operating point against the last tuning cycle of the transient"
+echo "  vtune    $&vtune_op  held  $vhold_value"
+echo "  vprog    $&vprog_op  transient  $vprog_tran"
+echo "  vcm      $&vcm_op  transient  $vcm_tran"
+echo "  node 1   $&cm1_op  transient  $cm1_tran"
+echo "  node 2   $&cm2_op  transient  $cm2_tran"
+echo "  node 3   $&cm3_op  transient  $cm3_tran"
+echo "  i(vdda)  $&idda_op mA  transient  $idda_tran mA"
+let vprog_op_err_mv = 1000 * (vprog_op - $vprog_tran)
+echo "vprog_op_err_mv = $&vprog_op_err_mv"
+
+* ---- Frequency response ------------------------------------------------------
 ac dec 50 1k 10meg
 let gain = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
 meas ac gain_db find gain at=1k
@@ -88,11 +144,10 @@ meas ac fc when gain=cut_level fall=1
 meas ac g15 find gain at=1.5meg
 let fc_khz = fc / 1000
 let atten_db = gain_db - g15
-let vtune_v = vtune_hold
 echo "gain_db = $&gain_db"
 echo "fc_khz = $&fc_khz"
 echo "atten_db = $&atten_db"
-echo "vtune_v = $&vtune_v"
+echo "vtune_v = $vhold_value"
 
 * ---- Input-referred noise, vtune held ----------------------------------------
 * The save list of the transient would leave the noise analysis with nothing.
@@ -100,6 +155,7 @@ delete all
 noise v(outp,outn) vin lin 2000 1k 500k
 setplot noise2
 let noise_uvrms = 1e6 * inoise_total
+echo "noise_uvrms is an estimate from .noise with vtune held"
 echo "noise_uvrms = $&noise_uvrms"
 .endc
 

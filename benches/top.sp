@@ -6,19 +6,19 @@ top bench: whole filter from supply-up with a 100 kHz tone
 .include ../spice/lpf_core.spice
 .include ../build/phases/lpf_phases_xspice.spice
 
-
-
 * ---- Supplies and reference --------------------------------------------------
-vdda    vdda  0  pwl(0 0 1u {vdd})
-vddd    vddd  0  pwl(0 0 1u {vddd})
-iref    vdda  iref  dc 10u
+* The reference current comes up with vdda, because a full 10 uA into an
+* unpowered bias diode lifts iref and vbn above vdda.
+vdda    vdda  0  dc {vdd}   pwl(0 0 1u {vdd})
+vddd    vddd  0  dc {vddd}  pwl(0 0 1u {vddd})
+iref    vdda  iref  dc 10u  pwl(0 0 1u 10u)
 ciref   iref  0  1p
 
 * ---- Clock and reset ---------------------------------------------------------
 vclk    clk_src  0  pulse(0 {vddd} 1.25u 2n 2n 248n 500n)
 rclk    clk_src  clk  50
 cclk    clk      0  100f
-vrst    rst_src  0  pwl(0 0 3u 0 3.002u {vddd})
+vrst    rst_src  0  dc {vddd}  pwl(0 0 3u 0 3.002u {vddd})
 rrst    rst_src  rst_n  50
 crst    rst_n    0  100f
 
@@ -56,7 +56,7 @@ set xtrtol=7
 option reltol=1e-3 rshunt=1e12
 
 save v(outp) v(outn) v(inp) v(inn) v(vtune) v(tune_ready) v(xcore.ph1) v(vdda)
-+    i(vdda) i(vddd)
++    v(xcore.vprog) i(vdda) i(vddd)
 tran 10n 120u 0 10n
 
 * ---- Tuning ------------------------------------------------------------------
@@ -67,6 +67,12 @@ let vtune_err_pct = 100 * abs(vtune_100 - vtune_end) / vtune_end
 let ready_us = 1e6 * (t_ready - 3u)
 echo "tune_ready_us = $&ready_us"
 echo "vtune_err_pct = $&vtune_err_pct"
+
+* ---- vprog ripple over the last tuning cycle ---------------------------------
+meas tran vprog_max max v(xcore.vprog) from=118u to=120u
+meas tran vprog_min min v(xcore.vprog) from=118u to=120u
+let vprog_ripple_mv = 1000 * (vprog_max - vprog_min)
+echo "vprog_ripple_mv = $&vprog_ripple_mv"
 
 * ---- ph1 window at vdda ------------------------------------------------------
 meas tran vdda_run find v(vdda) at=100u
