@@ -13,7 +13,7 @@ BUILD       := build/phases
 SIGNOFF     ?= signoff
 TOP_RUN     := build/signoff/lpf.sim.top/spec/top/tt
 
-.PHONY: all spice netlist xspice deps test top clean
+.PHONY: all spice netlist xspice deps test top settle clean
 
 all: netlist xspice
 
@@ -57,6 +57,16 @@ top: deps all
 	$(SIGNOFF) sim signoff/lpf.toml top --corner tt
 	$(PYTHON) scripts/plot_top.py $(TOP_RUN)/top_wave.dat -o doc/top_tt.png \
 	  --title "top bench, tt, schematic: differential output and spectrum"
+
+# ---- Long vtune settling runs, outside CI ------------------------------------
+# One 400 us run a corner, about fifteen minutes each on one core, one after
+# the other.
+SETTLE_CORNERS ?= tt ss_cold ff_hot
+
+settle: all
+	for corner in $(SETTLE_CORNERS); do \
+	  $(SIGNOFF) sim benches/settle.toml settle --corner $$corner || exit 1; \
+	done
 
 # ---- Housekeeping ------------------------------------------------------------
 clean:
