@@ -56,13 +56,13 @@ xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
 * ---- Step control ------------------------------------------------------------
 * ngspice cuts trtol from 7 to 1 for the whole circuit once XSPICE gates are
 * present, which tripled the run time, so trtol and reltol go back to their
-* defaults. At ss_cold a few nodes have almost no conductance, and their tiny
-* pivots made ten times the fill-in. A 1 TOhm shunt on every node keeps the
-* pivots and the fill-in as at tt.
+* defaults. A 1 TOhm shunt on every node (rshunt) is left out, although it
+* kept the fill-in low at ss_cold: with it, mismatch sample 6 at tt stopped
+* with "timestep too small" at a ph3 edge.
 set xtrtol=7
-option reltol=1e-3 rshunt=1e12
+option reltol=1e-3
 
-save v(vtune) v(tune_ready) v(carea) v(xcore.vprog) v(vcm) i(vdda)
+save v(vtune) v(tune_ready) v(carea) v(xcore.vprog) v(vcm) i(vdda) v(inp) v(inn)
 +    v(xcore.xfilter.n1p) v(xcore.xfilter.n1n) v(xcore.xfilter.n2p)
 +    v(xcore.xfilter.n2n) v(outp) v(outn)
 tran 10n 80u 0 20n
@@ -152,9 +152,14 @@ echo "vtune_v = $vhold_value"
 * ---- Input-referred noise, vtune held ----------------------------------------
 * The save list of the transient would leave the noise analysis with nothing.
 delete all
+* The spectrum is integrated here, because ngspice's own total is NaN when
+* a device adds exactly nothing to the differential output, as every
+* common-mode device does without mismatch.
 noise v(outp,outn) vin lin 2000 1k 500k
-setplot noise2
-let noise_uvrms = 1e6 * inoise_total
+setplot noise1
+let noise_psd = inoise_spectrum * inoise_spectrum
+let noise_sum = integ(noise_psd)
+let noise_uvrms = 1e6 * sqrt(noise_sum[length(noise_sum) - 1])
 echo "noise_uvrms is an estimate from .noise with vtune held"
 echo "noise_uvrms = $&noise_uvrms"
 .endc
