@@ -49,11 +49,13 @@ xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
 * ---- Step control ------------------------------------------------------------
 * ngspice cuts trtol from 7 to 1 for the whole circuit once XSPICE gates are
 * present, which tripled the run time, so trtol and reltol go back to their
-* defaults. A 1 TOhm shunt on every node (rshunt) is left out, although it
-* kept the fill-in low at ss_cold: with it, mismatch sample 6 at tt stopped
-* with "timestep too small" at a ph3 edge.
+* defaults. At ss_cold a few nodes have almost no conductance, and their tiny
+* pivots made ten times the fill-in. A 1 TOhm shunt on every node keeps the
+* pivots and the fill-in as at tt, and gives the tgate-isolated capacitors of
+* the tuning master a DC path, without which the held operating point of the
+* ac bench does not converge.
 set xtrtol=7
-option reltol=1e-3
+option reltol=1e-3 rshunt=1e12
 
 save v(outp) v(outn) v(inp) v(inn) v(vtune) v(tune_ready) v(xcore.ph1) v(vdda)
 +    v(xcore.vprog) i(vdda) i(vddd)
