@@ -137,6 +137,14 @@ echo "  i(vdda)  $&idda_op mA  transient  $idda_tran mA"
 let vprog_op_err_mv = 1000 * (vprog_op - $vprog_tran)
 echo "vprog_op_err_mv = $&vprog_op_err_mv"
 
+* ---- Guard -------------------------------------------------------------------
+* A failed operating point falls back to ngspice's transient one, which runs
+* the PWL supplies at 0 V. No figure is printed then, so the rows fail.
+let vprog_op_err_abs = abs(vprog_op_err_mv)
+if vprog_op_err_abs > 1
+  echo "ac.sp: the held operating point is not the tuned one, no figures"
+else
+
 * ---- Frequency response ------------------------------------------------------
 ac dec 50 1k 10meg
 let gain = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
@@ -164,6 +172,8 @@ let noise_sum = integ(noise_psd)
 let noise_uvrms = 1e6 * sqrt(noise_sum[length(noise_sum) - 1])
 echo "noise_uvrms is an estimate from .noise with vtune held"
 echo "noise_uvrms = $&noise_uvrms"
+
+end
 .endc
 
 .end
