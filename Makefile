@@ -16,7 +16,7 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_IHP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TOP_RUN     := build/signoff/lpf.sim.top/spec/top/tt
 
-.PHONY: all spice netlist xspice deps test top layout layout-plot clean
+.PHONY: all spice netlist xspice deps test top layout layout-plot settle clean
 
 all: netlist xspice
 
@@ -73,6 +73,16 @@ build/layout/gm_array.gds: layout/gm_array.py
 layout-plot: build/layout/gm_array.gds scripts/plot_layout.py
 	$(KLAYOUT_PY) scripts/plot_layout.py $< -o doc/gm_array.png \
 	  --layers $(KLAYOUT_IHP)/tech/sg13g2.lyp
+
+# ---- Long vtune settling runs, outside CI ------------------------------------
+# One 400 us run a corner, about fifteen minutes each on one core, one after
+# the other.
+SETTLE_CORNERS ?= tt ss_cold ff_hot
+
+settle: all
+	for corner in $(SETTLE_CORNERS); do \
+	  $(SIGNOFF) sim benches/settle.toml settle --corner $$corner || exit 1; \
+	done
 
 # ---- Housekeeping ------------------------------------------------------------
 clean:
