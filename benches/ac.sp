@@ -64,7 +64,7 @@ xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
 set xtrtol=7
 option reltol=1e-3 rshunt=1e12
 
-save v(vtune) v(tune_ready) v(carea) v(xcore.vprog) v(vcm) i(vdda) v(inp) v(inn)
+save v(vtune) v(tune_ready) v(carea) v(xcore.vprog) v(vcm) i(vdda) v(inp) v(inn) v(vdda) v(vddd)
 +    v(xcore.xfilter.n1p) v(xcore.xfilter.n1n) v(xcore.xfilter.n2p)
 +    v(xcore.xfilter.n2n) v(outp) v(outn)
 tran 10n 80u 0 20n
@@ -115,9 +115,20 @@ set idda_tran     = $&idda_tran_ma
 * asserts pre, and with pre asserted the operating point does not converge.
 * The logic's outputs are set low for the .ac and .noise instead. That is the
 * state between ph3 and ph1 of every tuning cycle, with the ph1 latch cleared.
+* Newton fails on the whole IP at ff_hot, and the transient fallback runs the
+* PWL sources at their first value, which is 0 V. The sources are made flat at
+* their running values and the operating point is taken from a 40 us transient
+* with a 5 us supply ramp, long enough for the vprog lag network to settle.
+meas tran vdda_run find v(vdda) at=$&t_hold
+meas tran vddd_run find v(vddd) at=$&t_hold
 alter vhold dc = $vhold_value
 alter rhold = 0.1
 altermod a.xlogic.aout out_high=0
+alter @vdda[pwl] = [ 0 $&vdda_run 1u $&vdda_run ]
+alter @vddd[pwl] = [ 0 $&vddd_run 1u $&vddd_run ]
+alter @vrst[pwl] = [ 0 $&vddd_run 1u $&vddd_run ]
+alter @iref[pwl] = [ 0 10u 1u 10u ]
+optran 1 0 0 100n 40u 5u
 op
 let cm1_op = (v(xcore.xfilter.n1p) + v(xcore.xfilter.n1n)) / 2
 let cm2_op = (v(xcore.xfilter.n2p) + v(xcore.xfilter.n2n)) / 2
