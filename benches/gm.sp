@@ -4,31 +4,49 @@ gm bench: transconductor unit, booster loop, headroom and g_dev
 * ==============================================================================
 
 * The unit is drawn here from its leaves so that the booster loop of side p
-* can be opened at the cascode gate. Sizes follow gm_unit and gm_array.
+* can be opened at the cascode gate. Sizes follow gm_unit, gm_array and the
+* current reference of tune_master.
 
 * ---- Supplies and bias --------------------------------------------------------
 vdda    vdda  0     {vdd}
-vprog   vprog 0     0.20
-vcmsrc  vcmx  0     1.5
-rcm     vcmx  vcm   1k
-ibn     vdda  vbn   10u
-xbn     vbn   vbn   0     0     sg13_hv_nmos w=2u  l=2u
-ibp     vbp   0     10u
-xbp     vbp   vbp   vdda  vdda  sg13_hv_pmos w=6u  l=2u
+iiref   vdda  iref  10u
+xbias   vdda  0     iref  vbn   vbp   vcm   vtune0      bias
+
+* A copy of vcm for the bench's own sources, so that they do not load the
+* bias block's buffer.
+ecopy   vcmc  0     vcm   0     1
+
+* ---- Tuning currents of the master ---------------------------------------------
+* Ib1 and both halves of Ib2 with their drains held at vcm, and one unit
+* capacitor on an ac source. Together they give the tuned condition of the
+* corner: g_dev*dV = Ib1 with dV = (Ib2p + Ib2n)*T1/C_T.
+xrefs   nref  vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u
+xrefd   nref  nref  0     0     sg13_hv_nmos w=24u  l=32u ng=12
+xib1    dib1  nref  0     0     sg13_hv_nmos w=96u  l=32u ng=48
+xib2n   dib2n nref  0     0     sg13_hv_nmos w=8u   l=32u ng=4
+xib2r   pref  nref  0     0     sg13_hv_nmos w=8u   l=32u ng=4
+xpref   pref  pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4
+xib2p   dib2p pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4
+vmib1   vcmc  dib1  0
+vmib2n  vcmc  dib2n 0
+vmib2p  dib2p vcmc  0
+xcunit  cunit 0     cap_cmim     w=20u l=20u
+vcunit  cunit 0     dc 0 ac 1
 
 * ---- Inputs at vcm through 1 kOhm ---------------------------------------------
-vinp    inpx  0     1.5
-vinn    innx  0     1.5
+vinp    inpx  vcmc  0
+vinn    innx  vcmc  0
 rinp    inpx  inp   1k
 rinn    innx  inn   1k
+vprog   vprog 0     0.20
 
 * ---- Triode devices -----------------------------------------------------------
 vsrcp   srcp  0     0
 vsrcn   srcn  0     0
 xtrip   dp    inp   srcp  0     sg13_hv_nmos w=10u l=4u ng=2
 xtrin   dn    inn   srcn  0     sg13_hv_nmos w=10u l=4u ng=2
-cwdp    dp    0     20f                                            $ estimated wiring
-cwdn    dn    0     20f
+cw_dp   dp    0     20f
+cw_dn   dn    0     20f
 
 * ---- Side p, with a Tian probe at the cascode gate --------------------------
 xbstp   vdda  0     dp    vprog vcb   vbp   regcas
@@ -61,92 +79,180 @@ xldn2   0     outn  0     0     sg13_hv_nmos w=10u l=4u ng=2
 cfloat  outp  outn  8p
 cgndp   outp  0     1.5p
 cgndn   outn  0     1.5p
-vholdp  holdp 0     1.5
-vholdn  holdn 0     1.5
+vholdp  holdp vcmc  0
+vholdn  holdn vcmc  0
 lholdp  holdp outp  1e9
 lholdn  holdn outn  1e9
 
-* ---- Starting point -------------------------------------------------------------
+* ---- Starting point -----------------------------------------------------------
 * The regulated drain at vprog and the cascode gates one V_GS above it
 .nodeset v(dp)=0.2 v(dn)=0.2 v(vcb)=1.02 v(vcn)=1.02 v(vcg)=1.02 v(vcgn)=1.02
-+        v(xbstp.mir)=0.92 v(xbstn.mir)=0.92 v(xbstp.tail)=1.72 v(xbstn.tail)=1.72
 
 .control
 set wr_singlescale
 set wr_vecnames=false
 option noinit
 
-* ---- Booster loop gain, side by side ------------------------------------------
-alter @vprbp[acmag] = 1
-ac dec 40 1 10g
-let vx = v(vcb)
-let ix = i(vprbp)
-set vplot = $curplot
-alter @vprbp[acmag] = 0
-alter @iprbp[acmag] = 1
-ac dec 40 1 10g
-let t = -1/(1 - 1/(2*({$vplot}.ix*v(vcb) - {$vplot}.vx*i(vprbp)) + {$vplot}.vx + i(vprbp)))
-wrdata loopgain_booster_p.dat t
-alter @iprbp[acmag] = 0
+* ---- Capacitor points ---------------------------------------------------------
+* The corner's own cap_cmim first, then -20% and +20%. alterparam and reset
+* bring the tuning currents and vprog back to their deck values, so each
+* point finds its tuned vprog again.
+set vp_min = 10
+set vp_max = 0
+set index = 0
+foreach capname own low high
+  if $index = 1
+    alterparam cap_carea = 1.2e-15
+    reset
+  end
+  if $index = 2
+    alterparam cap_carea = 1.8e-15
+    reset
+  end
+  let next = $index + 1
+  set index = "$&next"
 
-alter @vprbn[acmag] = 1
-ac dec 40 1 10g
-let vx = v(vcn)
-let ix = i(vprbn)
-set vplot = $curplot
-alter @vprbn[acmag] = 0
-alter @iprbn[acmag] = 1
-ac dec 40 1 10g
-let t = -1/(1 - 1/(2*({$vplot}.ix*v(vcn) - {$vplot}.vx*i(vprbn)) + {$vplot}.vx + i(vprbn)))
-wrdata loopgain_booster_n.dat t
-alter @iprbn[acmag] = 0
+  * Tuning currents and the unit capacitor at this point
+  ac lin 1 1meg 1meg
+  let cunit = abs(imag(i(vcunit)))/(2*pi*1meg)
+  set cunit_now = "$&cunit"
+  op
+  let ib1 = i(vmib1)
+  let ib2 = i(vmib2n) + i(vmib2p)
+  let delta = ib2*500n/(11*$cunit_now)
+  set ib1_now = "$&ib1"
+  set delta_now = "$&delta"
+  let half = delta/2
+  alter vinp dc = half
+  let half = -delta/2
+  alter vinn dc = half
 
-* ---- g_dev and output conductance at vprog 0.20 V ----------------------------
-op
-let id = i(vsrcp)
-set id0 = "$&id"
-alter vinp dc = 1.51
-op
-let id = i(vsrcp)
-set id1 = "$&id"
-alter vinp dc = 1.5
+  * Secant search for the tuned vprog: i(p) - i(n) = Ib1
+  alter vprog dc = 0.20
+  op
+  set vp_old = 0.20
+  let err = i(vsrcp) - i(vsrcn) - $ib1_now
+  set err_old = "$&err"
+  set vp_new = 0.22
+  set searching = 1
+  repeat 12
+    if $searching = 1
+      alter vprog dc = $vp_new
+      op
+      let err = i(vsrcp) - i(vsrcn) - $ib1_now
+      let slope = (err - $err_old)/($vp_new - $vp_old)
+      let guess = $vp_new - err/slope
+      set vp_old = $vp_new
+      set err_old = "$&err"
+      set vp_new = "$&guess"
+      if abs(guess - $vp_old) < 1e-6
+        set searching = 0
+      end
+    end
+  end
+  if $searching = 1
+    echo "gm.sp: no tuned vprog found at capacitor point $capname"
+    quit 1
+  end
+  alter vprog dc = $vp_new
+  let vp_tuned = $vp_new
+  if vp_tuned < $vp_min
+    set vp_min = $vp_new
+  end
+  if vp_tuned > $vp_max
+    set vp_max = $vp_new
+  end
+  let delta_mv = 1000*$delta_now
+  echo "vprog_tuned_{$capname}_v = $&vp_tuned"
+  echo "delta_v_{$capname}_mv = $&delta_mv"
 
-* Differential output step of 10 mV, so the CMFB does not answer
-alter vholdp dc = 1.495
-alter vholdn dc = 1.505
-op
-let io = i(vholdp) - i(vholdn)
-set io0 = "$&io"
-alter vholdp dc = 1.505
-alter vholdn dc = 1.495
-op
-let io = i(vholdp) - i(vholdn)
-set io1 = "$&io"
-let gdev = ($id1 - $id0)/0.01
-let gout = abs($io1 - $io0)/2/0.01
-let gdev_uav = gdev*1e6
-let g_over_go = gdev/gout
-let idev_ua = $id0*1e6
-echo "gdev_uav = $&gdev_uav"
-echo "g_over_go = $&g_over_go"
-echo "idev_ua = $&idev_ua"
+  * Booster loop gain at the tuned point, inputs back at vcm
+  alter vinp dc = 0
+  alter vinn dc = 0
+  alter @vprbp[acmag] = 1
+  ac dec 40 1 10g
+  let vx = v(vcb)
+  let ix = i(vprbp)
+  set vplot = $curplot
+  alter @vprbp[acmag] = 0
+  alter @iprbp[acmag] = 1
+  ac dec 40 1 10g
+  let t = -1/(1 - 1/(2*({$vplot}.ix*v(vcb) - {$vplot}.vx*i(vprbp)) + {$vplot}.vx + i(vprbp)))
+  wrdata loopgain_booster_p_{$capname}.dat t
+  alter @iprbp[acmag] = 0
 
-* ---- Headroom over vprog and swing --------------------------------------------
-* Every combination of vprog (0.11, 0.20, 0.40 V) and a swing of 0.42 V a side.
-* Inputs and outputs move in opposite sense, as they do in a unit.
+  alter @vprbn[acmag] = 1
+  ac dec 40 1 10g
+  let vx = v(vcn)
+  let ix = i(vprbn)
+  set vplot = $curplot
+  alter @vprbn[acmag] = 0
+  alter @iprbn[acmag] = 1
+  ac dec 40 1 10g
+  let t = -1/(1 - 1/(2*({$vplot}.ix*v(vcn) - {$vplot}.vx*i(vprbn)) + {$vplot}.vx + i(vprbn)))
+  wrdata loopgain_booster_n_{$capname}.dat t
+  alter @iprbn[acmag] = 0
+
+  * g_dev and output conductance at the corner's own capacitors
+  if $index = 1
+    op
+    let id = i(vsrcp)
+    set id0 = "$&id"
+    alter vinp dc = 0.01
+    op
+    let id = i(vsrcp)
+    set id1 = "$&id"
+    alter vinp dc = 0
+
+    * Differential output step of 10 mV, so the CMFB does not answer
+    alter vholdp dc = -0.005
+    alter vholdn dc = 0.005
+    op
+    let io = i(vholdp) - i(vholdn)
+    set io0 = "$&io"
+    alter vholdp dc = 0.005
+    alter vholdn dc = -0.005
+    op
+    let io = i(vholdp) - i(vholdn)
+    set io1 = "$&io"
+    alter vholdp dc = 0
+    alter vholdn dc = 0
+    let gdev = ($id1 - $id0)/0.01
+    let gout = abs($io1 - $io0)/2/0.01
+    let gdev_uav = gdev*1e6
+    let g_over_go = gdev/gout
+    let idev_ua = $id0*1e6
+    let vcm_v = v(vcm)
+    echo "vcm_v = $&vcm_v"
+    echo "gdev_uav = $&gdev_uav"
+    echo "g_over_go = $&g_over_go"
+    echo "idev_ua = $&idev_ua"
+  end
+end
+
+* ---- Headroom over the commanded vprog and swing -------------------------------
+* The span runs from the tuned vprog at -20% C to that at +20% C, widened by 6%
+* a side for the replica's mismatch (a wider move takes the cutoff out of its
+* window). Inputs and outputs swing 0.42 V a side in opposite sense, as they
+* do in a unit.
+let vp_low = 0.94*$vp_min
+let vp_high = 1.06*$vp_max
+let vp_mid = (vp_low + vp_high)/2
+echo "vprog_span_low_v = $&vp_low"
+echo "vprog_span_high_v = $&vp_high"
+set vps = ( "$&vp_low" "$&vp_mid" "$&vp_high" )
+set vp_centre = "$&vp_mid"
 set satmin = 10
 set trimin = 10
-foreach vp 0.11 0.20 0.40
+foreach vpnow $vps
+  alter vprog dc = $vpnow
   foreach sw -0.42 0 0.42
-    alter vprog dc = $vp
-    let vinlow = 1.5 - $sw
-    let vinhigh = 1.5 + $sw
-    let vout_p = 1.5 + $sw
-    let vout_n = 1.5 - $sw
+    let vinlow = -$sw
+    let vinhigh = $sw
     alter vinp dc = vinlow
     alter vinn dc = vinhigh
-    alter vholdp dc = vout_p
-    alter vholdn dc = vout_n
+    alter vholdp dc = vinhigh
+    alter vholdn dc = vinlow
     op
     let margin = vector(14)
     let margin[0] = v(outp) - v(dp) - @n.xcasp.nsg13_hv_nmos[vdss]
@@ -174,37 +280,27 @@ foreach vp 0.11 0.20 0.40
   end
 end
 
-* ---- Margins at vprog 0.20 V and no swing -------------------------------------
-alter vprog dc = 0.20
-alter vinp dc = 1.5
-alter vinn dc = 1.5
-alter vholdp dc = 1.5
-alter vholdn dc = 1.5
+* ---- Margins at the middle of the span and no swing ---------------------------
+alter vprog dc = $vp_centre
+alter vinp dc = 0
+alter vinn dc = 0
+alter vholdp dc = 0
+alter vholdn dc = 0
 op
 let sat_casp_mv = 1000*(v(outp) - v(dp) - @n.xcasp.nsg13_hv_nmos[vdss])
-let sat_casn_mv = 1000*(v(outn) - v(dn) - @n.xcasn.nsg13_hv_nmos[vdss])
 let sat_bstp_tail_mv = 1000*(v(vdda) - v(xbstp.tail) - @n.xbstp.xtail.nsg13_hv_pmos[vdss])
 let sat_bstp_sense_mv = 1000*(v(xbstp.tail) - v(vcb) - @n.xbstp.xsense.nsg13_hv_pmos[vdss])
 let sat_bstp_ref_mv = 1000*(v(xbstp.tail) - v(xbstp.mir) - @n.xbstp.xref.nsg13_hv_pmos[vdss])
 let sat_bstp_mirout_mv = 1000*(v(vcb) - @n.xbstp.xmiro.nsg13_hv_nmos[vdss])
-let sat_bstn_tail_mv = 1000*(v(vdda) - v(xbstn.tail) - @n.xbstn.xtail.nsg13_hv_pmos[vdss])
-let sat_bstn_sense_mv = 1000*(v(xbstn.tail) - v(vcn) - @n.xbstn.xsense.nsg13_hv_pmos[vdss])
-let sat_bstn_ref_mv = 1000*(v(xbstn.tail) - v(xbstn.mir) - @n.xbstn.xref.nsg13_hv_pmos[vdss])
-let sat_bstn_mirout_mv = 1000*(v(vcn) - @n.xbstn.xmiro.nsg13_hv_nmos[vdss])
+let sat_bstp_mird_mv = 1000*(v(xbstp.mir) - @n.xbstp.xmird.nsg13_hv_nmos[vdss])
 let sat_mainp_mv = 1000*(v(vdda) - v(outp) - @n.xmainp.nsg13_hv_pmos[vdss])
-let sat_mainn_mv = 1000*(v(vdda) - v(outn) - @n.xmainn.nsg13_hv_pmos[vdss])
 echo "sat_casp_mv = $&sat_casp_mv"
-echo "sat_casn_mv = $&sat_casn_mv"
 echo "sat_bstp_tail_mv = $&sat_bstp_tail_mv"
 echo "sat_bstp_sense_mv = $&sat_bstp_sense_mv"
 echo "sat_bstp_ref_mv = $&sat_bstp_ref_mv"
 echo "sat_bstp_mirout_mv = $&sat_bstp_mirout_mv"
-echo "sat_bstn_tail_mv = $&sat_bstn_tail_mv"
-echo "sat_bstn_sense_mv = $&sat_bstn_sense_mv"
-echo "sat_bstn_ref_mv = $&sat_bstn_ref_mv"
-echo "sat_bstn_mirout_mv = $&sat_bstn_mirout_mv"
+echo "sat_bstp_mird_mv = $&sat_bstp_mird_mv"
 echo "sat_mainp_mv = $&sat_mainp_mv"
-echo "sat_mainn_mv = $&sat_mainn_mv"
 
 * Worst over the whole span above
 let sat_min_mv = $satmin*1000

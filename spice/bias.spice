@@ -15,9 +15,10 @@ xcbp1   vbp   vdda              cap_cmim     w=20u l=20u
 
 * ---- Common-mode reference ----------------------------------------------------
 * vref is one V_GS near threshold plus a drop of 10 uA on rppd, so vcm follows
-* the hv NMOS threshold with about 0.9 V of overdrive above it.
+* the hv NMOS threshold with about 1 V of overdrive above it. The drop holds
+* 0.1 V of triode margin at ff_hot with the +20% C vprog and 0.42 V of swing.
 xsref   vref  vbp   vdda  vdda  sg13_hv_pmos w=6u  l=2u            $ one PMOS unit
-xrsh    vref  vth   vss         rppd         w=1u  l=300u          $ 0.8 V at 10 uA
+xrsh    vref  vth   vss         rppd         w=1u  l=330u          $ 0.88 V at 10 uA
 xdth    vth   vth   vss   vss   sg13_hv_nmos w=20u l=2u            $ wide, V_GS close to V_T
 xcref   vref  vss               cap_cmim     w=20u l=20u
 

@@ -12,14 +12,14 @@
 xtail   tail  vbp   vdda  vdda  sg13_hv_pmos w=6u  l=2u            $ one PMOS unit, 10 uA
 
 * ---- Input pair ---------------------------------------------------------------
-xsense  out   sense tail  vdda  sg13_hv_pmos w=10u l=2u            $ 5 uA
-xref    mir   ref   tail  vdda  sg13_hv_pmos w=10u l=2u
+xsense  out   sense tail  vdda  sg13_hv_pmos w=40u l=4u  ng=4      $ 5 uA, 160 um2 for 0.5 mV of pair offset
+xref    mir   ref   tail  vdda  sg13_hv_pmos w=40u l=4u  ng=4
 
 * ---- Mirror load --------------------------------------------------------------
-xmird   mir   mir   vss   vss   sg13_hv_nmos w=2u  l=2u            $ short and narrow, mirror pole well above the loop
-xmiro   out   mir   vss   vss   sg13_hv_nmos w=2u  l=2u
+xmird   mir   mir   vss   vss   sg13_hv_nmos w=4u  l=8u            $ long, low gm keeps its offset small at the input
+xmiro   out   mir   vss   vss   sg13_hv_nmos w=4u  l=8u
 
 * ---- Compensation -------------------------------------------------------------
-xcomp   out   vss               cap_cmim     w=10u l=10u           $ 0.15 pF, dominant pole with the cascode gate
+xcomp   out   vss               cap_cmim     w=14u l=14u           $ 0.3 pF, dominant pole with the cascode gate
 
 .ends regcas

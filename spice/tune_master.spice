@@ -9,15 +9,15 @@
 + pre preb gpr gnr dpr dnr vtune vprog
 
 * ---- Local current reference --------------------------------------------------
-* Ib1 and Ib2 come from one diode of long fingers, so their ratio is set by
-* finger count alone.
+* Every NMOS copy of nref is built of the same 2u/32u finger, and the PMOS copies
+* of pref of the same 8u/32u finger, so each ratio is set by finger count alone.
 xrefs   nref  vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u           $ one PMOS unit, 10 uA
-xrefd   nref  nref  vss   vss   sg13_hv_nmos w=6u   l=8u  ng=3     $ 3.33 uA a finger, long for matching
-xib1    x     nref  vss   vss   sg13_hv_nmos w=24u  l=8u  ng=12    $ Ib1 = 40 uA
-xib2n   in2   nref  vss   vss   sg13_hv_nmos w=2u   l=8u           $ Ib2 = 3.33 uA, sink side
-xib2r   pref  nref  vss   vss   sg13_hv_nmos w=2u   l=8u
-xpref   pref  pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u
-xib2p   ip2   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u           $ Ib2 = 3.33 uA, source side
+xrefd   nref  nref  vss   vss   sg13_hv_nmos w=24u  l=32u ng=12    $ 0.83 uA a finger
+xib1    x     nref  vss   vss   sg13_hv_nmos w=96u  l=32u ng=48    $ Ib1 = 40 uA
+xib2n   in2   nref  vss   vss   sg13_hv_nmos w=8u   l=32u ng=4     $ Ib2 = 3.33 uA, 256 um2 for 0.3% matching
+xib2r   pref  nref  vss   vss   sg13_hv_nmos w=8u   l=32u ng=4
+xpref   pref  pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4
+xib2p   ip2   pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4     $ Ib2 = 3.33 uA, source side
 
 * ---- Timing capacitor pair ----------------------------------------------------
 * Ib2 is parked on vcm outside ph1, so its sources stay saturated and their
@@ -78,7 +78,7 @@ xmm2    cm2   rp    vdda  vdda  sg13_hv_pmos w=160u l=3u  ng=16
 xmc1    rp    vcasm cm1   vdda  sg13_hv_pmos w=40u  l=1u  ng=4     $ holds both mirror drains at one V_SD
 xmc2    x     vcasm cm2   vdda  sg13_hv_pmos w=40u  l=1u  ng=4
 xcasd   vcasm vcasm vdda  vdda  sg13_hv_pmos w=2u   l=4u           $ narrow diode, about 0.35 V above the mirror's V_SG
-xcass   vcasm nref  vss   vss   sg13_hv_nmos w=2u   l=8u
+xcass   vcasm nref  vss   vss   sg13_hv_nmos w=8u   l=32u ng=4
 
 * ---- Integrator ---------------------------------------------------------------
 * xrz and the switches in series with C_I exceed 1/gm of the amplifier (10 kOhm),
@@ -87,7 +87,7 @@ xcass   vcasm nref  vss   vss   sg13_hv_nmos w=2u   l=8u
 * the amplifier's own loop through C_I. The reference input takes vcm through
 * a 270 kHz lowpass, because the ph3 reset of C_T kicks vcm and the kick would
 * reach vtune as ripple.
-xrvf    vcm   vcmf  vss         rhigh        w=0.5u l=154u         $ 1 MOhm
+xrvf    vcm   vcmf  vss         rhigh        w=0.5u l=340u         $ 1.0 MOhm on the effective width of 0.46 um
 xcvf    vcmf  vss   cap_cmim w=20u l=20u
 xota    vdda  vss   vcmf  x     oo    vbn   vbp   ota_fc
 xout1   oo    vtune preb  pre   vdda  vss   tgate
@@ -146,13 +146,13 @@ xfss    vfb   vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u           $ one PMOS un
 * the mirror diode, so the mirror stays dead until vprog reaches vcl. Without
 * it the subthreshold share of xclb, times 16, loads vtune in normal operation
 * and costs the amplifier nearly 60 dB of gain at ff_hot.
-xclr    vcl   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u           $ 3.33 uA
+xclr    vcl   pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4     $ 3.33 uA
 xclrr   vcl   vss   vss         rppd         w=0.5u l=288u         $ 150 kOhm, 0.5 V
-xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=16u  l=8u  ng=2     $ 6.67 uA
+xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=64u  l=32u ng=8     $ 6.67 uA
 xcla    vss   vprog ctl   ctl   sg13_hv_pmos w=10u  l=1u
 xclb    cmr   vcl   ctl   ctl   sg13_hv_pmos w=10u  l=1u
-xclk    cmr   nref  vss   vss   sg13_hv_nmos w=2u   l=8u           $ 3.33 uA dead zone
+xclk    cmr   nref  vss   vss   sg13_hv_nmos w=8u   l=32u ng=4     $ 3.33 uA dead zone
 xcld    cmr   cmr   vss   vss   sg13_hv_nmos w=2u   l=2u
-xclm    vtune cmr   vss   vss   sg13_hv_nmos w=8u   l=2u  ng=4     $ 53 uA at full steer, beats the amplifier's 10 uA
+xclm    vtune cmr   vss   vss   sg13_hv_nmos w=32u  l=2u  ng=16    $ 16 fingers of xcld, 53 uA against the amplifier's 30 uA
 
 .ends tune_master
