@@ -7,18 +7,33 @@ cmfb bench: common-mode loops of the whole ladder
 
 * ---- Supplies and bias --------------------------------------------------------
 vdda    vdda  0     {vdd}
+iiref   vdda  iref  10u
+xbias   vdda  0     iref  vbn   vbp   vcm   vtune0      bias
 vprog   vprog 0     0.20
-vcmsrc  vcmx  0     1.5
-rcm     vcmx  vcm   1k
-ccm     vcm   0     5p
-ibn     vdda  vbn   10u
-xbn     vbn   vbn   0     0     sg13_hv_nmos w=2u  l=2u
-ibp     vbp   0     10u
-xbp     vbp   vbp   vdda  vdda  sg13_hv_pmos w=6u  l=2u
+
+* A copy of vcm for the bench's own sources, so that they do not load the
+* bias block's buffer.
+ecopy   vcmc  0     vcm   0     1
+
+* ---- Tuning currents of the master ---------------------------------------------
+* As in the gm bench: Ib1, both halves of Ib2 and one unit capacitor give the
+* tuned condition g_dev*dV = Ib1 of the replica pair in the array.
+xrefs   nref  vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u
+xrefd   nref  nref  0     0     sg13_hv_nmos w=24u  l=32u ng=12
+xib1    dib1  nref  0     0     sg13_hv_nmos w=96u  l=32u ng=48
+xib2n   dib2n nref  0     0     sg13_hv_nmos w=8u   l=32u ng=4
+xib2r   pref  nref  0     0     sg13_hv_nmos w=8u   l=32u ng=4
+xpref   pref  pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4
+xib2p   dib2p pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4
+vmib1   vcmc  dib1  0
+vmib2n  vcmc  dib2n 0
+vmib2p  dib2p vcmc  0
+xcunit  cunit 0     cap_cmim     w=20u l=20u
+vcunit  cunit 0     dc 0 ac 1
 
 * ---- Inputs at vcm through 1 kOhm, with a common-mode step at 50 us ----------
-vinp    inpx  0     pwl(0 1.5 50u 1.5 50.001u 1.55)
-vinn    innx  0     pwl(0 1.5 50u 1.5 50.001u 1.55)
+vinp    inpx  vcmc  pwl(0 0 50u 0 50.001u 0.05)
+vinn    innx  vcmc  pwl(0 0 50u 0 50.001u 0.05)
 rinp    inpx  inp   1k
 rinn    innx  inn   1k
 
@@ -29,10 +44,11 @@ cloadp  outp  0     1p
 cloadn  outn  0     1p
 
 * ---- Replica array nets -------------------------------------------------------
-vgpr    gpr   0     1.5
-vgnr    gnr   0     1.5
-vdpr    dpr   0     0.20
-vdnr    dnr   0     0.20
+* Drains held at vprog, gates at vcm -+ dV/2 once the search has set them
+vgpr    gpr   vcmc  0
+vgnr    gnr   vcmc  0
+vdpr    dpr   vprog 0
+vdnr    dnr   vprog 0
 
 * ---- CMFB loop probes ---------------------------------------------------------
 * Tian's probe at each cmfb output: a series voltage and a shunt current, one
@@ -46,10 +62,14 @@ iprb3   0     cmo3  dc 0 ac 0
 
 * ---- Starting point -----------------------------------------------------------
 * The ladder has more than one DC solution without its CM loops settled, so
-* the operating point starts from the normal one.
-.nodeset v(xdut.n1p)=1.5 v(xdut.n1n)=1.5 v(xdut.n2p)=1.5 v(xdut.n2n)=1.5
-+        v(outp)=1.5 v(outn)=1.5
-+        v(cmo1)=2.26 v(cmi1)=2.26 v(cmo2)=2.26 v(cmi2)=2.26 v(cmo3)=2.26 v(cmi3)=2.26
+* the operating point starts from the normal one. vcmset is replaced by the
+* bias block's vcm once the first operating point has found it.
+.param  vcmset = 1.5
+.param  cmoset = {vdd - 1.04}
+.nodeset v(xdut.n1p)={vcmset} v(xdut.n1n)={vcmset} v(xdut.n2p)={vcmset} v(xdut.n2n)={vcmset}
++        v(outp)={vcmset} v(outn)={vcmset}
++        v(cmo1)={cmoset} v(cmi1)={cmoset} v(cmo2)={cmoset} v(cmi2)={cmoset}
++        v(cmo3)={cmoset} v(cmi3)={cmoset}
 
 * ---- Forcing switches for the release tests -----------------------------------
 * Case a holds node 2 near vdda and node 1 near vss from 0.1 us to 2 us, case
@@ -69,42 +89,118 @@ set wr_singlescale
 set wr_vecnames=false
 option noinit
 
-* ---- Loop gain, one loop at a time ---------------------------------------------
-alter @vprb1[acmag] = 1
-ac dec 20 1 1g
-let vx = v(cmo1)
-let ix = i(vprb1)
-set vplot = $curplot
-alter @vprb1[acmag] = 0
-alter @iprb1[acmag] = 1
-ac dec 20 1 1g
-let t = -1/(1 - 1/(2*({$vplot}.ix*v(cmo1) - {$vplot}.vx*i(vprb1)) + {$vplot}.vx + i(vprb1)))
-wrdata loopgain_node1.dat t
-alter @iprb1[acmag] = 0
+* ---- Tuned point at each capacitor point ---------------------------------------
+* The corner's own cap_cmim first, then -20% and +20%, each at its own tuned
+* vprog. alterparam and reset bring every source back to its deck value. The
+* release and step tests below run at the last point, the corner's own, whose
+* cap_carea is found from the unit capacitor measured at all three.
+ac lin 1 1meg 1meg
+let cunit = abs(imag(i(vcunit)))/(2*pi*1meg)
+set cunit_own = "$&cunit"
+op
+set vcm_found = "$&v(vcm)"
+alterparam vcmset = $vcm_found
 
-alter @vprb2[acmag] = 1
-ac dec 20 1 1g
-let vx = v(cmo2)
-let ix = i(vprb2)
-set vplot = $curplot
-alter @vprb2[acmag] = 0
-alter @iprb2[acmag] = 1
-ac dec 20 1 1g
-let t = -1/(1 - 1/(2*({$vplot}.ix*v(cmo2) - {$vplot}.vx*i(vprb2)) + {$vplot}.vx + i(vprb2)))
-wrdata loopgain_node2.dat t
-alter @iprb2[acmag] = 0
+set index = 0
+foreach capname low high own
+  if $index = 0
+    alterparam cap_carea = 1.2e-15
+    set suffix = "_low"
+  end
+  if $index = 1
+    alterparam cap_carea = 1.8e-15
+    set suffix = "_high"
+  end
+  if $index = 2
+    let carea = 1.2e-15 + 0.6e-15*($cunit_own - $cunit_low)/($cunit_high - $cunit_low)
+    set carea_own = "$&carea"
+    alterparam cap_carea = $carea_own
+    set suffix = ""
+  end
+  reset
+  let next = $index + 1
+  set index = "$&next"
 
-alter @vprb3[acmag] = 1
-ac dec 20 1 1g
-let vx = v(cmo3)
-let ix = i(vprb3)
-set vplot = $curplot
-alter @vprb3[acmag] = 0
-alter @iprb3[acmag] = 1
-ac dec 20 1 1g
-let t = -1/(1 - 1/(2*({$vplot}.ix*v(cmo3) - {$vplot}.vx*i(vprb3)) + {$vplot}.vx + i(vprb3)))
-wrdata loopgain_node3.dat t
-alter @iprb3[acmag] = 0
+  ac lin 1 1meg 1meg
+  let cunit = abs(imag(i(vcunit)))/(2*pi*1meg)
+  set cunit_now = "$&cunit"
+  set cunit_{$capname} = "$&cunit"
+  op
+  let ib1 = i(vmib1)
+  let delta = (i(vmib2n) + i(vmib2p))*500n/(11*$cunit_now)
+  set ib1_now = "$&ib1"
+  let half = delta/2
+  alter vgpr dc = half
+  let half = -delta/2
+  alter vgnr dc = half
+
+  * Secant search for the tuned vprog: i(p) - i(n) = Ib1
+  alter vprog dc = 0.20
+  op
+  set vp_old = 0.20
+  let err = i(vdnr) - i(vdpr) - $ib1_now
+  set err_old = "$&err"
+  set vp_new = 0.22
+  set searching = 1
+  repeat 12
+    if $searching = 1
+      alter vprog dc = $vp_new
+      op
+      let err = i(vdnr) - i(vdpr) - $ib1_now
+      let slope = (err - $err_old)/($vp_new - $vp_old)
+      let guess = $vp_new - err/slope
+      set vp_old = $vp_new
+      set err_old = "$&err"
+      set vp_new = "$&guess"
+      if abs(guess - $vp_old) < 1e-6
+        set searching = 0
+      end
+    end
+  end
+  if $searching = 1
+    echo "cmfb.sp: no tuned vprog found at capacitor point $capname"
+    quit 1
+  end
+  alter vprog dc = $vp_new
+  echo "vprog_tuned_{$capname}_v = $vp_new"
+
+  alter @vprb1[acmag] = 1
+  ac dec 20 1 1g
+  let vx = v(cmo1)
+  let ix = i(vprb1)
+  set vplot = $curplot
+  alter @vprb1[acmag] = 0
+  alter @iprb1[acmag] = 1
+  ac dec 20 1 1g
+  let t = -1/(1 - 1/(2*({$vplot}.ix*v(cmo1) - {$vplot}.vx*i(vprb1)) + {$vplot}.vx + i(vprb1)))
+  wrdata loopgain_node1{$suffix}.dat t
+  alter @iprb1[acmag] = 0
+
+  alter @vprb2[acmag] = 1
+  ac dec 20 1 1g
+  let vx = v(cmo2)
+  let ix = i(vprb2)
+  set vplot = $curplot
+  alter @vprb2[acmag] = 0
+  alter @iprb2[acmag] = 1
+  ac dec 20 1 1g
+  let t = -1/(1 - 1/(2*({$vplot}.ix*v(cmo2) - {$vplot}.vx*i(vprb2)) + {$vplot}.vx + i(vprb2)))
+  wrdata loopgain_node2{$suffix}.dat t
+  alter @iprb2[acmag] = 0
+
+  alter @vprb3[acmag] = 1
+  ac dec 20 1 1g
+  let vx = v(cmo3)
+  let ix = i(vprb3)
+  set vplot = $curplot
+  alter @vprb3[acmag] = 0
+  alter @iprb3[acmag] = 1
+  ac dec 20 1 1g
+  let t = -1/(1 - 1/(2*({$vplot}.ix*v(cmo3) - {$vplot}.vx*i(vprb3)) + {$vplot}.vx + i(vprb3)))
+  wrdata loopgain_node3{$suffix}.dat t
+  alter @iprb3[acmag] = 0
+
+end
 
 * ---- Release and common-mode step ---------------------------------------------
 tran 20n 70u

@@ -47,6 +47,8 @@ xtrip   dp    inp   srcp  0     sg13_hv_nmos w=10u l=4u ng=2
 xtrin   dn    inn   srcn  0     sg13_hv_nmos w=10u l=4u ng=2
 cw_dp   dp    0     20f
 cw_dn   dn    0     20f
+cw_vcb  vcb   0     3f
+cw_vcn  vcn   0     3f
 
 * ---- Side p, with a Tian probe at the cascode gate --------------------------
 xbstp   vdda  0     dp    vprog vcb   vbp   regcas

@@ -6,7 +6,8 @@ ota bench: folded-cascode amplifier in the tuning loop of the master
 * The master is drawn here from its leaves, as in tune_master, so that its
 * loops can be opened inside it. It is held in the tracking state (pre low,
 * no phase active). The hold nodes are driven by sources at vcm +- 0.25 V, so
-* the timing and hold capacitors and their switches are left out.
+* the timing and hold capacitors and their switches are left out. Every
+* figure is taken at the corner's own cap_cmim and at -20% and +20%.
 
 * ---- Supplies and bias --------------------------------------------------------
 vdda    vdda  0     {vdd}
@@ -18,8 +19,13 @@ vlow    low   0     0
 vhigh   high  0     {vdd}
 
 * ---- Hold nodes ---------------------------------------------------------------
-vgpr    gpr   vcm   0.25
-vgnr    gnr   vcm   -0.25
+* dhalf is replaced by half of the corner's dV = (Ib2p + Ib2n)*T1/C_T, found
+* from the currents below and one unit capacitor.
+.param  dhalf = 0.25
+vgpr    gpr   vcm   {dhalf}
+vgnr    gnr   vcm   {-dhalf}
+xcunit  cunit 0     cap_cmim     w=20u l=20u
+vcunit  cunit 0     dc 0 ac 1
 
 * ---- Triode array ------------------------------------------------------------
 * The whole array, so the replica pair is the drawn one. The filter's gates sit
@@ -63,12 +69,14 @@ xgm6    vdda  0     dp6   dn6   hold  hold  vprog vbpff vbpff vbn   vbp   gm_uni
 
 * ---- Local current reference --------------------------------------------------
 xrefs   nref  vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u
-xrefd   nref  nref  0     0     sg13_hv_nmos w=6u   l=8u  ng=3
-xib1    x     nref  0     0     sg13_hv_nmos w=24u  l=8u  ng=12
-xib2n   in2   nref  0     0     sg13_hv_nmos w=2u   l=8u
-xib2r   pref  nref  0     0     sg13_hv_nmos w=2u   l=8u
-xpref   pref  pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u
-xib2p   ip2   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u
+xrefd   nref  nref  0     0     sg13_hv_nmos w=24u  l=32u ng=12
+xib1    x     nref  0     0     sg13_hv_nmos w=96u  l=32u ng=48
+xib2n   in2m  nref  0     0     sg13_hv_nmos w=8u   l=32u ng=4
+xib2r   pref  nref  0     0     sg13_hv_nmos w=8u   l=32u ng=4
+xpref   pref  pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4
+xib2p   ip2m  pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4
+vmib2n  in2   in2m  0
+vmib2p  ip2m  ip2   0
 xstp0   ip2   vcm   high  low   vdda  0     tgate
 xstn0   in2   vcm   high  low   vdda  0     tgate
 
@@ -79,13 +87,13 @@ xmm2    cm2   rp    vdda  vdda  sg13_hv_pmos w=160u l=3u  ng=16
 xmc1    rp    vcasm cm1   vdda  sg13_hv_pmos w=40u  l=1u  ng=4
 xmc2    x     vcasm cm2   vdda  sg13_hv_pmos w=40u  l=1u  ng=4
 xcasd   vcasm vcasm vdda  vdda  sg13_hv_pmos w=2u   l=4u
-xcass   vcasm nref  0     0     sg13_hv_nmos w=2u   l=8u
+xcass   vcasm nref  0     0     sg13_hv_nmos w=8u   l=32u ng=4
 
 * ---- Integrator ---------------------------------------------------------------
 * The amplifier is opened at its inverting input for its local loop through C_I.
 vprba   x     xin   dc 0 ac 0
 iprba   0     x     dc 0 ac 0
-xrvf    vcm   vcmf  0           rhigh        w=0.5u l=154u
+xrvf    vcm   vcmf  0           rhigh        w=0.5u l=340u
 xcvf    vcmf  0     cap_cmim w=20u l=20u
 xota    vdda  0     vcmf  xin   oo    vbn   vbp   ota_fc
 xout1   oo    vtune high  low   vdda  0     tgate
@@ -135,14 +143,14 @@ xfss    vfb   vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u
 cvac    vprog 0     1e-18
 
 * ---- vprog clamp --------------------------------------------------------------
-xclr    vcl   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u
-xclrr   vcl   0     0           rppd         w=0.5u l=288u
-xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=16u  l=8u  ng=2
+xclr    vcl   pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4
+xclrr   vcl   0     0           rppd         w=0.5u l=331u
+xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=64u  l=32u ng=8
 xcla    0     vprog ctl   ctl   sg13_hv_pmos w=10u  l=1u
 xclb    cmr   vcl   ctl   ctl   sg13_hv_pmos w=10u  l=1u
 xcld    cmr   cmr   0     0     sg13_hv_nmos w=2u   l=2u
-xclk    cmr   nref  0     0     sg13_hv_nmos w=2u   l=8u
-xclm    vtune cmr   0     0     sg13_hv_nmos w=8u   l=2u  ng=4
+xclk    cmr   nref  0     0     sg13_hv_nmos w=8u   l=32u ng=4
+xclm    vtune cmr   0     0     sg13_hv_nmos w=32u  l=2u  ng=16
 
 * ---- Starting point -----------------------------------------------------------
 * The loop has near 125 dB of DC gain, so Newton's method finds its operating
@@ -163,17 +171,62 @@ set wr_singlescale
 set wr_vecnames=false
 option noinit
 
+* ---- Capacitor points ---------------------------------------------------------
+* The corner's own cap_carea is found from the unit capacitor measured at all
+* three points, so that it can be restored for the last one.
+alter rhelp = 1
+alter rhx = 1
+ac lin 1 1meg 1meg
+let cunit = abs(imag(i(vcunit)))/(2*pi*1meg)
+set cunit_own = "$&cunit"
+set gain_min = 1000
+set index = 0
+foreach capname low high own
+  if $index = 0
+    alterparam cap_carea = 1.2e-15
+    set suffix = "_low"
+  end
+  if $index = 1
+    alterparam cap_carea = 1.8e-15
+    set suffix = "_high"
+  end
+  if $index = 2
+    let carea = 1.2e-15 + 0.6e-15*($cunit_own - $cunit_low)/($cunit_high - $cunit_low)
+    set carea_own = "$&carea"
+    alterparam cap_carea = $carea_own
+    set suffix = ""
+  end
+  alterparam vtset = 1.0
+  alterparam xset = 1.5
+  reset
+  let next = $index + 1
+  set index = "$&next"
+
 * ---- Lock point ---------------------------------------------------------------
-* Secant search for the vtune at which the replica balances Ib1 with X at vcm
+* dV from this point's currents and capacitor, then a secant search for the
+* vtune at which the replica balances Ib1 with X at vcm
+alter rhelp = 1
+alter rhx = 1
+ac lin 1 1meg 1meg
+let cunit = abs(imag(i(vcunit)))/(2*pi*1meg)
+set cunit_now = "$&cunit"
+set cunit_{$capname} = "$&cunit"
+op
+let dhalf_now = (i(vmib2n) + i(vmib2p))*500n/(11*$cunit_now)/2
+set dhalf_set = "$&dhalf_now"
+alterparam dhalf = $dhalf_set
+reset
 alter rhelp = 1
 alter rhx = 1
 op
+let delta_mv = 2000*$dhalf_set
+echo "delta_v_{$capname}_mv = $&delta_mv"
 set vt_old = "$&v(vtune0)"
 alter vhelp dc = $vt_old
 op
 set err_old = "$&i(vhx)"
 let preset_error_ua = 1e6*i(vhx)
-echo "preset_error_ua = $&preset_error_ua"
+echo "preset_error_{$capname}_ua = $&preset_error_ua"
 let guess = $vt_old + 0.05
 set vt_new = "$&guess"
 set searching = 1
@@ -199,11 +252,10 @@ reset
 
 * ---- Working point ------------------------------------------------------------
 op
-echo "vcm_v = $&v(vcm)"
-echo "vtune_v = $&v(vtune)"
-echo "vprog_v = $&v(vprog)"
+echo "vtune_{$capname}_v = $&v(vtune)"
+echo "vprog_{$capname}_v = $&v(vprog)"
 let x_offset_mv = 1000*(v(x) - v(vcm))
-echo "x_offset_mv = $&x_offset_mv"
+echo "x_offset_{$capname}_mv = $&x_offset_mv"
 
 * ---- Amplifier gain at 1 Hz -------------------------------------------------
 * The loop is opened at the amplifier input, so the output sits at its working
@@ -211,7 +263,10 @@ echo "x_offset_mv = $&x_offset_mv"
 alter @vprba[acmag] = 1
 ac lin 1 1 1
 let gain_db = db(v(oo)/(v(vcmf) - v(xin)))
-echo "gain_db = $&gain_db"
+echo "gain_db_{$capname} = $&gain_db"
+if gain_db < $gain_min
+  set gain_min = "$&gain_db"
+end
 
 * ---- Integrator's local loop ---------------------------------------------------
 * vprog is grounded through 1 F, which leaves the replica path 170 dB down at
@@ -226,7 +281,7 @@ alter @vprba[acmag] = 0
 alter @iprba[acmag] = 1
 ac dec 40 10k 1g
 let t = -1/(1 - 1/(2*({$vplot}.ix*v(x) - {$vplot}.vx*i(vprba)) + {$vplot}.vx + i(vprba)))
-wrdata loopgain_integrator.dat t
+wrdata loopgain_integrator{$suffix}.dat t
 alter @iprba[acmag] = 0
 alter @cvac[capacitance] = 1e-18
 
@@ -240,7 +295,11 @@ alter @vprbf[acmag] = 0
 alter @iprbf[acmag] = 1
 ac dec 40 1 1g
 let t = -1/(1 - 1/(2*({$vplot}.ix*v(fl) - {$vplot}.vx*i(vprbf)) + {$vplot}.vx + i(vprbf)))
-wrdata loopgain_tuning.dat t
+wrdata loopgain_tuning{$suffix}.dat t
 alter @iprbf[acmag] = 0
+end
+
+* Worst over the three points
+echo "gain_db = $gain_min"
 .endc
 .end

@@ -48,4 +48,11 @@ xst0    vtune0 vbp  vdda  vdda  sg13_hv_pmos w=6u  l=2u            $ one PMOS un
 xdt0    vtune0 vtune0 st0 vss   sg13_hv_nmos w=20u l=1u            $ same as the follower
 xrt0    st0   vss   vss         rppd         w=1u  l=75u           $ 0.2 V at 10 uA
 
+* ---- Estimated wiring --------------------------------------------------------
+cw_vref   vref   vss   3f                                         $ source, resistor, buffer gate
+cw_vth    vth    vss   2f                                         $ diode and resistor
+cw_btail  btail  vss   3f                                         $ three sources
+cw_bm     bm     vss   3f                                         $ three gates, two drains
+cw_st0    st0    vss   2f                                         $ source and resistor
+
 .ends bias

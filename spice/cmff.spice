@@ -12,4 +12,8 @@ xbst    vdda  vss   dr    vprog vc    vbp   regcas
 * ---- Mirror diode -------------------------------------------------------------
 xdiode  vbpff vbpff vdda  vdda  sg13_hv_pmos w=72u l=4u  ng=6      $ six fingers against five in each unit
 
+* ---- Estimated wiring --------------------------------------------------------
+cw_dr     dr     vss   5f                                         $ triode drain, cascode source, booster sense
+cw_vc     vc     vss   3f                                         $ booster output and cascode gate
+
 .ends cmff

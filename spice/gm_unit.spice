@@ -19,4 +19,8 @@ xbstn   vdda  vss   dn    vprog vcn   vbp   regcas
 xmainn  outn  vbpff vdda  vdda  sg13_hv_pmos w=60u l=4u  ng=5
 xtrimn  outn  vcmfb vdda  vdda  sg13_hv_pmos w=4u  l=1.5u
 
+* ---- Estimated wiring --------------------------------------------------------
+cw_vcp    vcp    vss   3f                                         $ booster output and cascode gate
+cw_vcn    vcn    vss   3f
+
 .ends gm_unit

@@ -27,4 +27,13 @@ xmir2   sn2   mir   vss   vss   sg13_hv_nmos w=12u l=2u  ng=3
 xbcp    vcp   vcp   vdda  vdda  sg13_hv_pmos w=2u  l=2u            $ narrow diode, sets vcp about 1.4 V below vdda
 xbcs    vcp   vbn   vss   vss   sg13_hv_nmos w=2u  l=2u            $ one bias unit
 
+* ---- Estimated wiring --------------------------------------------------------
+cw_tail   tail   vss   3f                                         $ three sources
+cw_fp     fp     vss   3f                                         $ fold point
+cw_fn     fn     vss   3f
+cw_mir    mir    vss   5f                                         $ four gates, two drains
+cw_sn1    sn1    vss   2f                                         $ one drain, one source
+cw_sn2    sn2    vss   2f
+cw_vcp    vcp    vss   3f                                         $ three gates, two drains
+
 .ends ota_fc

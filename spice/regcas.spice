@@ -22,4 +22,8 @@ xmiro   out   mir   vss   vss   sg13_hv_nmos w=4u  l=8u
 * ---- Compensation -------------------------------------------------------------
 xcomp   out   vss               cap_cmim     w=14u l=14u           $ 0.3 pF, dominant pole with the cascode gate
 
+* ---- Estimated wiring --------------------------------------------------------
+cw_tail   tail   vss   3f                                         $ three drains and sources
+cw_mir    mir    vss   3f                                         $ three gates, two drains
+
 .ends regcas

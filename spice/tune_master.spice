@@ -147,12 +147,37 @@ xfss    vfb   vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u           $ one PMOS un
 * it the subthreshold share of xclb, times 16, loads vtune in normal operation
 * and costs the amplifier nearly 60 dB of gain at ff_hot.
 xclr    vcl   pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4     $ 3.33 uA
-xclrr   vcl   vss   vss         rppd         w=0.5u l=288u         $ 150 kOhm, 0.5 V
+xclrr   vcl   vss   vss         rppd         w=0.5u l=331u         $ 172 kOhm, 0.57 V, clear of 0.42 V at ff_hot and +20% C
 xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=64u  l=32u ng=8     $ 6.67 uA
 xcla    vss   vprog ctl   ctl   sg13_hv_pmos w=10u  l=1u
 xclb    cmr   vcl   ctl   ctl   sg13_hv_pmos w=10u  l=1u
 xclk    cmr   nref  vss   vss   sg13_hv_nmos w=8u   l=32u ng=4     $ 3.33 uA dead zone
 xcld    cmr   cmr   vss   vss   sg13_hv_nmos w=2u   l=2u
 xclm    vtune cmr   vss   vss   sg13_hv_nmos w=32u  l=2u  ng=16    $ 16 fingers of xcld, 53 uA against the amplifier's 30 uA
+
+* ---- Estimated wiring --------------------------------------------------------
+cw_nref   nref   vss   10f                                        $ long gate line to every NMOS copy
+cw_pref   pref   vss   5f                                         $ five gates, two drains
+cw_in2    in2    vss   3f                                         $ source drain and two switches
+cw_ip2    ip2    vss   3f
+cw_ta     ta     vss   10f                                        $ eleven capacitors and three switches
+cw_tb     tb     vss   10f
+cw_hrp    hrp    vss   2f                                         $ two switches
+cw_hrn    hrn    vss   2f
+cw_rp     rp     vss   5f                                         $ replica output, mirror gates
+cw_cm1    cm1    vss   2f                                         $ one drain, one source
+cw_cm2    cm2    vss   2f
+cw_vcasm  vcasm  vss   3f                                         $ three gates, two drains
+cw_x      x      vss   5f                                         $ replica, Ib1, mirror, amplifier, two switches
+cw_vcmf   vcmf   vss   2f                                         $ resistor, capacitor, one gate
+cw_oo     oo     vss   3f                                         $ amplifier output, three switches
+cw_ci     ci     vss   3f                                         $ three switches and resistor
+cw_cz     cz     vss   10f                                        $ resistor and ten capacitors
+cw_lz     lz     vss   10f                                        $ ten capacitors, resistor, switch
+cw_fg     fg     vss   2f                                         $ resistor and follower gate
+cw_vfb    vfb    vss   3f                                         $ two gates, two drains
+cw_vcl    vcl    vss   3f                                         $ source, resistor, gate
+cw_ctl    ctl    vss   3f                                         $ pair sources and bodies
+cw_cmr    cmr    vss   5f                                         $ diode, dead-zone sink, 16 mirror gates
 
 .ends tune_master
