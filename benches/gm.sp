@@ -101,6 +101,7 @@ option noinit
 * point finds its tuned vprog again.
 set vp_min = 10
 set vp_max = 0
+set search_failed = 0
 set index = 0
 foreach capname own low high
   if $index = 1
@@ -152,9 +153,13 @@ foreach capname own low high
       end
     end
   end
+  * A unit that does not regulate has no tuned point. The loop gain is then
+  * still read at 0.20 V, and the margins are left unprinted, so that their
+  * rows fail as not measured.
   if $searching = 1
     echo "gm.sp: no tuned vprog found at capacitor point $capname"
-    quit 1
+    set vp_new = 0.20
+    set search_failed = 1
   end
   alter vprog dc = $vp_new
   let vp_tuned = $vp_new
@@ -307,7 +312,9 @@ echo "sat_mainp_mv = $&sat_mainp_mv"
 * Worst over the whole span above
 let sat_min_mv = $satmin*1000
 let triode_min_mv = $trimin*1000
-echo "sat_min_mv = $&sat_min_mv"
-echo "triode_min_mv = $&triode_min_mv"
+if $search_failed = 0
+  echo "sat_min_mv = $&sat_min_mv"
+  echo "triode_min_mv = $&triode_min_mv"
+end
 .endc
 .end
