@@ -58,6 +58,13 @@ top: deps all
 	$(PYTHON) scripts/plot_top.py $(TOP_RUN)/top_wave.dat -o doc/top_tt.png \
 	  --title "top bench, tt, schematic: differential output and spectrum"
 
+# ---- vprog clamp from the rail, outside CI ---------------------------------------
+.PHONY: clamp
+clamp: all
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim benches/clamp.toml clamp --corner $$corner || exit 1; \
+	done
+
 # ---- Housekeeping ------------------------------------------------------------
 clean:
 	rm -rf $(BUILD)

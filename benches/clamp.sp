@@ -3,10 +3,11 @@ clamp bench: tuning master started with vtune at the rail
 * clamp.sp  vprog clamp against the integrator, vtune from the rail
 * ==============================================================================
 
-* The master of the tune bench with no preset: pre stays low, vtune starts at
-* vdda and both hold capacitors at 0 V. The replica then carries no signal, X
-* falls and the amplifier drives vtune up with its whole output current for
-* the first cycles, so only the clamp can hold vprog down.
+* The master of the tune bench with no preset: pre stays low, vtune is held at
+* vdda by a bench switch until 2 us, and the hold capacitors start near 0 V.
+* The replica then carries no signal, X falls and the amplifier drives vtune
+* up with its whole output current until the hold pair has charged, so only
+* the clamp can bring vprog down.
 
 .include ../spice/tune_master.spice
 
@@ -79,20 +80,27 @@ xgm4    vdda  0     dp4   dn4   hold  hold  vprog vbpff vbpff vbn   vbp   gm_uni
 xgm5    vdda  0     dp5   dn5   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
 xgm6    vdda  0     dp6   dn6   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
 
-.ic v(vtune)={vdd} v(gpr)=0 v(gnr)=0
+* ---- Start at the rail -----------------------------------------------------------
+vrail   rail  0     {vdd}
+vrel    rel   0     pwl(0 3 2u 3 2.01u 0)
+srail   vtune rail  rel   0     swrail
+.model  swrail sw vt=1.5 vh=0.2 ron=100 roff=1e12
 
 .control
 save v(vtune) v(vprog) v(gpr) v(gnr) v(vcm) v(xtune.x) v(xtune.oo)
 tran 10n 100u 0 10n
 
 * ---- Clamp ----------------------------------------------------------------------
-meas tran vprog_peak max v(vprog) from=0.2u to=100u
+* vprog at the rail, then where the clamp holds it against the amplifier
+meas tran vprog_rail find v(vprog) at=1.9u
+meas tran vtune_at_4u find v(vtune) at=4u
 meas tran vprog_at_4u find v(vprog) at=4u
+meas tran vprog_peak max v(vprog) from=3u to=100u
 meas tran vprog_at_20u find v(vprog) at=20u
-meas tran vtune_min min v(vtune) from=0.2u to=100u
 meas tran vtune_end find v(vtune) at=99u
 meas tran vprog_end find v(vprog) at=99u
-meas tran vtune_end_late find v(vtune) at=100u
+echo "vprog_rail_v = $&vprog_rail"
+echo "vtune_at_4u_v = $&vtune_at_4u"
 let vprog_peak_v = vprog_peak
 let vprog_end_v = vprog_end
 let vtune_end_v = vtune_end
