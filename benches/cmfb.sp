@@ -17,7 +17,8 @@ ecopy   vcmc  0     vcm   0     1
 
 * ---- Tuning currents of the master ---------------------------------------------
 * As in the gm bench: Ib1, both halves of Ib2 and one unit capacitor give the
-* tuned condition g_dev*dV = Ib1 of the replica pair in the array.
+* tuned condition g_dev*dV = Ib1 of the replica pair in the array. The
+* currents are taken once, since cap_carea does not move them.
 xrefs   nref  vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u
 xrefd   nref  nref  0     0     sg13_hv_nmos w=24u  l=32u ng=12
 xib1    dib1  nref  0     0     sg13_hv_nmos w=96u  l=32u ng=48
@@ -100,6 +101,10 @@ set cunit_own = "$&cunit"
 op
 set vcm_found = "$&v(vcm)"
 alterparam vcmset = $vcm_found
+let ib1 = i(vmib1)
+let ib2 = i(vmib2n) + i(vmib2p)
+set ib1_now = "$&ib1"
+set ib2_now = "$&ib2"
 
 set index = 0
 foreach capname low high own
@@ -125,42 +130,23 @@ foreach capname low high own
   let cunit = abs(imag(i(vcunit)))/(2*pi*1meg)
   set cunit_now = "$&cunit"
   set cunit_{$capname} = "$&cunit"
-  op
-  let ib1 = i(vmib1)
-  let delta = (i(vmib2n) + i(vmib2p))*500n/(11*$cunit_now)
-  set ib1_now = "$&ib1"
+  let delta = $ib2_now*500n/(11*$cunit_now)
   let half = delta/2
   alter vgpr dc = half
   let half = -delta/2
   alter vgnr dc = half
 
-  * Secant search for the tuned vprog: i(p) - i(n) = Ib1
-  alter vprog dc = 0.20
-  op
-  set vp_old = 0.20
+  * Tuned vprog from one sweep: i(p) - i(n) = Ib1. Every operating point of
+  * the ladder falls back to a transient one, so a sweep, which starts each
+  * point from the last, is far cheaper than a search of single points.
+  dc vprog 0.08 0.5 0.004
   let err = i(vdnr) - i(vdpr) - $ib1_now
-  set err_old = "$&err"
-  set vp_new = 0.22
-  set searching = 1
-  repeat 12
-    if $searching = 1
-      alter vprog dc = $vp_new
-      op
-      let err = i(vdnr) - i(vdpr) - $ib1_now
-      let slope = (err - $err_old)/($vp_new - $vp_old)
-      let guess = $vp_new - err/slope
-      set vp_old = $vp_new
-      set err_old = "$&err"
-      set vp_new = "$&guess"
-      if abs(guess - $vp_old) < 1e-6
-        set searching = 0
-      end
-    end
-  end
-  if $searching = 1
+  meas dc vp_cross find v(vprog) when err=0
+  if vp_cross < 0.09
     echo "cmfb.sp: no tuned vprog found at capacitor point $capname"
     quit 1
   end
+  set vp_new = "$&vp_cross"
   alter vprog dc = $vp_new
   echo "vprog_tuned_{$capname}_v = $vp_new"
 
