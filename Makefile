@@ -84,6 +84,13 @@ settle: all
 	  $(SIGNOFF) sim benches/settle.toml settle --corner $$corner || exit 1; \
 	done
 
+# ---- vprog clamp from the rail, outside CI ---------------------------------------
+.PHONY: clamp
+clamp: all
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim benches/clamp.toml clamp --corner $$corner || exit 1; \
+	done
+
 # ---- Housekeeping ------------------------------------------------------------
 clean:
 	rm -rf $(BUILD)

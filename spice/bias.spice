@@ -15,9 +15,10 @@ xcbp1   vbp   vdda              cap_cmim     w=20u l=20u
 
 * ---- Common-mode reference ----------------------------------------------------
 * vref is one V_GS near threshold plus a drop of 10 uA on rppd, so vcm follows
-* the hv NMOS threshold with about 0.9 V of overdrive above it.
+* the hv NMOS threshold with about 1 V of overdrive above it. The drop holds
+* 0.1 V of triode margin at ff_hot with the +20% C vprog and 0.42 V of swing.
 xsref   vref  vbp   vdda  vdda  sg13_hv_pmos w=6u  l=2u            $ one PMOS unit
-xrsh    vref  vth   vss         rppd         w=1u  l=300u          $ 0.8 V at 10 uA
+xrsh    vref  vth   vss         rppd         w=1u  l=330u          $ 0.88 V at 10 uA
 xdth    vth   vth   vss   vss   sg13_hv_nmos w=20u l=2u            $ wide, V_GS close to V_T
 xcref   vref  vss               cap_cmim     w=20u l=20u
 
@@ -46,5 +47,12 @@ xcm9    vcm   vss               cap_cmim     w=20u l=20u
 xst0    vtune0 vbp  vdda  vdda  sg13_hv_pmos w=6u  l=2u            $ one PMOS unit
 xdt0    vtune0 vtune0 st0 vss   sg13_hv_nmos w=20u l=1u            $ same as the follower
 xrt0    st0   vss   vss         rppd         w=1u  l=75u           $ 0.2 V at 10 uA
+
+* ---- Estimated wiring --------------------------------------------------------
+cw_vref   vref   vss   3f                                         $ source, resistor, buffer gate
+cw_vth    vth    vss   2f                                         $ diode and resistor
+cw_btail  btail  vss   3f                                         $ three sources
+cw_bm     bm     vss   3f                                         $ three gates, two drains
+cw_st0    st0    vss   2f                                         $ source and resistor
 
 .ends bias

@@ -9,15 +9,15 @@
 + pre preb gpr gnr dpr dnr vtune vprog
 
 * ---- Local current reference --------------------------------------------------
-* Ib1 and Ib2 come from one diode of long fingers, so their ratio is set by
-* finger count alone.
+* Every NMOS copy of nref is built of the same 2u/32u finger, and the PMOS copies
+* of pref of the same 8u/32u finger, so each ratio is set by finger count alone.
 xrefs   nref  vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u           $ one PMOS unit, 10 uA
-xrefd   nref  nref  vss   vss   sg13_hv_nmos w=6u   l=8u  ng=3     $ 3.33 uA a finger, long for matching
-xib1    x     nref  vss   vss   sg13_hv_nmos w=24u  l=8u  ng=12    $ Ib1 = 40 uA
-xib2n   in2   nref  vss   vss   sg13_hv_nmos w=2u   l=8u           $ Ib2 = 3.33 uA, sink side
-xib2r   pref  nref  vss   vss   sg13_hv_nmos w=2u   l=8u
-xpref   pref  pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u
-xib2p   ip2   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u           $ Ib2 = 3.33 uA, source side
+xrefd   nref  nref  vss   vss   sg13_hv_nmos w=24u  l=32u ng=12    $ 0.83 uA a finger
+xib1    x     nref  vss   vss   sg13_hv_nmos w=96u  l=32u ng=48    $ Ib1 = 40 uA
+xib2n   in2   nref  vss   vss   sg13_hv_nmos w=8u   l=32u ng=4     $ Ib2 = 3.33 uA, 256 um2 for 0.3% matching
+xib2r   pref  nref  vss   vss   sg13_hv_nmos w=8u   l=32u ng=4
+xpref   pref  pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4
+xib2p   ip2   pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4     $ Ib2 = 3.33 uA, source side
 
 * ---- Timing capacitor pair ----------------------------------------------------
 * Ib2 is parked on vcm outside ph1, so its sources stay saturated and their
@@ -78,7 +78,7 @@ xmm2    cm2   rp    vdda  vdda  sg13_hv_pmos w=160u l=3u  ng=16
 xmc1    rp    vcasm cm1   vdda  sg13_hv_pmos w=40u  l=1u  ng=4     $ holds both mirror drains at one V_SD
 xmc2    x     vcasm cm2   vdda  sg13_hv_pmos w=40u  l=1u  ng=4
 xcasd   vcasm vcasm vdda  vdda  sg13_hv_pmos w=2u   l=4u           $ narrow diode, about 0.35 V above the mirror's V_SG
-xcass   vcasm nref  vss   vss   sg13_hv_nmos w=2u   l=8u
+xcass   vcasm nref  vss   vss   sg13_hv_nmos w=8u   l=32u ng=4
 
 * ---- Integrator ---------------------------------------------------------------
 * xrz and the switches in series with C_I exceed 1/gm of the amplifier (10 kOhm),
@@ -87,7 +87,7 @@ xcass   vcasm nref  vss   vss   sg13_hv_nmos w=2u   l=8u
 * the amplifier's own loop through C_I. The reference input takes vcm through
 * a 270 kHz lowpass, because the ph3 reset of C_T kicks vcm and the kick would
 * reach vtune as ripple.
-xrvf    vcm   vcmf  vss         rhigh        w=0.5u l=154u         $ 1 MOhm
+xrvf    vcm   vcmf  vss         rhigh        w=0.5u l=340u         $ 1.0 MOhm on the effective width of 0.46 um
 xcvf    vcmf  vss   cap_cmim w=20u l=20u
 xota    vdda  vss   vcmf  x     oo    vbn   vbp   ota_fc
 xout1   oo    vtune preb  pre   vdda  vss   tgate
@@ -141,18 +141,43 @@ xfsd    vfb   vfb   vss   vss   sg13_hv_nmos w=20u  l=1u
 xfss    vfb   vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u           $ one PMOS unit, 10 uA
 
 * ---- vprog clamp --------------------------------------------------------------
-* Past 0.5 V the pair steers its tail into a mirror that pulls vtune down
+* Past vcl (0.57 V) the pair steers its tail into a mirror that pulls vtune down
 * harder than the amplifier can pull it up. xclk sinks half the tail ahead of
 * the mirror diode, so the mirror stays dead until vprog reaches vcl. Without
 * it the subthreshold share of xclb, times 16, loads vtune in normal operation
 * and costs the amplifier nearly 60 dB of gain at ff_hot.
-xclr    vcl   pref  vdda  vdda  sg13_hv_pmos w=8u   l=8u           $ 3.33 uA
-xclrr   vcl   vss   vss         rppd         w=0.5u l=288u         $ 150 kOhm, 0.5 V
-xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=16u  l=8u  ng=2     $ 6.67 uA
+xclr    vcl   pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4     $ 3.33 uA
+xclrr   vcl   vss   vss         rppd         w=0.5u l=331u         $ 172 kOhm, 0.57 V, clear of the 0.42 V that ff_hot needs
+xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=64u  l=32u ng=8     $ 6.67 uA
 xcla    vss   vprog ctl   ctl   sg13_hv_pmos w=10u  l=1u
 xclb    cmr   vcl   ctl   ctl   sg13_hv_pmos w=10u  l=1u
-xclk    cmr   nref  vss   vss   sg13_hv_nmos w=2u   l=8u           $ 3.33 uA dead zone
+xclk    cmr   nref  vss   vss   sg13_hv_nmos w=8u   l=32u ng=4     $ 3.33 uA dead zone
 xcld    cmr   cmr   vss   vss   sg13_hv_nmos w=2u   l=2u
-xclm    vtune cmr   vss   vss   sg13_hv_nmos w=8u   l=2u  ng=4     $ 53 uA at full steer, beats the amplifier's 10 uA
+xclm    vtune cmr   vss   vss   sg13_hv_nmos w=32u  l=2u  ng=16    $ 16 fingers of xcld, 53 uA against the amplifier's 30 uA
+
+* ---- Estimated wiring --------------------------------------------------------
+cw_nref   nref   vss   10f                                        $ long gate line to every NMOS copy
+cw_pref   pref   vss   5f                                         $ five gates, two drains
+cw_in2    in2    vss   3f                                         $ source drain and two switches
+cw_ip2    ip2    vss   3f
+cw_ta     ta     vss   10f                                        $ eleven capacitors and three switches
+cw_tb     tb     vss   10f
+cw_hrp    hrp    vss   2f                                         $ two switches
+cw_hrn    hrn    vss   2f
+cw_rp     rp     vss   5f                                         $ replica output, mirror gates
+cw_cm1    cm1    vss   2f                                         $ one drain, one source
+cw_cm2    cm2    vss   2f
+cw_vcasm  vcasm  vss   3f                                         $ three gates, two drains
+cw_x      x      vss   5f                                         $ replica, Ib1, mirror, amplifier, two switches
+cw_vcmf   vcmf   vss   2f                                         $ resistor, capacitor, one gate
+cw_oo     oo     vss   3f                                         $ amplifier output, three switches
+cw_ci     ci     vss   3f                                         $ three switches and resistor
+cw_cz     cz     vss   10f                                        $ resistor and ten capacitors
+cw_lz     lz     vss   10f                                        $ ten capacitors, resistor, switch
+cw_fg     fg     vss   2f                                         $ resistor and follower gate
+cw_vfb    vfb    vss   3f                                         $ two gates, two drains
+cw_vcl    vcl    vss   3f                                         $ source, resistor, gate
+cw_ctl    ctl    vss   3f                                         $ pair sources and bodies
+cw_cmr    cmr    vss   5f                                         $ diode, dead-zone sink, 16 mirror gates
 
 .ends tune_master
