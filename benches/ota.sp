@@ -34,24 +34,6 @@ xarray  vcm   vcm   dp1a  dn1a  vcm   vcm   dp1b  dn1b  vcm   vcm   dp1c  dn1c
 +       vcm   vcm   dp2   dn2   vcm   vcm   dp3   dn3   vcm   vcm   dp4   dn4
 +       vcm   vcm   dp5   dn5   vcm   vcm   dp6   dn6   gpr   gnr   dpr   dnr   0
 +       gm_array
-cw_dp1a dp1a  0     20f
-cw_dn1a dn1a  0     20f
-cw_dp1b dp1b  0     20f
-cw_dn1b dn1b  0     20f
-cw_dp1c dp1c  0     20f
-cw_dn1c dn1c  0     20f
-cw_dp2  dp2   0     20f
-cw_dn2  dn2   0     20f
-cw_dp3  dp3   0     20f
-cw_dn3  dn3   0     20f
-cw_dp4  dp4   0     20f
-cw_dn4  dn4   0     20f
-cw_dp5  dp5   0     20f
-cw_dn5  dn5   0     20f
-cw_dp6  dp6   0     20f
-cw_dn6  dn6   0     20f
-cw_dpr  dpr   0     20f
-cw_dnr  dnr   0     20f
 
 * ---- Filter units and cmff, the load of vprog ---------------------------------
 * Their outputs are held at a copy of vcm, which removes the ladder and its

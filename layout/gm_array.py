@@ -10,9 +10,9 @@ import pya
 # Total width of every device in um. Each device is drawn as two fingers of
 # half this width, so a new value must halve onto the 10 nm grid.
 DEVICE_W = {
-    "p1a": 10.0,  "n1a": 10.0,
-    "p1b": 10.0,  "n1b": 10.0,
-    "p1c": 10.0,  "n1c": 10.0,
+    "p1a": 10.7,  "n1a": 10.7,
+    "p1b": 10.7,  "n1b": 10.7,
+    "p1c": 10.7,  "n1c": 10.7,
     "p2":  10.0,  "n2":  10.0,
     "p3":  10.0,  "n3":  10.0,
     "p4":  10.0,  "n4":  10.0,

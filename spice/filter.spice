@@ -15,11 +15,12 @@ xarray  inp   inn   dp1a  dn1a  inp   inn   dp1b  dn1b  inp   inn   dp1c  dn1c
 xcmff   vdda  vss   vcm   vprog vbpff vbp   cmff
 
 * ---- Units --------------------------------------------------------------------
+* Gm1's triode devices are 7% wider, for the gain, so their main sources are too.
 * Every unit inverts a side. Gm4 and Gm5 cross their outputs: Gm4 closes the
 * node 1 and node 2 loop with negative feedback, Gm5 puts outp in phase with inp.
-xgm1a   vdda  vss   dp1a  dn1a  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit
-xgm1b   vdda  vss   dp1b  dn1b  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit
-xgm1c   vdda  vss   dp1c  dn1c  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit
+xgm1a   vdda  vss   dp1a  dn1a  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u
+xgm1b   vdda  vss   dp1b  dn1b  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u
+xgm1c   vdda  vss   dp1c  dn1c  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u
 xgm2    vdda  vss   dp2   dn2   n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit
 xgm3    vdda  vss   dp3   dn3   n2p   n2n   vprog vbpff cmi2  vbn   vbp   gm_unit
 xgm4    vdda  vss   dp4   dn4   n1n   n1p   vprog vbpff cmi1  vbn   vbp   gm_unit
@@ -158,38 +159,7 @@ xcg3n2  outn  vss             cap_cmim     w=20u l=20u
 xcg3n3  outn  vss             cap_cmim     w=20u l=20u
 
 * ---- Estimated wiring ----------------------------------------------------------
-* Estimated wire loads of the array's nets. They go once gm_array is drawn and
-* extracted.
-cw_dp1a  dp1a  vss   20f
-cw_dn1a  dn1a  vss   20f
-cw_dp1b  dp1b  vss   20f
-cw_dn1b  dn1b  vss   20f
-cw_dp1c  dp1c  vss   20f
-cw_dn1c  dn1c  vss   20f
-cw_dp2   dp2   vss   20f
-cw_dn2   dn2   vss   20f
-cw_dp3   dp3   vss   20f
-cw_dn3   dn3   vss   20f
-cw_dp4   dp4   vss   20f
-cw_dn4   dn4   vss   20f
-cw_dp5   dp5   vss   20f
-cw_dn5   dn5   vss   20f
-cw_dp6   dp6   vss   20f
-cw_dn6   dn6   vss   20f
-cw_dpr   dpr   vss   20f
-cw_dnr   dnr   vss   20f
-cw_ginp  inp   vss   30f
-cw_ginn  inn   vss   30f
-cw_gn1p  n1p   vss   20f
-cw_gn1n  n1n   vss   20f
-cw_gn2p  n2p   vss   20f
-cw_gn2n  n2n   vss   20f
-cw_goutp outp  vss   10f
-cw_goutn outn  vss   10f
-cw_ggpr  gpr   vss   10f
-cw_ggnr  gnr   vss   10f
-
-* Estimated wire load of the other nets of the ladder.
+* The array's own nets come from its extraction.
 cw_vbpff vbpff vss   20f                                        $ cmff to the eight units across the array
 
 .ends filter
