@@ -16,7 +16,7 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_IHP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TOP_RUN     := build/signoff/lpf.sim.top/spec/top/tt
 
-.PHONY: all spice netlist xspice deps test top layout layout-plot settle clean
+.PHONY: all spice netlist xspice deps test top layout layout-plot settle crossings presets clean
 
 all: netlist xspice
 
@@ -90,6 +90,19 @@ clamp: all
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim benches/clamp.toml clamp --corner $$corner || exit 1; \
 	done
+
+# ---- Crossing corners and late reset release, outside CI ----------------------
+CROSSINGS := ss_cold_high ff_hot_low tt_wcs tt_bcs ss_bcs ff_wcs
+
+crossings: all layout
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim -j 4 --out build/crossings/$$corner benches/sweeps.toml \
+	    ota gm cmfb phases ac --corner $$corner; \
+	done
+
+presets: all layout
+	$(SIGNOFF) sim -j 3 --out build/presets benches/sweeps.toml preset \
+	  --corner tt --at trelease=0,20u,60u
 
 # ---- Housekeeping ------------------------------------------------------------
 clean:

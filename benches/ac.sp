@@ -67,7 +67,9 @@ option reltol=1e-3 rshunt=1e12
 save v(vtune) v(tune_ready) v(carea) v(xcore.vprog) v(vcm) i(vdda) v(inp) v(inn) v(vdda) v(vddd)
 +    v(xcore.xfilter.n1p) v(xcore.xfilter.n1n) v(xcore.xfilter.n2p)
 +    v(xcore.xfilter.n2n) v(outp) v(outn)
-tran 10n 80u 0 20n
+* With a 20 ns step limit two of three decks at tt stopped at power-up with
+* "timestep too small" at iref. The top bench's 10 ns runs through.
+tran 10n 80u 0 10n
 
 * ---- Tuning from supply-up ---------------------------------------------------
 * Transient values are averages over the last tuning cycle (2 us) before the
@@ -118,7 +120,10 @@ set idda_tran     = $&idda_tran_ma
 * Newton fails on the whole IP at ff_hot, and the transient fallback runs the
 * PWL sources at their first value, which is 0 V. The sources are made flat at
 * their running values and the operating point is taken from a 40 us transient
-* with a 5 us supply ramp, long enough for the vprog lag network to settle.
+* with a 5 us supply ramp. Its steps are held to 10 ns, since with 100 ns it
+* stopped with "timestep too small". The vprog lag network is not quite
+* settled after 40 us (3 mV at tt with +20% C), so the held vtune is trimmed
+* once by the vprog error and the operating point is taken again.
 meas tran vdda_run find v(vdda) at=$&t_hold
 meas tran vddd_run find v(vddd) at=$&t_hold
 alter vhold dc = $vhold_value
@@ -128,7 +133,12 @@ alter @vdda[pwl] = [ 0 $&vdda_run 1u $&vdda_run ]
 alter @vddd[pwl] = [ 0 $&vddd_run 1u $&vddd_run ]
 alter @vrst[pwl] = [ 0 $&vddd_run 1u $&vddd_run ]
 alter @iref[pwl] = [ 0 10u 1u 10u ]
-optran 1 0 0 100n 40u 5u
+optran 1 0 0 10n 40u 5u
+op
+let vprog_first = v(xcore.vprog)
+let vtune_trim = $vhold_value + $vprog_tran - vprog_first
+set vhold_value = "$&vtune_trim"
+alter vhold dc = $vhold_value
 op
 let cm1_op = (v(xcore.xfilter.n1p) + v(xcore.xfilter.n1n)) / 2
 let cm2_op = (v(xcore.xfilter.n2p) + v(xcore.xfilter.n2n)) / 2
@@ -149,10 +159,12 @@ let vprog_op_err_mv = 1000 * (vprog_op - $vprog_tran)
 echo "vprog_op_err_mv = $&vprog_op_err_mv"
 
 * ---- Guard -------------------------------------------------------------------
-* A failed operating point falls back to ngspice's transient one, which runs
-* the PWL supplies at 0 V. No figure is printed then, so the rows fail.
+* An operating point away from the tuned one (a latched ladder, an unsettled
+* lag network) prints no figure, so the rows fail.
 let vprog_op_err_abs = abs(vprog_op_err_mv)
-if vprog_op_err_abs > 1
+let cm_op_err_mv = 1000 * max(max(abs(cm1_op - $cm1_tran), abs(cm2_op - $cm2_tran)), abs(cm3_op - $cm3_tran))
+echo "cm_op_err_mv = $&cm_op_err_mv"
+if (vprog_op_err_abs > 1) or (cm_op_err_mv > 10)
   echo "ac.sp: the held operating point is not the tuned one, no figures"
 else
 

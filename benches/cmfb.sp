@@ -90,6 +90,12 @@ set wr_singlescale
 set wr_vecnames=false
 option noinit
 
+* Newton, gmin and source stepping all fail on the whole ladder, and every
+* operating point ends in the transient one. Going there at once gives the
+* same point (within 3 uV at ss_cold) in a sixth of the time. A reset drops
+* the setting, so it follows every reset.
+optran 0 0 0 100n 10u 0
+
 * ---- Tuned point at each capacitor point ---------------------------------------
 * The corner's own cap_cmim first, then -20% and +20%, each at its own tuned
 * vprog. alterparam and reset bring every source back to its deck value. The
@@ -123,6 +129,7 @@ foreach capname low high own
     set suffix = ""
   end
   reset
+  optran 0 0 0 100n 10u 0
   let next = $index + 1
   set index = "$&next"
 

@@ -184,3 +184,233 @@ instead of 1 pF at iref, trtol 3, reltol 1e-4, a shunt of 10 GΩ, or no shunt. A
 small change of the step sequence removes is not a fault of those two cases alone, so none of
 these changes was kept. The cause is not found yet. The estimated loads on every other internal
 net (design review, R11) come next, and the ac rows stay open until then.
+
+1.11 Held operating point of the ac bench
+-----------------------------------------
+
+The .ac and .noise ran on an unpowered filter, because the supplies, iref and rst_n were PWL
+sources with no dc value (design review, R10). With dc values the plain operating point still
+failed. XSPICE flip-flops enter every operating point in their reset state, which asserts pre, and
+with pre asserted Newton did not converge even with nodesets of all 417 nodes taken from the
+transient. ngspice's transient fallback then ran the PWL sources at their first value, 0 V, and
+returned an unpowered circuit again.
+
+The bench now sets the logic's output bridges low for the held point, which is the state between
+ph3 and ph1 of every tuning cycle. The supplies are made flat at their running values and the point
+is taken from a 40 µs transient with a 5 µs supply ramp and steps of at most 10 ns (with 100 ns it
+stopped with "timestep too small" at tt with +20% C). After 40 µs the vprog lag network is still
+about 3 mV from its final value at tt with +20% C, so the held vtune is trimmed once by the vprog
+error and the point is taken again. Every run prints vprog, vcm, the three node common modes and
+i(vdda) against their averages over the last tuning cycle of the transient, and prints no figure
+when vprog differs by more than 1 mV or a common mode by more than 10 mV. i(vdda) differs by about
+0.15 mA, because the switch-isolated C_T and C_H nodes settle on leakage in the held point, which
+leaves the replica's output at a rail. The filter path does not see them.
+
+ngspice's integrated input noise read NaN at every nominal run. Without mismatch every common-mode
+device adds exactly nothing to the differential output, and the power-law integration takes the
+logarithm of zero. The bench integrates the squared spectrum itself.
+
+1.12 Power-up stops at iref
+---------------------------
+
+The ac decks that stopped at power-up with "timestep too small" at node iref (note 1.10) had a
+bench reference of a full 10 µA into an unpowered bias diode, which lifted iref and vbn to 1.05 V
+while vdda was at 0 V. iref now ramps with vdda. With the estimated loads of every block (design
+review, R11) the decks stopped again at clock edges, first with the XSPICE output bridges at
+0.2 ns edges and then, after the bridges were given 1 ns edges, with a step limit of 20 ns (two of
+three decks at tt, at 0.97 µs and 6.4 µs). The ac bench now uses the top bench's 10 ns limit, and
+both decks run through. A short between iref and vbn in place of xrbn did not remove the stop at
+tt with +20% C, so the resistor is not its cause. The stop is still a matter of the step sequence
+near a clock edge, and the ac runs of the CI run show whether any deck still meets it.
+
+1.13 Booster offset and DC gain
+-------------------------------
+
+A booster's input offset is an error of V_DS in its triode device. In the replica it reaches the
+tuned current with the factor (V_ov − vprog)/vprog and sets the cutoff (design review, R12). The
+booster pair is now 40u/4u in four fingers and its mirror 4u/8u, for about 0.58 mV σ against about
+2 mV before, in every unit and the replica alike. The compensation capacitor was doubled to 0.3 pF,
+because the larger devices put the mirror's pole-zero pair near the booster loop's crossover (48.7°
+at tt with a 4u/16u mirror and 0.15 pF). Ib2 is four fingers of 2u/32u, and every copy of the local
+reference is built of the same finger. The nominal DC gain was 20·log 3 less the finite-G/go loss,
+near 9.4 dB. Gm1's six triode devices are 10.7 µm wide instead of 10 µm, with their units' main
+sources scaled to 64.2 µm, which centres the gain near 10 dB (top bench at tt: 9.93 dB at 100 kHz,
+schematic). Without the scaled main sources node 1 sat 52 mV below vcm.
+
+The hand budget of the replica's input-referred offset is given in the table below, at tt with
+vcm 1.60 V, vprog 0.205 V and ΔV 0.518 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Source
+     - Devices
+     - Input-referred σ (mV)
+   * - Boosters (0.58 mV each, factor 4.75 on side p and 2.15 on side n)
+     - 2 × 40u/4u PMOS, 2 × 4u/8u NMOS
+     - 3.0
+   * - Triode pair threshold
+     - 2 × 10u/4u
+     - 1.57
+   * - Triode pair current factor
+     - 2 × 10u/4u
+     - 0.8
+   * - Side mirror
+     - 2 × 160u/3u PMOS
+     - 1.3
+   * - Ib1/Ib2 ratio
+     - 48 and 4 fingers of 2u/32u
+     - 0.8
+   * - Total (root sum of squares)
+     -
+     - 3.8
+
+The cutoff error is v_os/ΔV, so 3.8 mV is 0.73% at one σ and 2.2% at 3σ, against 2.9 mV (1.7%) in
+the plan's budget. The boosters still dominate, because the raised vcm lifts the side-p factor. A
+replica booster of about eight times the pair area, or the plan's chopping, are the next steps if
+the mismatch row misses.
+
+1.14 vprog clamp from the rail
+------------------------------
+
+The clamp mirror was 4 times its diode, not the 16 of its comment, and gave 13.3 µA against the
+amplifier's 30 µA (design review, R13). It is now 16 fingers (53 µA), and its threshold vcl was
+raised from 0.5 V to 0.57 V, because at 0.5 V the stronger mirror loaded vtune at ff_hot with +20%
+C and cut ota_gain to 49.9 dB. `make clamp` holds vtune at the rail until 2 µs, with pre low and the
+hold pair near 0 V, so that the amplifier drives vtune up at its full output. The runs below are on
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - vprog at 4 µs (V)
+     - vprog at 20 µs (V)
+     - vprog at 99 µs (V)
+     - Tuned vprog of the ota bench (V)
+   * - tt
+     - 0.872
+     - 0.2061
+     - 0.2057
+     - 0.2051
+   * - ss_cold
+     - 0.714
+     - 0.1647
+     - 0.1647
+     - 0.1643
+   * - ff_hot
+     - 0.987
+     - 0.2788
+     - 0.2781
+     - 0.2772
+
+1.15 Block benches at the tuned point
+-------------------------------------
+
+The gm, cmfb and ota benches held vprog at 0.20 V and vcm at 1.5 V at every corner (design review,
+R14 and R15). Each now takes its bias and vcm from the bias block and finds its corner's tuned
+point itself, from Ib1, both halves of Ib2 and one unit capacitor measured in the run, at
+cap_carea 1.2e-15, 1.8e-15 and the corner's own value. The worst of the three is the figure. The gm
+bench sweeps its margins from 0.94 times the lowest tuned vprog to 1.06 times the highest, which
+stands in for the mismatch that the cutoff window allows. The tuned points of the gm bench are
+listed below (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - vcm (V)
+     - ΔV (mV)
+     - vprog, −20% C
+     - vprog
+     - vprog, +20% C
+     - Swept span (V)
+   * - tt
+     - 1.601
+     - 518
+     - 0.166
+     - 0.205
+     - 0.245
+     - 0.156 to 0.260
+   * - ss_cold
+     - 1.756
+     - 467
+     - 0.121
+     - 0.164
+     - 0.179
+     - 0.114 to 0.190
+   * - ff_hot
+     - 1.415
+     - 579
+     - 0.248
+     - 0.278
+     - 0.368
+     - 0.233 to 0.391
+
+With vcm from the bias block the triode margin read 87.9 mV at ff_hot. xrsh was lengthened from
+300 µm to 330 µm, which raises vcm by 73 mV. The margin is now 161 mV at ff_hot, and the PMOS
+headroom 318 mV at ss_cold and 149 mV at ff_hot run at 3.0 V (gm bench, schematic).
+
+The cmfb bench's operating points of the whole ladder all fail Newton, gmin and source stepping and
+end in ngspice's transient one. With the tuned-point search and three capacitor points a run at
+ss_cold did not finish in 30 minutes. The bench now goes to the transient operating point at once
+(`optran 0 0 0 100n 10u 0`), which gives the same point within 3 µV at ss_cold in 11 s instead
+of 60 s.
+
+1.16 vtune's final value
+------------------------
+
+`make settle` runs the top bench's circuit and tone for 400 µs at each corner (design review, R16).
+At tt (schematic, with the XSPICE bridges still at 0.2 ns edges) vtune at 120 µs is 0.0005% from
+its value at 400 µs, and at 100 µs 0.026%. The run took 19.7 minutes. The runs at ss_cold and
+ff_hot have not been made.
+
+1.17 Noise contributions
+------------------------
+
+A hand run of the ac deck at tt, on its held operating point with the boosters as they were before
+note 1.13 (2u/2u mirror, 10u/2u pair), gave 181 µV over 1 kHz to 500 kHz against the limit of
+150 µV. The booster mirrors gave 70% of the noise power, the booster pairs 25%, mostly flicker, and
+the main and trim sources about 2%. By unit, Gm3 gave 18.5%, each Gm1 unit, Gm2 and Gm4 about 12%,
+Gm5 and Gm6 9.5% each, and the triode devices together 2.7%. The common-mode blocks add nothing
+without mismatch. The enlarged boosters of note 1.13 cut the booster flicker by about eight times in
+power. The figure of the CI run is given in the README.
+
+1.18 Late reset release
+-----------------------
+
+`benches/sweeps.toml` runs the preset bench with rst_n released with the supply ramp (1 µs), at
+20 µs and at 60 µs (design review, R2). The runs below are at tt on the schematic, with the logic as
+XSPICE gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Release (µs)
+     - tune_ready after release (µs)
+     - vtune error, release + 97 µs (%)
+     - vtune at release + 117 µs (V)
+     - Highest vtune (V)
+   * - 1
+     - 63.75
+     - 0.0084
+     - 0.93531
+     - 3.21
+   * - 20
+     - 63.75
+     - 0.067
+     - 0.93531
+     - 1.51
+   * - 60
+     - 63.75
+     - 0.0000
+     - 0.93531
+     - 1.50
+
+Every release tunes to the same vtune. vprog reaches 3.16 V in all three runs during the supply ramp,
+before pre is asserted, and the clamp and the preset bring it back. With rst_n released with the
+ramp, vtune itself reaches 3.21 V. The runs at ss_cold and ff_hot have not been made.
