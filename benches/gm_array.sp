@@ -43,8 +43,16 @@ let replica_ua = -1e6 * replica[1]
 let replica_pair_pct = 100 * vecmax(abs(vdpr#branch / vdnr#branch - 1))
 
 * ---- Worst unit device --------------------------------------------------------
+* Gm1's devices are drawn 10.7 um wide against 10 um, so their current is
+* compared per width.
 let worst = 0
-foreach device p1a n1a p1b n1b p1c n1c p2 n2 p3 n3 p4 n4 p5 n5 p6 n6
+foreach device p1a n1a p1b n1b p1c n1c
+  let error = vecmax(abs(vd{$device}#branch / (1.07 * replica) - 1))
+  if error > worst
+    let worst = error
+  end
+end
+foreach device p2 n2 p3 n3 p4 n4 p5 n5 p6 n6
   let error = vecmax(abs(vd{$device}#branch / replica - 1))
   if error > worst
     let worst = error

@@ -93,58 +93,74 @@ run in the project today.
        are PWL sources with no dc value. With dc values the whole-IP operating point does not
        converge.
      - serious
-     - Not fixed yet.
-     - Rows cutoff, gain, attenuation and noise, not measured yet and listed in signoff/pending.
+     - Every supply and the reset have a dc value. The held point sets the logic's outputs low,
+       makes the supplies flat at their running values, is taken from a 40 µs transient and
+       trimmed once by the vprog error. The bench prints vprog, vcm, the node common modes and
+       i(vdda) against the transient and prints no figure when they differ (design notes, held
+       operating point).
+     - Rows cutoff, gain, attenuation and noise, with the printed comparison in every ac run.
+       Some ac decks still stop in their transient, so the rows stay in signoff/pending.
    * - R11
      - The logic-domain and level-shifter nets carry no wire load, and the runs stop at them
        (ff_hot top run at 6.5 µs).
      - serious
-     - Estimated wire loads on every net of lvl_shift. The step control of R18 lets the ff_hot
-       top run through. The other blocks' internal nets carry no estimated load yet.
-     - Rows function, thd and vtune_settling, top bench at every corner.
+     - Estimated wire loads by fan-out on every internal net of every block and on the nets
+       between blocks, the generated gate netlist included. iref ramps with vdda, the XSPICE
+       output bridges have 1 ns edges and the ac steps are held to 10 ns.
+     - Rows function, thd and vtune_settling (top bench, every corner). The ac decks still stop
+       now and then near a clock edge (design notes, power-up stops at iref), not fixed yet.
    * - R12
      - Booster offsets of about 4 mV set the replica's current and every unit's G, so the cutoff
        and the gain move by several percent a sigma. Ib2 is one device.
      - serious
-     - Not fixed yet.
-     - Rows cutoff_mismatch and gain, not measured yet. The hand budget of the replica's offset
-       is not written yet.
+     - Booster pair 40u/4u and mirror 4u/8u (about 0.58 mV σ), Ib2 of four fingers, Gm1 widened
+       by 7% with its main sources, which centres the gain near 10 dB. The hand budget gives
+       3.8 mV σ for the replica against the plan's 2.9 mV (design notes, booster offset).
+     - Rows cutoff_mismatch and gain, in signoff/pending while ac decks stop. The hand budget
+       is in the design notes.
    * - R13
      - The vprog clamp sinks 13 µA at full steer while ota_fc can source 30 µA, so a vtune at the
        rail is never pulled back.
      - serious
-     - Not fixed yet.
-     - The run with vtune started at the rail is not run yet.
+     - Clamp mirror of 16 fingers (53 µA), threshold raised to 0.57 V to keep ota_gain at
+       ff_hot with +20% C.
+     - `make clamp`, vtune started at the rail at tt, ss_cold and ff_hot, recorded in the design
+       notes.
    * - R14
      - The gm bench holds vcm at 1.5 V, while the bias block's vcm is about 1.23 V at ff_hot, where
        the triode margin with node 2's swing is −0.06 V to +0.04 V.
      - serious
-     - Not fixed yet.
-     - Row gm_triode of the project, missed at ss_cold and listed in signoff/pending.
+     - The gm bench takes vcm from the bias block and sweeps the vprog span that its corner
+       commands. vcm raised by 73 mV (xrsh 330 µm).
+     - Row gm_triode of the project at every corner, and gm_headroom checked at ff_hot with
+       3.0 V by hand (149 mV). The crossings run is set up (`make crossings`) and not run yet.
    * - R15
      - The gm and cmfb benches hold vprog at 0.20 V at every corner instead of the corner's tuned
        value.
      - serious
-     - Not fixed yet.
-     - Rows cmfb_stability and gm_loop_stability, at vprog 0.20 V today.
+     - The gm, cmfb and ota benches find their tuned vprog from the master's currents and one
+       unit capacitor, at the corner's own cap_carea and at ±20%, and report the worst.
+     - Rows cmfb_stability, gm_loop_stability, ota_gain and ota_stability at every corner.
    * - R16
      - The top bench takes vtune's final value at 120 µs, 20 µs after the time that it judges.
      - minor
-     - Not fixed yet.
-     - The long run of each corner outside CI is not run yet.
+     - None in the bench. A 400 µs run (`make settle`) compares the value at 120 µs with the
+       final one.
+     - `make settle` at tt, 0.0005% at 120 µs. ss_cold and ff_hot not run yet.
    * - R17
      - The vcm reference filter is about 0.5 MΩ, not the 1 MΩ of its comment, so its pole is near
        530 kHz.
      - minor
-     - Not fixed yet.
-     - Not covered yet.
+     - xrvf lengthened to 340 µm (1 MΩ, pole near 265 kHz).
+     - vprog_ripple_mv of the top bench, printed at every corner.
    * - R18
      - A whole sign-off took 67 minutes on 8 cores, the top run at ss_cold alone about 40 minutes.
      - serious
      - The ac and top benches restore ngspice's trtol of 7, which XSPICE devices lower to 1, and
        its default reltol, and shunt every node with 1 TΩ, which removes a tenfold fill-in of
-       the solver at ss_cold (design notes, run time of the whole-IP benches).
-     - The README's minutes of each bench at tt and the CI log's time.
+       the solver at ss_cold (design notes, run time of the whole-IP benches). The cmfb bench
+       goes to the transient operating point at once.
+     - The README's minutes of each bench and the CI log's time.
    * - S1
      - A common-mode overload leaves node 2 at vdda and node 1 low. Gm3 is then weak, node 2's
        own source holds it high, and a CMFB with 20% of Io cannot pull it back. The filter stays
@@ -161,6 +177,8 @@ run in the project today.
        schematic with estimated wire loads. A 3 mV drop on the source bus moves G by 2.7% at
        vprog = 0.11 V while the schematic rows do not move.
      - serious
-     - The ac and top benches will take the gm_array netlist extracted with wiring R and C for
-       every binding row, and the estimated wire loads will go only where that netlist is used.
-     - Not covered yet: the drawn array does not exist. Listed in signoff/pending.
+     - gm_array is drawn common-centroid with a Metal1 and Metal2 source bus fed from four
+       sides, and every bench that holds it simulates its extraction with wiring R and C. The
+       estimated array loads are gone.
+     - Row array_match of the array's own configuration (replica against every unit, at most
+       0.5%), and every binding row on the extracted array.
