@@ -414,3 +414,29 @@ XSPICE gates.
 Every release tunes to the same vtune. vprog reaches 3.16 V in all three runs during the supply ramp,
 before pre is asserted, and the clamp and the preset bring it back. With rst_n released with the
 ramp, vtune itself reaches 3.21 V. The runs at ss_cold and ff_hot have not been made.
+
+1.19 Second transient operating point reads zero
+------------------------------------------------
+
+In the CI run of the held-point trim (note 1.11) every ac run at tt printed zero for every node at
+its held point, vtune included, although vtune is held by a source. A standalone deck of the tt
+run with +20% C showed why: the first operating point taken from the transient fallback was right
+(vprog 0.2434 V), and a second `op` in the same run gave zero on every node, with or without the
+optran setting given again. The .ac after a transient operating point computes its own operating
+point in the same way, so it is exposed too. The trim and the .ac must run on one operating point,
+or the circuit must be reset and set up again between them. This is not fixed yet, and the ac rows
+stay open.
+
+1.20 Drawn triode array
+-----------------------
+
+`layout/gm_array.py` places each device as two single-finger PCells in two rows of 18 columns, the
+lower row the upper one reversed and turned by 180°, so both fingers of every device share the
+array's centre. The replica pair holds the four centre fingers, each unit's p and n devices sit side
+by side, and a ring of 44 dummy fingers and a ring of substrate ties surround the array. The source
+bus is Metal1 and Metal2 in parallel, fed from all four sides, and 36 Metal2 tracks run between the
+rows. Its own configuration (run in CI) gives zero DRC errors, an LVS match, 5,298.7 µm² and an
+array_match of 0.222% to 0.243% over the three corners on the extracted netlist. The bench has no
+process gradient, so the figure measures the wiring, not the benefit of the common centroid. A
+replica finger whose drain lands on the other replica device's track (the planted fault) is caught
+by LVS.

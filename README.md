@@ -29,34 +29,35 @@ The signal path is at the bottom and the tuning master above it.
 
 ## 2. Results
 
-The table below gives the figures of the rows at the typical corner and the worst over the three
-corners, from the `signoff run` of a CI run in a clean clone, on the schematic netlist (no layout
-is extracted yet). Rows marked open are on the pending list.
+The table below gives the figures of the rows from the latest run of each bench, all on the
+schematic netlist of the analog blocks with the drawn array extracted where noted. The runs are
+`signoff sim signoff/lpf.toml BENCH --corner C` while the design was changed, not the sign-off of
+a CI run. Rows marked open are on the pending list.
 
-| Row | Limit | tt | Worst of tt, ss_cold, ff_hot | Bench | State |
-|---|---|---|---|---|---|
-| function_typical, pass gain at 100 kHz | 9 to 11 dB | 9.34 dB | | top | met |
-| function | 9 to 11 dB | 9.34 dB | 9.33 dB (ss_cold) | top | met |
-| vtune_settling | ≤ 1% | 0.007% | 0.060% (ff_hot) | top | met |
-| supply_current | ≤ 2.4 mA | 1.70 mA | | top | met |
-| thd | ≤ -40 dB | -49.4 dB at 1.055 Vpp | -47.7 dB (ss_cold) | top | met |
-| thd_output_level | ≥ 1 Vpp | 1.055 Vpp | 1.054 Vpp (ss_cold) | top | met |
-| cutoff, gain, attenuation, noise and their mismatch and capacitor rows | 470 to 530 kHz, 9 to 11 dB, ≥ 26 dB, ≤ 150 µV | not measured | not measured | ac | open |
-| ota_gain | ≥ 60 dB | 68.2 dB | 65.6 dB (ff_hot) | ota | met |
-| ota_stability | ≥ 45° | 70.3° | 61.5° (ff_hot) | ota | met |
-| cmfb_stability | ≥ 45° | 60.1° | 53.7° (ff_hot) | cmfb | met |
-| gm_loop_stability | ≥ 45° | 85.2° | 85.1° (ff_hot) | gm | met |
-| gm_headroom (own row) | ≥ 100 mV | 242 mV | 178 mV (ss_cold) | gm | met |
-| gm_triode (own row) | ≥ 100 mV | 110 mV | 21.6 mV (ss_cold) | gm | open |
-| cm_release_high and cm_release_low (own rows) | ≤ 50 mV | 3.9 mV | 10.4 mV (ss_cold) | cmfb | met |
-| ph1_window (own row) | 499 to 501 ns | 499.88 ns | 499.86 ns (ss_cold) | phases | met |
-| phase_gap (own row) | ≥ 20 ns | 246.9 ns | 246.3 ns (ff_hot) | phases | met |
+| Row | Limit | tt | ss_cold | ff_hot | Run | State |
+|---|---|---|---|---|---|---|
+| function, pass gain at 100 kHz | 9 to 11 dB | 9.93 dB | | 9.95 dB | top; tt before Gm1's main sources were scaled, ff_hot with the extracted array | met where run |
+| thd | ≤ -40 dB | -50.2 dB | | -50.6 dB | top, as above | met where run |
+| thd_output_level | ≥ 1 Vpp | 1.13 Vpp | | 1.13 Vpp | top, as above | met where run |
+| vtune_settling | ≤ 1% | 0.0067% | | 0.0044% | top, as above | met where run |
+| supply_current | ≤ 2.4 mA | 1.85 mA | | | top, tt | met |
+| cutoff, gain, attenuation, noise and their mismatch and capacitor rows | 470 to 530 kHz, 9 to 11 dB, ≥ 26 dB, ≤ 150 µV | not measured | not measured | not measured | ac | open |
+| ota_gain | ≥ 60 dB | 62.5 dB | 62.6 dB | 62.2 dB | ota, worst of three capacitor points | met |
+| ota_stability | ≥ 45° | 56.0° | 56.2° | 52.6° | ota, as above | met |
+| gm_loop_stability | ≥ 45° | 58.7° | 61.6° | 55.4° | gm, as above | met |
+| gm_headroom (own row) | ≥ 100 mV | 330 mV | 318 mV | 289 mV | gm, as above | met |
+| gm_triode (own row) | ≥ 100 mV | 348 mV | 484 mV | 161 mV | gm, as above | met |
+| cmfb_stability | ≥ 45° | 57.3° | 59.7° | 56.4° | cmfb; tt and ss_cold with Gm1's scaled sources, ff_hot before | met |
+| cm_release_high and low (own rows) | ≤ 50 mV | 20.1 mV | 28.6 mV | 24.7 mV | cmfb, as above | met |
+| array_match (gm_array) | ≤ 0.5% | 0.239% | 0.222% | 0.243% | gm_array, extracted array | met |
 
-The plot `doc/top_tt.png` is from the top run at tt. That run also gave tune_ready 63.75 µs after
-reset release and t1_ns = 499.4 ns. The ac bench tunes from supply-up at every corner, but its .ac
-and .noise run on an unpowered filter (design review, R10), so its rows are not measured yet. The
-model, the logic bench and the flow are not built yet. The planted fault (booster sense inverted)
-is caught by gm_loop_stability at every corner (-180°).
+The array's own configuration passes DRC and LVS, with an area of 5,298.7 µm² (111.7 µm by about
+47 µm), and catches its planted layout fault by LVS. The ac bench's held operating point and the
+stops of its transient are described in the design notes. With the held point taken from a
+transient operating point, a second operating point in the same run reads zero on every node, so
+the trimmed point and the .ac after it are not yet right. The model, the logic bench and the flow
+are not built yet. The planted booster fault is caught by gm_loop_stability (-180° at tt, on a
+copy).
 
 ## 3. Commands
 
@@ -71,10 +72,11 @@ The tests of the project's own measurement scripts run with:
     make test
 
 Both commands install the Python packages that they use (numpy, pytest, matplotlib). The
-sign-off needs `signoff`, which must be installed on the machine. `.ci/run` runs both commands
-and then `signoff run signoff/lpf.toml`, and prints the open items of `signoff/pending`. Only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list.
+sign-off needs `signoff`, which must be installed on the machine. `.ci/run` runs both commands,
+draws the triode array (`make layout`, KLayout with the kit's PCells, GDS under build/), then runs
+`signoff run signoff/gm_array.toml` and `signoff run signoff/lpf.toml`, and prints the open items
+of `signoff/pending`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 The phase logic is synthesised to the kit's cells (`make spice`). The phases bench runs those cells
 as transistors with the level shifters and phase drivers at every corner. The top and ac benches run
@@ -85,17 +87,25 @@ the pending list. d_cosim with Icarus was tried first for the ac bench: it stops
 in Icarus Shim VPI" whenever ngspice rejects a time step after a clock edge, and its design cannot
 restart for the .ac and .noise that follow. The design notes give the details.
 
-The measured run times at tt on one core are about 2.7 minutes for one ac run (80 µs transient
-with the logic as XSPICE gates, then .ac and .noise), 4.5 minutes for one top run (120 µs with the
-logic as XSPICE gates), 5 minutes for the phases bench (30 µs with the kit cells as transistors,
-9 minutes at ss_cold) and under a minute for each of the gm, cmfb and ota benches. One ac run takes
-less than 4 minutes, so the ac bench keeps the XSPICE gates and does not need d_cosim. The ac and
-top benches restore ngspice's own step control, which the XSPICE gates would tighten, and shunt
-every node with 1 TΩ. The design notes compare their figures and minutes before and after that
-change. The top bench with the kit cells as transistors had not finished 120 µs after 30 minutes.
-The whole `.ci/run` took 18 minutes on 8 cores in a clean clone, with an empty HOME. In that run
-2 of the 27 ac runs (tt seed 3, and tt with the capacitors at +20%) stopped with "timestep too
-small" at power-up, before the tuning, and the design notes follow that up.
+The drawn array (`layout/gm_array.py`) replaces the schematic of gm_array in every bench of
+`signoff/lpf.toml`, extracted with wiring R and C. Its own configuration holds DRC, LVS, its area
+and the row array_match, and plants a swapped replica drain in the layout script, which LVS
+catches. `make layout-plot` draws `doc/gm_array.png` (needs a Python with the klayout module).
+
+The runs below are outside CI, and their results are in the design notes.
+
+| Target | Runs |
+|---|---|
+| `make settle` | 400 µs of the top bench at each corner, vtune at 120 µs against its final value |
+| `make clamp` | vtune started at the rail at each corner |
+| `make presets` | rst_n released with the supply ramp, at 20 µs and at 60 µs, at tt |
+| `make crossings` | ota, gm, cmfb, phases and one ac run at the crossing corners of `benches/sweeps.toml` |
+
+The minutes of one run on one core, at tt unless noted, are about 3.5 for the ac transient and 2
+more for its held operating point, 6 for a top run (12 at ff_hot on a loaded machine), 5 for the
+phases bench (9 at ss_cold), about 5 for the cmfb bench (several tuned points, each operating point
+a transient one), and 1 to 2 for the gm and ota benches. The whole `.ci/run` took 18 minutes before
+these repairs, and the ac runs now make most of its time.
 
 ## 4. Contents
 
@@ -106,7 +116,9 @@ The files of the IP are listed below.
 | spice/ | one subcircuit a block, lpf_core.spice and lpf_top.spice above them |
 | spice/lpf_phases.spice | kit-cell netlist of the phase logic, generated by `make spice` |
 | rtl/lpf_phases.sv | phase logic |
-| benches/ | ngspice decks, the loop-gain reader and the spectrum script |
+| benches/ | ngspice decks, the loop-gain reader, the spectrum script and the configuration of the runs outside CI |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the scripts, their inputs and the planted faults |
-| doc/ | design review and design notes |
+| scripts/ | netlist generators of the phase logic and the plot scripts |
+| layout/ | KLayout script of the drawn triode array |
+| doc/ | design review, design notes and the picture of the array's layout |
