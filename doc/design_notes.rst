@@ -423,9 +423,11 @@ its held point, vtune included, although vtune is held by a source. A standalone
 run with +20% C showed why: the first operating point taken from the transient fallback was right
 (vprog 0.2434 V), and a second `op` in the same run gave zero on every node, with or without the
 optran setting given again. The .ac after a transient operating point computes its own operating
-point in the same way, so it is exposed too. The trim and the .ac must run on one operating point,
-or the circuit must be reset and set up again between them. This is not fixed yet, and the ac rows
-stay open.
+point in the same way, and the same deck with one `op` and an .ac after it read a differential
+gain of 6.8e-6 at 1 kHz, so the .ac is wrong too. The held point must come from Newton (which
+converged at tt and ss_cold with the logic's outputs low, note 1.11, but not at ff_hot), or the
+circuit must be reset and set up again before each analysis. This is not fixed yet, and the ac
+rows stay open.
 
 1.20 Drawn triode array
 -----------------------
