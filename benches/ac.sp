@@ -117,28 +117,13 @@ set idda_tran     = $&idda_tran_ma
 * asserts pre, and with pre asserted the operating point does not converge.
 * The logic's outputs are set low for the .ac and .noise instead. That is the
 * state between ph3 and ph1 of every tuning cycle, with the ph1 latch cleared.
-* Newton fails on the whole IP at ff_hot, and the transient fallback runs the
-* PWL sources at their first value, which is 0 V. The sources are made flat at
-* their running values and the operating point is taken from a 40 us transient
-* with a 5 us supply ramp. Its steps are held to 10 ns, since with 100 ns it
-* stopped with "timestep too small". The vprog lag network is not quite
-* settled after 40 us (3 mV at tt with +20% C), so the held vtune is trimmed
-* once by the vprog error and the operating point is taken again.
-meas tran vdda_run find v(vdda) at=$&t_hold
-meas tran vddd_run find v(vddd) at=$&t_hold
+* Newton converges on this state at tt and ss_cold. At ff_hot it fails and
+* ngspice's transient fallback runs the PWL sources at 0 V, and a transient
+* operating point of the powered circuit reads zero at the next analysis, so
+* the guard below keeps such a run from printing figures.
 alter vhold dc = $vhold_value
 alter rhold = 0.1
 altermod a.xlogic.aout out_high=0
-alter @vdda[pwl] = [ 0 $&vdda_run 1u $&vdda_run ]
-alter @vddd[pwl] = [ 0 $&vddd_run 1u $&vddd_run ]
-alter @vrst[pwl] = [ 0 $&vddd_run 1u $&vddd_run ]
-alter @iref[pwl] = [ 0 10u 1u 10u ]
-optran 1 0 0 10n 40u 5u
-op
-let vprog_first = v(xcore.vprog)
-let vtune_trim = $vhold_value + $vprog_tran - vprog_first
-set vhold_value = "$&vtune_trim"
-alter vhold dc = $vhold_value
 op
 let cm1_op = (v(xcore.xfilter.n1p) + v(xcore.xfilter.n1n)) / 2
 let cm2_op = (v(xcore.xfilter.n2p) + v(xcore.xfilter.n2n)) / 2

@@ -426,7 +426,10 @@ optran setting given again. The .ac after a transient operating point computes i
 point in the same way, and the same deck with one `op` and an .ac after it read a differential
 gain of 6.8e-6 at 1 kHz, so the .ac is wrong too. The held point must come from Newton (which
 converged at tt and ss_cold with the logic's outputs low, note 1.11, but not at ff_hot), or the
-circuit must be reset and set up again before each analysis. This is not fixed yet, and the ac
+circuit must be reset and set up again before each analysis. The bench now takes the held point
+from Newton again, with no trim. At tt (`signoff sim` of the ac bench, extracted array) it gave
+fc 506.4 kHz, 10.09 dB, 34.86 dB and 134.7 µV with −20% C, and 507.1 kHz, 10.07 dB and 34.81 dB
+with +20% C, with vprog within 0.11 mV of the transient. ff_hot still fails Newton, and its ac
 rows stay open.
 
 1.20 Drawn triode array
