@@ -445,3 +445,11 @@ array_match of 0.222% to 0.243% over the three corners on the extracted netlist.
 process gradient, so the figure measures the wiring, not the benefit of the common centroid. A
 replica finger whose drain lands on the other replica device's track (the planted fault) is caught
 by LVS.
+
+1.21 Array match after Gm1 was widened
+--------------------------------------
+
+The first clean-clone run after Gm1's triode devices were widened to 10.7 µm read array_match
+7.26% at ff_hot (gm_array bench, extracted array), because the bench compared absolute currents
+against the 10 µm replica. The bench now compares Gm1's devices per width, and the same
+configuration then read 0.222% to 0.243% over the three corners.
