@@ -143,20 +143,27 @@ foreach capname own low high
       alter vprog dc = $vp_new
       op
       let err = i(vsrcp) - i(vsrcn) - $ib1_now
-      let slope = (err - $err_old)/($vp_new - $vp_old)
-      let guess = $vp_new - err/slope
-      set vp_old = $vp_new
-      set err_old = "$&err"
-      set vp_new = "$&guess"
-      if abs(guess - $vp_old) < 1e-6
-        set searching = 0
+      let derr = err - $err_old
+      * A current that no longer moves with vprog (a unit that does not
+      * regulate) ends the search, which then counts as failed.
+      if abs(derr) < 1e-15
+        set searching = 2
+      else
+        let slope = derr/($vp_new - $vp_old)
+        let guess = $vp_new - err/slope
+        set vp_old = $vp_new
+        set err_old = "$&err"
+        set vp_new = "$&guess"
+        if abs(guess - $vp_old) < 1e-6
+          set searching = 0
+        end
       end
     end
   end
   * A unit that does not regulate has no tuned point. The loop gain is then
   * still read at 0.20 V, and the margins are left unprinted, so that their
   * rows fail as not measured.
-  if $searching = 1
+  if $searching > 0
     echo "gm.sp: no tuned vprog found at capacitor point $capname"
     set vp_new = 0.20
     set search_failed = 1
