@@ -41,6 +41,13 @@ cloadn  outn  0  1p
 rhold   vtune  hold  1e12
 vhold   hold   0  dc 0
 
+* ---- Logic state of the held operating point ----------------------------------
+* Open during the transient. For the .ac and .noise, 1 Ohm against the logic's
+* 1 kOhm output resistors holds ph1_end, ph2 and ph3 high (see below).
+rfend   ph1_end    vddd  1e12
+rfph2   ph2_logic  vddd  1e12
+rfph3   ph3_logic  vddd  1e12
+
 * ---- Capacitor corner, printed so that a shift is seen -----------------------
 vcarea  carea  0  dc {cap_carea*1e15}
 
@@ -115,15 +122,22 @@ set idda_tran     = $&idda_tran_ma
 * ---- Held operating point ----------------------------------------------------
 * XSPICE flip-flops enter every operating point in their reset state, which
 * asserts pre, and with pre asserted the operating point does not converge.
-* The logic's outputs are set low for the .ac and .noise instead. That is the
-* state between ph3 and ph1 of every tuning cycle, with the ph1 latch cleared.
-* Newton converges on this state at tt and ss_cold. At ff_hot it fails and
-* ngspice's transient fallback runs the PWL sources at 0 V, and a transient
-* operating point of the powered circuit reads zero at the next analysis, so
-* the guard below keeps such a run from printing figures.
+* The logic's outputs are set low for the .ac and .noise instead, and ph1_end,
+* ph2 and ph3 are then pulled high. ph1_end clears the ph1 latch, which with
+* both of its inputs low would be bistable, and ph2 with ph3 ties the timing
+* and hold capacitors and the replica's gates to vcm, which with every switch
+* open float on leakage. With the outputs low alone Newton failed at ff_hot,
+* and ngspice's transient fallback ran the PWL sources at 0 V. vtune is held,
+* so the tuning master's state reaches the filter only through vcm and the
+* supply. A transient operating point of the powered circuit reads zero at
+* the next analysis (design notes), so the guard below keeps a run that falls
+* back from printing figures.
 alter vhold dc = $vhold_value
 alter rhold = 0.1
 altermod a.xlogic.aout out_high=0
+alter rfend = 1
+alter rfph2 = 1
+alter rfph3 = 1
 op
 let cm1_op = (v(xcore.xfilter.n1p) + v(xcore.xfilter.n1n)) / 2
 let cm2_op = (v(xcore.xfilter.n2p) + v(xcore.xfilter.n2n)) / 2

@@ -453,3 +453,15 @@ The first clean-clone run after Gm1's triode devices were widened to 10.7 µm re
 7.26% at ff_hot (gm_array bench, extracted array), because the bench compared absolute currents
 against the 10 µm replica. The bench now compares Gm1's devices per width, and the same
 configuration then read 0.222% to 0.243% over the three corners.
+
+1.22 Booster fault voided the gm bench
+--------------------------------------
+
+In the CI run with the planted booster fault applied to a copy, every gm run stopped with
+"argument out of range for divide": with the booster's inputs swapped the unit does not regulate,
+its current does not move with vprog, and the secant search for the tuned vprog divided by a zero
+slope. The error voided the run, so gm_loop_stability had no value and the fault counted as not
+caught. The search now ends when the current stops moving and counts as failed, and the loop gain
+is read at 0.20 V as note 1.8 describes. `signoff sim` of the gm bench at tt on the faulted copy
+then read -180° (gm_loop_stability missed) and left the margins unprinted, and on the design
+58.73°, 330.4 mV and 348.1 mV as before.
