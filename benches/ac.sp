@@ -63,30 +63,42 @@ xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
 * ---- Step control ------------------------------------------------------------
 * ngspice cuts trtol from 7 to 1 for the whole circuit once XSPICE gates are
 * present, which tripled the run time, so trtol and reltol go back to their
-* defaults. At ss_cold a few nodes have almost no conductance, and their tiny
-* pivots made ten times the fill-in. A 1 TOhm shunt on every node keeps the
-* pivots and the fill-in as at tt, and gives the tgate-isolated capacitors of
-* the tuning master a DC path, without which the held operating point of the
-* ac bench does not converge.
+* defaults. With reltol at its default of 1e-3 throughout, one deck in four
+* stopped with "timestep too small" at power-up or at a rising edge of
+* ph1_start, always within the first 19 us (design notes, step control). The
+* first 25 us therefore run at 3e-4, which ran each of those decks through,
+* and the rest at 1e-3, which costs about a third less time. At ss_cold a few
+* nodes have almost no conductance, and their tiny pivots made ten times the
+* fill-in. A 1 TOhm shunt on every node keeps the pivots and the fill-in as at
+* tt, and gives the tgate-isolated capacitors of the tuning master a DC path.
 set xtrtol=7
-option reltol=1e-3 rshunt=1e12
+option reltol=3e-4 rshunt=1e12
 
-save v(vtune) v(tune_ready) v(carea) v(xcore.vprog) v(vcm) i(vdda) v(inp) v(inn) v(vdda) v(vddd)
+save v(vtune) v(carea) v(xcore.vprog) v(vcm) i(vdda) v(inp) v(inn) v(vdda) v(vddd)
 +    v(xcore.xfilter.n1p) v(xcore.xfilter.n1n) v(xcore.xfilter.n2p)
 +    v(xcore.xfilter.n2n) v(outp) v(outn)
 * With a 20 ns step limit two of three decks at tt stopped at power-up with
-* "timestep too small" at iref. The top bench's 10 ns runs through.
-tran 10n 80u 0 10n
+* "timestep too small" at iref. The hold is at 40 us, before tune_ready (at
+* 66.75 us): vtune is within about 0.1% of its value after tune_ready from
+* about 20 us on (design notes, ac hold time), and the guard below withholds
+* the figures of a run whose vtune still moves. The run pauses at 25 us for
+* the change of reltol (the pause is ngspice's own, not a stop).
+stop when time > 25u
+tran 10n 40.5u 0 10n
+delete all
+option reltol=1e-3
+resume
 
 * ---- Tuning from supply-up ---------------------------------------------------
 * Transient values are averages over the last tuning cycle (2 us) before the
 * hold, so that the ripple of vtune and vprog does not enter the held point.
-meas tran t_ready when v(tune_ready)=0.6 rise=1
-let t_hold = t_ready + 10u
+* The drift compares that cycle with the one 10 us earlier.
+let t_hold = 40u
 let t_cycle = t_hold - 2u
-let t_back = t_ready - 2u
+let t_back = t_hold - 12u
+let t_back_end = t_hold - 10u
 meas tran vtune_hold  avg v(vtune) from=$&t_cycle to=$&t_hold
-meas tran vtune_back  avg v(vtune) from=$&t_back to=$&t_ready
+meas tran vtune_back  avg v(vtune) from=$&t_back to=$&t_back_end
 meas tran vprog_tran  avg v(xcore.vprog) from=$&t_cycle to=$&t_hold
 meas tran vcm_tran    avg v(vcm) from=$&t_cycle to=$&t_hold
 meas tran n1p_tran    avg v(xcore.xfilter.n1p) from=$&t_cycle to=$&t_hold
@@ -99,8 +111,6 @@ meas tran idda_tran   avg i(vdda) from=$&t_cycle to=$&t_hold
 meas tran carea find v(carea) at=1u
 let drift_mv = 1000 * (vtune_hold - vtune_back)
 let drift_pct = 100 * (vtune_hold - vtune_back) / vtune_hold
-let ready_us = 1e6 * (t_ready - 3u)
-echo "tune_ready_us = $&ready_us"
 echo "vtune_drift_mv = $&drift_mv"
 echo "vtune_drift_pct = $&drift_pct"
 echo "cap_carea_ff = $&carea"
@@ -118,6 +128,7 @@ set cm1_tran      = $&cm1_tran
 set cm2_tran      = $&cm2_tran
 set cm3_tran      = $&cm3_tran
 set idda_tran     = $&idda_tran_ma
+set drift_pct     = $&drift_pct
 
 * ---- Held operating point ----------------------------------------------------
 * XSPICE flip-flops enter every operating point in their reset state, which
@@ -159,12 +170,17 @@ echo "vprog_op_err_mv = $&vprog_op_err_mv"
 
 * ---- Guard -------------------------------------------------------------------
 * An operating point away from the tuned one (a latched ladder, an unsettled
-* lag network) prints no figure, so the rows fail.
+* lag network), or a vtune that moved by more than 0.1% over the 10 us before
+* the hold, prints no figure, so the rows fail.
 let vprog_op_err_abs = abs(vprog_op_err_mv)
+let drift_abs = abs($drift_pct)
 let cm_op_err_mv = 1000 * max(max(abs(cm1_op - $cm1_tran), abs(cm2_op - $cm2_tran)), abs(cm3_op - $cm3_tran))
 echo "cm_op_err_mv = $&cm_op_err_mv"
 if (vprog_op_err_abs > 1) or (cm_op_err_mv > 10)
   echo "ac.sp: the held operating point is not the tuned one, no figures"
+else
+if drift_abs > 0.1
+  echo "ac.sp: vtune still moves at the hold, no figures"
 else
 
 * ---- Frequency response ------------------------------------------------------
@@ -195,6 +211,7 @@ let noise_uvrms = 1e6 * sqrt(noise_sum[length(noise_sum) - 1])
 echo "noise_uvrms is an estimate from .noise with vtune held"
 echo "noise_uvrms = $&noise_uvrms"
 
+end
 end
 .endc
 

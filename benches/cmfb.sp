@@ -143,17 +143,40 @@ foreach capname low high own
   let half = -delta/2
   alter vgnr dc = half
 
-  * Tuned vprog from one sweep: i(p) - i(n) = Ib1. Every operating point of
-  * the ladder falls back to a transient one, so a sweep, which starts each
-  * point from the last, is far cheaper than a search of single points.
-  dc vprog 0.08 0.5 0.004
+  * Tuned vprog by a secant search: i(p) - i(n) = Ib1. A DC sweep of vprog
+  * was cheaper, but its first point's transient operating point stopped with
+  * "timestep too small" at tt and ss_cold at any starting vprog, while a
+  * single operating point runs through (design notes, cmfb search).
+  alter vprog dc = 0.20
+  op
+  set vp_old = 0.20
   let err = i(vdnr) - i(vdpr) - $ib1_now
-  meas dc vp_cross find v(vprog) when err=0
-  if vp_cross < 0.09
+  set err_old = "$&err"
+  set vp_new = 0.22
+  set searching = 1
+  repeat 10
+    if $searching = 1
+      alter vprog dc = $vp_new
+      op
+      let err = i(vdnr) - i(vdpr) - $ib1_now
+      let derr = err - $err_old
+      if abs(derr) < 1e-15
+        set searching = 2
+      else
+        let guess = $vp_new - err*($vp_new - $vp_old)/derr
+        set vp_old = $vp_new
+        set err_old = "$&err"
+        set vp_new = "$&guess"
+        if abs(guess - $vp_old) < 1e-5
+          set searching = 0
+        end
+      end
+    end
+  end
+  if $searching > 0
     echo "cmfb.sp: no tuned vprog found at capacitor point $capname"
     quit 1
   end
-  set vp_new = "$&vp_cross"
   alter vprog dc = $vp_new
   echo "vprog_tuned_{$capname}_v = $vp_new"
 

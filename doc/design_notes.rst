@@ -371,13 +371,21 @@ ff_hot have not been made.
 1.17 Noise contributions
 ------------------------
 
-A hand run of the ac deck at tt, on its held operating point with the boosters as they were before
-note 1.13 (2u/2u mirror, 10u/2u pair), gave 181 µV over 1 kHz to 500 kHz against the limit of
-150 µV. The booster mirrors gave 70% of the noise power, the booster pairs 25%, mostly flicker, and
-the main and trim sources about 2%. By unit, Gm3 gave 18.5%, each Gm1 unit, Gm2 and Gm4 about 12%,
-Gm5 and Gm6 9.5% each, and the triode devices together 2.7%. The common-mode blocks add nothing
-without mismatch. The enlarged boosters of note 1.13 cut the booster flicker by about eight times in
-power. The figure of the CI run is given in the README.
+A first hand run of the ac deck at tt, with the boosters as they were before note 1.13 (2u/2u
+mirror, 10u/2u pair), gave 181 µV over 1 kHz to 500 kHz against the limit of 150 µV, 95% of it from
+the boosters.
+
+The run was repeated on the present design: the ac bench's tt deck as `signoff sim` wrote it
+(extracted array, logic as XSPICE gates), without its transient, with vtune held at that run's
+transient value of 0.934135 V and the held state of note 1.23, and `noise v(outp,outn) vin lin 2000
+1k 500k 1`, whose summary gives each device's integrated input-referred noise. The device figures
+add in power to 101.4 µV, against 101.3 µV from the integrated spectrum. By device, the booster
+pairs of the units give 52.7% of the noise power, the booster mirrors 31.1%, the triode devices
+8.4%, the main sources 5.4% and the trim sources 2.4%. By unit, Gm3 gives 20.5%, each Gm1 unit
+12.2%, Gm4 10.5%, Gm2 10.2%, Gm5 and Gm6 6.9% each and the array 8.4%. The bias block, the
+common-mode blocks and the tuning master add less than 0.01%, with vtune held. The PSP model's
+split into flicker and channel noise does not add up to its device totals (its sources are
+correlated), so no split by kind is given.
 
 1.18 Late reset release
 -----------------------
@@ -465,3 +473,80 @@ caught. The search now ends when the current stops moving and counts as failed, 
 is read at 0.20 V as note 1.8 describes. `signoff sim` of the gm bench at tt on the faulted copy
 then read -180° (gm_loop_stability missed) and left the margins unprinted, and on the design
 58.73°, 330.4 mV and 348.1 mV as before.
+
+1.23 Held operating point at ff_hot
+-----------------------------------
+
+The held point of the ac bench (note 1.11) set every output of the phase logic low. Newton then
+converged at tt and ss_cold but not at ff_hot, where the transient fallback returned an unpowered
+circuit and the guard withheld every figure of the corner. With all phases low, two parts of the
+circuit have no defined DC state: the ph1 window latch, whose set and clear inputs are both low, is
+bistable, and the timing and hold capacitors, the replica's gates and the nodes between the
+switches float on leakage, which at 125 °C is far above the 1 TΩ shunt. An operating point of the
+ff_hot deck alone (its vtune held at 0.9 V) failed Newton in 39 s in that state.
+
+The bench now also pulls ph1_end, ph2 and ph3 high through 1 Ω against the logic's 1 kΩ output
+resistors for the held point (open, 1 TΩ, during the transient). ph1_end clears the latch, and ph2
+with ph3 ties the capacitors and the replica's gates to vcm. vtune is held by its source, so the
+tuning master reaches the filter only through vcm and the supplies. The same ff_hot deck then
+converged by Newton in 5 s, with vprog 0.2746 V, vcm 1.415 V and the three node common modes
+within 10 mV of vcm. At tt the new state gave 506.68 kHz, 10.079 dB and 101.3 µV against 506.72 kHz,
+10.079 dB and 101.2 µV in the old state (the tt deck of the same CI-like run, vtune held at its
+transient value of 0.934135 V), and i(vdda) 1.815 mA against 1.857 mA in the transient, where the
+old state read 2.020 mA.
+
+1.24 Step control of the whole-IP transients
+--------------------------------------------
+
+In a run of every row of `signoff/lpf.toml` (the ac, top, cmfb and phases benches at all three
+corners, before the changes below) five of the 27 ac decks and the top deck at tt stopped with
+"timestep too small": at power-up (ss_cold at 1.03 µs and 1.04 µs, top tt at 0.99 µs, trouble
+node iref) and at rising edges of ph1_start (ss_cold samples at 8.75 µs and 18.75 µs, tt sample 3
+at 14.26 µs, trouble node iref or vcm_buf). The voided runs gave no value, and the top rows at tt
+failed. Every stop came within the first 19 µs. The stop at ph1_start falls inside the level
+shifter's switching, while its input is half way up.
+
+The stopping decks were run again for 20 µs as ngspice decks of their own (the decks that
+`signoff sim` wrote, with the same models and extracted array), with one change each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Change
+     - Result
+   * - the phase logic replaced by PWL and PULSE sources of its waveforms
+     - two of five stopped, at ph1_start edges (6.75 µs and 8.75 µs), so the XSPICE gates are
+       not the cause
+   * - trapezoidal integration
+     - two of three stopped
+   * - abstol 1e-10
+     - two of four stopped (the other two were ended before 20 µs)
+   * - trtol 20 with reltol 3e-4
+     - one of four stopped
+   * - abstol 1e-10 and chgtol 1e-16
+     - four of four ran through, at three times the time
+   * - reltol 1e-4
+     - three of three ran through, at about 2.3 times the time of the pulse-driven decks
+   * - reltol 3e-4
+     - four of four ran through; 147 s against 107 s at 1e-3 for the tt deck
+   * - reltol 3e-4 and a 20 ns step limit
+     - four of four ran through; for a whole ac run at tt with +20% C, 447 s against 459 s and
+       505.8 kHz against 507.5 kHz, so the limit stays at 10 ns
+
+The ac and top benches now run the first 25 µs at reltol 3e-4 and the rest at 1e-3: the run
+pauses at 25 µs (`stop when time > 25u`), the option is changed and the run resumes. The four
+stopping decks ran through to 69.5 µs in that way (with the change at 20 µs). The settle and
+preset benches, outside CI, run at 3e-4 throughout.
+
+1.25 Tuned-point search of the cmfb bench
+-----------------------------------------
+
+The cmfb bench found its tuned vprog from a DC sweep of vprog. In the same run as note 1.24 the
+sweep's first point stopped at tt and ss_cold ("timestep too small" in its transient operating
+point, trouble node iref), so cmfb_stability and the release rows had no value there. Starting the
+sweep at 0.08 V, 0.10 V, 0.12 V or 0.5 V stopped in the same way, while a single operating point
+at 0.20 V ran through. The bench now finds the tuned vprog by the secant search of the gm bench,
+one operating point at a time. At tt (`signoff sim`, extracted array) it found 0.16625 V, 0.24602 V
+and 0.20613 V at −20%, +20% and the corner's own C, and read 57.4° and 18.9 mV; the run took
+4.2 minutes.
