@@ -164,11 +164,17 @@ foreach capname low high own
         set searching = 2
       else
         let guess = $vp_new - err*($vp_new - $vp_old)/derr
-        set vp_old = $vp_new
-        set err_old = "$&err"
-        set vp_new = "$&guess"
-        if abs(guess - $vp_old) < 1e-5
-          set searching = 0
+        * A guess outside what the clamp and the follower can command
+        * (0.05 V to 0.6 V) also ends the search as failed.
+        if (guess < 0.05) or (guess > 0.6)
+          set searching = 2
+        else
+          set vp_old = $vp_new
+          set err_old = "$&err"
+          set vp_new = "$&guess"
+          if abs(guess - $vp_old) < 1e-5
+            set searching = 0
+          end
         end
       end
     end

@@ -151,11 +151,17 @@ foreach capname own low high
       else
         let slope = derr/($vp_new - $vp_old)
         let guess = $vp_new - err/slope
-        set vp_old = $vp_new
-        set err_old = "$&err"
-        set vp_new = "$&guess"
-        if abs(guess - $vp_old) < 1e-6
-          set searching = 0
+        * A guess outside what the clamp and the follower can command
+        * (0.05 V to 0.6 V) also ends the search as failed.
+        if (guess < 0.05) or (guess > 0.6)
+          set searching = 2
+        else
+          set vp_old = $vp_new
+          set err_old = "$&err"
+          set vp_new = "$&guess"
+          if abs(guess - $vp_old) < 1e-6
+            set searching = 0
+          end
         end
       end
     end
@@ -207,8 +213,16 @@ foreach capname own low high
   wrdata loopgain_booster_n_{$capname}.dat t
   alter @iprbn[acmag] = 0
 
-  * g_dev and output conductance at the corner's own capacitors
+  * g_dev and output conductance at the corner's own capacitors, skipped for a
+  * unit without a tuned point, whose operating points under a step are not
+  * meaningful (and at ff_hot did not converge)
+  set gdev_run = 0
   if $index = 1
+    if $search_failed = 0
+      set gdev_run = 1
+    end
+  end
+  if $gdev_run = 1
     op
     let id = i(vsrcp)
     set id0 = "$&id"
@@ -245,10 +259,13 @@ foreach capname own low high
 end
 
 * ---- Headroom over the commanded vprog and swing -------------------------------
+* Only for a unit with a tuned point at every capacitor point: without one the
+* span is not defined and the margin rows fail as not measured.
 * The span runs from the tuned vprog at -20% C to that at +20% C, widened by 6%
 * a side for the replica's mismatch (a wider move takes the cutoff out of its
 * window). Inputs and outputs swing 0.42 V a side in opposite sense, as they
 * do in a unit.
+if $search_failed = 0
 let vp_low = 0.94*$vp_min
 let vp_high = 1.06*$vp_max
 let vp_mid = (vp_low + vp_high)/2
@@ -316,12 +333,12 @@ echo "sat_bstp_mirout_mv = $&sat_bstp_mirout_mv"
 echo "sat_bstp_mird_mv = $&sat_bstp_mird_mv"
 echo "sat_mainp_mv = $&sat_mainp_mv"
 
+
 * Worst over the whole span above
 let sat_min_mv = $satmin*1000
 let triode_min_mv = $trimin*1000
-if $search_failed = 0
-  echo "sat_min_mv = $&sat_min_mv"
-  echo "triode_min_mv = $&triode_min_mv"
+echo "sat_min_mv = $&sat_min_mv"
+echo "triode_min_mv = $&triode_min_mv"
 end
 .endc
 .end

@@ -363,10 +363,36 @@ of 60 s.
 1.16 vtune's final value
 ------------------------
 
-`make settle` runs the top bench's circuit and tone for 400 µs at each corner (design review, R16).
-At tt (schematic, with the XSPICE bridges still at 0.2 ns edges) vtune at 120 µs is 0.0005% from
-its value at 400 µs, and at 100 µs 0.026%. The run took 19.7 minutes. The runs at ss_cold and
-ff_hot have not been made.
+`make settle` runs the top bench's circuit and tone for 400 µs at each corner (design review, R16)
+and compares vtune, averaged over one tuning cycle, at 100, 120 and 200 µs with its value at
+400 µs. At tt (schematic, with the XSPICE bridges still at 0.2 ns edges, reltol 1e-3) vtune at
+120 µs was 0.0005% from its value at 400 µs, and at 100 µs 0.026%; the run took 19.7 minutes. The
+runs at ss_cold and ff_hot (extracted array, reltol 3e-4 throughout, about 65 minutes each with
+another run beside them) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 16 16 16
+
+   * - Corner
+     - vtune at 400 µs (V)
+     - at 100 µs (%)
+     - at 120 µs (%)
+     - at 200 µs (%)
+   * - ss_cold
+     - 0.96972
+     - 0.018
+     - 0.029
+     - 0.029
+   * - ff_hot
+     - 0.90576
+     - 0.0098
+     - 0.0056
+     - 0.0004
+
+So the top bench's final value at 120 µs is within 0.03% of the value at 400 µs at every corner,
+well inside the 0.1% that the design review asks. The remaining differences are of the size of
+vtune's cycle-to-cycle wander in these runs, not a slow tail.
 
 1.17 Noise contributions
 ------------------------
@@ -474,6 +500,15 @@ is read at 0.20 V as note 1.8 describes. `signoff sim` of the gm bench at tt on 
 then read -180° (gm_loop_stability missed) and left the margins unprinted, and on the design
 58.73°, 330.4 mV and 348.1 mV as before.
 
+The next clean-clone run still counted the fault as not caught: at ff_hot the faulted current
+does move with vprog, the secant's guesses ran far outside any vprog that the loop can command,
+and the operating points there failed every fallback ("Transient op failed"), which voided the run.
+The search now also ends as failed when a guess leaves 0.05 V to 0.6 V, and a unit without a tuned
+point skips the g_dev step and the headroom span, whose operating points mean nothing for it. On
+the faulted copy gm_loop_stability then read -180° at tt, ss_cold and ff_hot with no error, and on
+the design the gm bench gave the figures of the README at all three corners. The cmfb bench's
+search has the same bounds.
+
 1.23 Held operating point at ff_hot
 -----------------------------------
 
@@ -550,3 +585,64 @@ at 0.20 V ran through. The bench now finds the tuned vprog by the secant search 
 one operating point at a time. At tt (`signoff sim`, extracted array) it found 0.16625 V, 0.24602 V
 and 0.20613 V at −20%, +20% and the corner's own C, and read 57.4° and 18.9 mV; the run took
 4.2 minutes.
+
+1.26 Hold time of the ac bench
+------------------------------
+
+The ac bench held vtune one tuning cycle after tune_ready, which rises 128 clocks after the reset
+(66.75 µs), so each of its 27 runs simulated 69.5 µs. With the tighter step control of note 1.24
+the bench's runs alone would have taken most of CI's hour. vtune settles long before tune_ready:
+
+- in the four decks of note 1.24 (tt sample 3, ss_cold and two ss_cold samples, run to 69.5 µs),
+  vtune averaged over 58 µs to 60 µs and over 66.75 µs to 68.75 µs differs by 0.001% to 0.07%,
+  and vtune at 20 µs is within 0.2% (tt sample 3) and 0.04% (ss_cold) of its value at 68.75 µs;
+- at tt, the held vtune at 40 µs (`signoff sim` of the ac bench, extracted array) is 0.934088 V
+  against 0.934135 V at 68.75 µs in the earlier run of every row, and the cutoff 506.59 kHz
+  against 506.72 kHz;
+- at ff_hot the held vtune at 40 µs is 0.906081 V against a final value of 0.90576 V at 400 µs
+  (`make settle`), 0.035% apart.
+
+The bench now holds at 40 µs, averages vtune and the nodes over the last tuning cycle before it, and
+withholds its figures when vtune moved by more than 0.1% over the 10 µs before the hold. The top
+bench still judges the filter after tune_ready, with its tone. An ac run at ff_hot then took about
+5.7 minutes.
+
+1.27 Crossing corners
+---------------------
+
+`make crossings` runs the ota, gm, cmfb, phases and ac benches at the crossings of
+`benches/sweeps.toml` (schematic array, logic as XSPICE gates in the ac bench). The first corner,
+ss_cold_high (ss, −40 °C, 3.6 V, wcs passives), gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Row
+     - Figure
+     - State
+   * - cutoff, gain, attenuation, noise
+     - 510.5 kHz, 10.05 dB, 34.74 dB, 117.0 µV
+     - met (ac held one cycle after tune_ready, before note 1.26)
+   * - ota_gain
+     - 61.73 dB
+     - met
+   * - ota_stability
+     - −180°
+     - missed: at −20% C the ota bench finds no tuned point (x 1.36 V from vcm, vprog 0.106 V,
+       vtune 1.054 V), so the loop does not regulate there
+   * - cmfb_stability
+     - −180°
+     - missed: the crossings' cmfb reader lacked the open-loop right-half-plane poles of node 2 at
+       the two capacitor points, which `signoff/lpf.toml` gives it; the reader is now the same
+   * - cm_release_high and low
+     - 31.3 mV
+     - met
+   * - gm_loop_stability, gm_headroom, gm_triode
+     - 61.71°, 459.8 mV, 502.2 mV
+     - met
+   * - ph1_window, phase_gap
+     - 499.87 ns, 247.68 ns
+     - met
+
+The other five crossings have not been run yet, and the item stays open.

@@ -87,19 +87,21 @@ run in the project today.
      - The noise budget left out the boosters, whose noise reaches I_D with a gain of 3 to 4.
      - minor
      - Boosters given their own line in the budget.
-     - Row noise. The list of contributions from .noise is not written yet.
+     - Row noise. The list of contributions from .noise on the present design is in the design
+       notes (noise contributions), from a hand run of the ac deck at tt.
    * - R10
      - The ac bench's .ac and .noise run on an unpowered filter, because its supplies and reset
        are PWL sources with no dc value. With dc values the whole-IP operating point does not
        converge.
      - serious
-     - Every supply and the reset have a dc value. The held point sets the logic's outputs low,
-       makes the supplies flat at their running values, is taken from a 40 µs transient and
-       trimmed once by the vprog error. The bench prints vprog, vcm, the node common modes and
-       i(vdda) against the transient and prints no figure when they differ (design notes, held
-       operating point).
-     - Rows cutoff, gain, attenuation and noise, with the printed comparison in every ac run.
-       Some ac decks still stop in their transient, so the rows stay in signoff/pending.
+     - Every supply and the reset have a dc value. For the held point the logic's outputs are
+       low, ph1_end, ph2 and ph3 are pulled high so that the ph1 latch and the switched
+       capacitors have a defined state, and vtune is held at its average over the last tuning
+       cycle of the transient. The bench prints vprog, vcm, the node common modes and i(vdda)
+       against the transient and prints no figure when they differ or vtune still moves
+       (design notes, held operating point, held operating point at ff_hot, hold time).
+     - Rows cutoff, cutoff_mismatch, cutoff_cap_spread, gain, attenuation and noise at all three
+       corners, with the printed comparison in every ac run.
    * - R11
      - The logic-domain and level-shifter nets carry no wire load, and the runs stop at them
        (ff_hot top run at 6.5 µs).
@@ -107,8 +109,9 @@ run in the project today.
      - Estimated wire loads by fan-out on every internal net of every block and on the nets
        between blocks, the generated gate netlist included. iref ramps with vdda, the XSPICE
        output bridges have 1 ns edges and the ac steps are held to 10 ns.
-     - Rows function, thd and vtune_settling (top bench, every corner). The ac decks still stop
-       now and then near a clock edge (design notes, power-up stops at iref), not fixed yet.
+     - Rows function, thd and vtune_settling (top bench, every corner). The stops of the ac and
+       top decks at power-up and at ph1_start edges went with a reltol of 3e-4 over the first
+       25 µs (design notes, step control).
    * - R12
      - Booster offsets of about 4 mV set the replica's current and every unit's G, so the cutoff
        and the gain move by several percent a sigma. Ib2 is one device.
@@ -116,8 +119,8 @@ run in the project today.
      - Booster pair 40u/4u and mirror 4u/8u (about 0.58 mV σ), Ib2 of four fingers, Gm1 widened
        by 7% with its main sources, which centres the gain near 10 dB. The hand budget gives
        3.8 mV σ for the replica against the plan's 2.9 mV (design notes, booster offset).
-     - Rows cutoff_mismatch and gain, in signoff/pending while ac decks stop. The hand budget
-       is in the design notes.
+     - Rows cutoff_mismatch and gain at every corner, six seeds each. The hand budget is in the
+       design notes.
    * - R13
      - The vprog clamp sinks 13 µA at full steer while ota_fc can source 30 µA, so a vtune at the
        rail is never pulled back.
@@ -133,7 +136,8 @@ run in the project today.
      - The gm bench takes vcm from the bias block and sweeps the vprog span that its corner
        commands. vcm raised by 73 mV (xrsh 330 µm).
      - Row gm_triode of the project at every corner, and gm_headroom checked at ff_hot with
-       3.0 V by hand (149 mV). The crossings run is set up (`make crossings`) and not run yet.
+       3.0 V by hand (149 mV). `make crossings` has run at ss_cold_high (gm rows met there);
+       the other five crossings are not run yet (design notes, crossing corners).
    * - R15
      - The gm and cmfb benches hold vprog at 0.20 V at every corner instead of the corner's tuned
        value.
@@ -146,7 +150,8 @@ run in the project today.
      - minor
      - None in the bench. A 400 µs run (`make settle`) compares the value at 120 µs with the
        final one.
-     - `make settle` at tt, 0.0005% at 120 µs. ss_cold and ff_hot not run yet.
+     - `make settle` at every corner: 0.0005% (tt), 0.029% (ss_cold) and 0.0056% (ff_hot) at
+       120 µs (design notes, vtune's final value).
    * - R17
      - The vcm reference filter is about 0.5 MΩ, not the 1 MΩ of its comment, so its pole is near
        530 kHz.
@@ -156,10 +161,11 @@ run in the project today.
    * - R18
      - A whole sign-off took 67 minutes on 8 cores, the top run at ss_cold alone about 40 minutes.
      - serious
-     - The ac and top benches restore ngspice's trtol of 7, which XSPICE devices lower to 1, and
-       its default reltol, and shunt every node with 1 TΩ, which removes a tenfold fill-in of
-       the solver at ss_cold (design notes, run time of the whole-IP benches). The cmfb bench
-       goes to the transient operating point at once.
+     - The ac and top benches restore ngspice's trtol of 7, which XSPICE devices lower to 1, run
+       at reltol 1e-3 after their first 25 µs, and shunt every node with 1 TΩ, which removes a
+       tenfold fill-in of the solver at ss_cold (design notes, run time of the whole-IP benches,
+       step control). The ac bench holds vtune at 40 µs, once it has settled (design notes,
+       hold time). The cmfb bench goes to the transient operating point at once.
      - The README's minutes of each bench and the CI log's time.
    * - S1
      - A common-mode overload leaves node 2 at vdda and node 1 low. Gm3 is then weak, node 2's

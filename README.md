@@ -29,35 +29,43 @@ The signal path is at the bottom and the tuning master above it.
 
 ## 2. Results
 
-The table below gives the figures of the rows from the latest run of each bench, all on the
-schematic netlist of the analog blocks with the drawn array extracted where noted. The runs are
-`signoff sim signoff/lpf.toml BENCH --corner C` while the design was changed, not the sign-off of
-a CI run. Rows marked open are on the pending list.
+The table below gives the figures of a whole `.ci/run` on a clean clone (`signoff run
+signoff/lpf.toml`), with the drawn array extracted with wiring R and C in every bench that holds it
+and the other blocks as schematic netlists. The ac rows give each corner's nominal run, and the
+mismatch and capacitor rows the span over their six seeds or their two capacitor points.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run | State |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| function, pass gain at 100 kHz | 9 to 11 dB | 9.93 dB | | 9.95 dB | top; tt before Gm1's main sources were scaled, ff_hot with the extracted array | met where run |
-| thd | ≤ -40 dB | -50.2 dB | | -50.6 dB | top, as above | met where run |
-| thd_output_level | ≥ 1 Vpp | 1.13 Vpp | | 1.13 Vpp | top, as above | met where run |
-| vtune_settling | ≤ 1% | 0.0067% | | 0.0044% | top, as above | met where run |
-| supply_current | ≤ 2.4 mA | 1.85 mA | | | top, tt | met |
-| cutoff, gain, attenuation, noise and their mismatch and capacitor rows | 470 to 530 kHz, 9 to 11 dB, ≥ 26 dB, ≤ 150 µV | not measured | not measured | not measured | ac | open |
-| ota_gain | ≥ 60 dB | 62.5 dB | 62.6 dB | 62.2 dB | ota, worst of three capacitor points | met |
-| ota_stability | ≥ 45° | 56.0° | 56.2° | 52.6° | ota, as above | met |
-| gm_loop_stability | ≥ 45° | 58.7° | 61.6° | 55.4° | gm, as above | met |
-| gm_headroom (own row) | ≥ 100 mV | 330 mV | 318 mV | 289 mV | gm, as above | met |
-| gm_triode (own row) | ≥ 100 mV | 348 mV | 484 mV | 161 mV | gm, as above | met |
-| cmfb_stability | ≥ 45° | 57.3° | 59.7° | 56.4° | cmfb; tt and ss_cold with Gm1's scaled sources, ff_hot before | met |
-| cm_release_high and low (own rows) | ≤ 50 mV | 20.1 mV | 28.6 mV | 24.7 mV | cmfb, as above | met |
-| array_match (gm_array) | ≤ 0.5% | 0.239% | 0.222% | 0.243% | gm_array, extracted array | met |
+| cutoff | 470 to 530 kHz | 507.6 kHz | 508.2 kHz | 504.5 kHz | ac | met |
+| cutoff_mismatch, six seeds | 470 to 530 kHz | 500.8 to 512.2 kHz | 500.2 to 522.6 kHz | 499.7 to 507.9 kHz | ac | met |
+| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 505.7 to 508.2 kHz | 507.6 to 508.4 kHz | 504.0 to 505.4 kHz | ac | met |
+| gain | 9 to 11 dB | 10.08 dB | 10.03 dB | 10.11 dB | ac | met |
+| attenuation at 1.5 MHz | ≥ 26 dB | 34.79 dB | 34.76 dB | 34.93 dB | ac | met |
+| noise, estimate from .noise with vtune held | ≤ 150 µV | 101.0 µV | 113.6 µV | 81.7 µV | ac | met |
+| function, pass gain at 100 kHz | 9 to 11 dB | 9.94 dB | 9.92 dB | 9.95 dB | top | met |
+| thd | ≤ −40 dB | −50.9 dB | −49.9 dB | −50.6 dB | top | met |
+| thd_output_level | ≥ 1 Vpp | 1.130 Vpp | 1.127 Vpp | 1.132 Vpp | top | met |
+| vtune_settling | ≤ 1% | 0.041% | 0.013% | 0.042% | top | met |
+| supply_current | ≤ 2.4 mA | 1.85 mA | | | top | met |
+| ota_gain, worst of three capacitor points | ≥ 60 dB | 62.5 dB | 62.6 dB | 62.2 dB | ota | met |
+| ota_stability | ≥ 45° | 56.0° | 56.3° | 52.6° | ota | met |
+| gm_loop_stability | ≥ 45° | 58.7° | 61.6° | 55.4° | gm | met |
+| gm_headroom (own row) | ≥ 100 mV | 330 mV | 318 mV | 289 mV | gm | met |
+| gm_triode (own row) | ≥ 100 mV | 348 mV | 484 mV | 161 mV | gm | met |
+| cmfb_stability | ≥ 45° | 57.4° | 59.7° | 56.2° | cmfb | met |
+| cm_release_high and low (own rows) | ≤ 50 mV | 19.0 mV | 26.9 mV | 9.9 mV | cmfb | met |
+| ph1_window (own row) | 499 to 501 ns | 499.9 ns | 499.8 ns | 499.9 ns | phases | met |
+| phase_gap (own row) | ≥ 20 ns | 247.0 ns | 247.0 ns | 246.4 ns | phases | met |
+| array_match (gm_array) | ≤ 0.5% | 0.239% | 0.222% | 0.243% | gm_array | met |
+| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 500.8 to 512.2 kHz | 500.2 to 522.6 kHz | 499.7 to 507.9 kHz | ac | missed at ss_cold seed 3 |
 
 The array's own configuration passes DRC and LVS, with an area of 5,298.7 µm² (111.7 µm by about
-47 µm), and catches its planted layout fault by LVS. The ac bench's held operating point and the
-stops of its transient are described in the design notes. With the held point taken from a
-transient operating point, a second operating point in the same run reads zero on every node, so
-the trimmed point and the .ac after it are not yet right. The model, the logic bench and the flow
-are not built yet. The planted booster fault is caught by gm_loop_stability (-180° at tt, on a
-copy).
+47 µm), and catches its planted layout fault by LVS. The planted booster fault is caught by
+gm_loop_stability (−180° at every corner, on a copy). The ac bench holds vtune at 40 µs, once it has
+settled, and its .ac and .noise run at that held, powered point with the logic in a defined state;
+every run prints its operating point beside the transient's (design notes, held operating point,
+hold time). The model, the logic bench and the flow are not built yet, and `make crossings` has run
+at one of its six corners (design notes, crossing corners).
 
 ## 3. Commands
 
@@ -101,11 +109,11 @@ The runs below are outside CI, and their results are in the design notes.
 | `make presets` | rst_n released with the supply ramp, at 20 µs and at 60 µs, at tt |
 | `make crossings` | ota, gm, cmfb, phases and one ac run at the crossing corners of `benches/sweeps.toml` |
 
-The minutes of one run on one core, at tt unless noted, are about 3.5 for the ac transient and 2
-more for its held operating point, 6 for a top run (12 at ff_hot on a loaded machine), 5 for the
-phases bench (9 at ss_cold), about 5 for the cmfb bench (several tuned points, each operating point
-a transient one), and 1 to 2 for the gm and ota benches. The whole `.ci/run` took 18 minutes before
-these repairs, and the ac runs now make most of its time.
+In the clean-clone run above, one run took about 5.5 minutes for the ac bench (27 runs), 15.5 for
+the top bench, 4.5 for the cmfb bench, 6 to 10.5 for the phases bench (10.5 at ss_cold), 2.5 for
+the ota bench and a few seconds for the gm bench, with eight runs at a time on 8 cores. The whole
+`.ci/run` took 35 minutes. The whole-IP runs take the first 25 µs at reltol 3e-4 and the rest at
+1e-3 (design notes, step control).
 
 ## 4. Contents
 
