@@ -74,17 +74,18 @@ xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
 set xtrtol=7
 option reltol=3e-4 rshunt=1e12
 
-save v(vtune) v(carea) v(xcore.vprog) v(vcm) i(vdda) v(inp) v(inn) v(vdda) v(vddd)
+save v(vtune) v(tune_ready) v(carea) v(xcore.vprog) v(vcm) i(vdda) v(inp) v(inn) v(vdda) v(vddd)
 +    v(xcore.xfilter.n1p) v(xcore.xfilter.n1n) v(xcore.xfilter.n2p)
 +    v(xcore.xfilter.n2n) v(outp) v(outn)
 * With a 20 ns step limit two of three decks at tt stopped at power-up with
-* "timestep too small" at iref. The hold is at 40 us, before tune_ready (at
-* 66.75 us): vtune is within about 0.1% of its value after tune_ready from
-* about 20 us on (design notes, ac hold time), and the guard below withholds
-* the figures of a run whose vtune still moves. The run pauses at 25 us for
-* the change of reltol (the pause is ngspice's own, not a stop).
+* "timestep too small" at iref. tune_ready rises 128 clocks after the reset,
+* at 66.75 us, and the hold is one tuning cycle later. Before tune_ready vtune
+* still moves by up to about 0.1% over 10 us (design notes, ac hold time), and
+* the guard below withholds the figures of a run whose vtune still moves. The
+* run pauses at 25 us for the change of reltol (the pause is ngspice's own,
+* not a stop).
 stop when time > 25u
-tran 10n 40.5u 0 10n
+tran 10n 69.5u 0 10n
 delete all
 option reltol=1e-3
 resume
@@ -93,7 +94,8 @@ resume
 * Transient values are averages over the last tuning cycle (2 us) before the
 * hold, so that the ripple of vtune and vprog does not enter the held point.
 * The drift compares that cycle with the one 10 us earlier.
-let t_hold = 40u
+meas tran t_ready when v(tune_ready)=0.6 rise=1
+let t_hold = t_ready + 2u
 let t_cycle = t_hold - 2u
 let t_back = t_hold - 12u
 let t_back_end = t_hold - 10u
