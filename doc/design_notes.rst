@@ -589,60 +589,148 @@ and 0.20613 V at −20%, +20% and the corner's own C, and read 57.4° and 18.9 m
 1.26 Hold time of the ac bench
 ------------------------------
 
-The ac bench held vtune one tuning cycle after tune_ready, which rises 128 clocks after the reset
-(66.75 µs), so each of its 27 runs simulated 69.5 µs. With the tighter step control of note 1.24
-the bench's runs alone would have taken most of CI's hour. vtune settles long before tune_ready:
+The ac bench holds vtune one tuning cycle after tune_ready, which rises 128 clocks after the reset
+(66.75 µs), so each of its 27 runs simulates 69.5 µs. To save CI time, an earlier hold was tried,
+with a guard that withholds a run's figures when vtune, averaged over a tuning cycle, moved by more
+than 0.1% over the 10 µs before the hold:
 
-- in the four decks of note 1.24 (tt sample 3, ss_cold and two ss_cold samples, run to 69.5 µs),
-  vtune averaged over 58 µs to 60 µs and over 66.75 µs to 68.75 µs differs by 0.001% to 0.07%,
-  and vtune at 20 µs is within 0.2% (tt sample 3) and 0.04% (ss_cold) of its value at 68.75 µs;
-- at tt, the held vtune at 40 µs (`signoff sim` of the ac bench, extracted array) is 0.934088 V
-  against 0.934135 V at 68.75 µs in the earlier run of every row, and the cutoff 506.59 kHz
-  against 506.72 kHz;
-- at ff_hot the held vtune at 40 µs is 0.906081 V against a final value of 0.90576 V at 400 µs
-  (`make settle`), 0.035% apart.
+- at 40 µs, in a clean-clone run of every row, the 27 ac runs read drifts of −0.044% to +0.094%
+  and all passed the guard, and at tt the held vtune was 0.934088 V against 0.934135 V at 68.75 µs
+  in an earlier run (cutoff 507.6 kHz against 506.7 kHz);
+- at 50 µs, the tt runs (`signoff sim`, nominal and both capacitor points) read −0.072%, +0.009%
+  and +0.096%;
+- at the ff_wcs crossing (note 1.27) the drift was 0.104% at 40 µs and 0.133% at 50 µs, with vtune
+  still rising (0.98880 V at 40 µs, 0.99012 V at 50 µs).
 
-The bench now holds at 40 µs, averages vtune and the nodes over the last tuning cycle before it, and
-withholds its figures when vtune moved by more than 0.1% over the 10 µs before the hold. The top
-bench still judges the filter after tune_ready, with its tone. An ac run at ff_hot then took about
-5.7 minutes.
+So before tune_ready vtune still moves by up to about 0.1% over 10 µs, which is about 0.5% of
+cutoff, and more at ff_wcs. The hold is back one cycle after tune_ready, the guard stays, and the
+bench takes about 8 minutes a run at tt. The runs to 69.5 µs of note 1.24 gave drifts between
+58 µs to 60 µs and 66.75 µs to 68.75 µs of 0.001% to 0.07%.
 
 1.27 Crossing corners
 ---------------------
 
-`make crossings` runs the ota, gm, cmfb, phases and ac benches at the crossings of
-`benches/sweeps.toml` (schematic array, logic as XSPICE gates in the ac bench). The first corner,
-ss_cold_high (ss, −40 °C, 3.6 V, wcs passives), gave:
+`make crossings` runs the ota, gm, cmfb, phases and ac benches at the six crossings of
+`benches/sweeps.toml` (schematic array, logic as XSPICE gates in the ac bench, ac held at 40 µs,
+the earlier hold of note 1.26). ss_cold_high is ss at −40 °C and 3.6 V with wcs passives,
+ff_hot_low ff at 125 °C and 3.0 V with bcs passives, and the other four tt, ss or ff transistors at the nominal supplies
+with the passive corner named. Cutoff, gain, attenuation and noise come from the corner's own
+capacitors; the block rows are the worst over their three capacitor points.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 22 13 13 13 13 13 13
 
    * - Row
-     - Figure
-     - State
-   * - cutoff, gain, attenuation, noise
-     - 510.5 kHz, 10.05 dB, 34.74 dB, 117.0 µV
-     - met (ac held one cycle after tune_ready, before note 1.26)
-   * - ota_gain
-     - 61.73 dB
-     - met
-   * - ota_stability
-     - −180°
-     - missed: at −20% C the ota bench finds no tuned point (x 1.36 V from vcm, vprog 0.106 V,
-       vtune 1.054 V), so the loop does not regulate there
-   * - cmfb_stability
-     - −180°
-     - missed: the crossings' cmfb reader lacked the open-loop right-half-plane poles of node 2 at
-       the two capacitor points, which `signoff/lpf.toml` gives it; the reader is now the same
-   * - cm_release_high and low
-     - 31.3 mV
-     - met
-   * - gm_loop_stability, gm_headroom, gm_triode
-     - 61.71°, 459.8 mV, 502.2 mV
-     - met
-   * - ph1_window, phase_gap
-     - 499.87 ns, 247.68 ns
-     - met
+     - ss_cold_high
+     - ff_hot_low
+     - tt_wcs
+     - tt_bcs
+     - ss_bcs
+     - ff_wcs
+   * - cutoff (kHz)
+     - 511.1
+     - 506.5
+     - 508.4
+     - 509.5
+     - 513.6
+     - no figure
+   * - gain (dB)
+     - 10.05
+     - 10.10
+     - 10.05
+     - 10.10
+     - 10.10
+     - no figure
+   * - attenuation (dB)
+     - 34.70
+     - 34.80
+     - 34.75
+     - 34.73
+     - 34.54
+     - no figure
+   * - noise (µV)
+     - 116.8
+     - 80.3
+     - 99.6
+     - 103.3
+     - 115.3
+     - no figure
+   * - ota_gain (dB)
+     - 61.73
+     - 62.03
+     - 63.72
+     - 61.93
+     - 60.52
+     - 64.48
+   * - ota_stability (°)
+     - −180 (missed)
+     - 53.8
+     - 57.5
+     - 53.7
+     - 52.2
+     - 58.7
+   * - cmfb_stability (°)
+     - 59.4
+     - 56.1
+     - 58.5
+     - 55.9
+     - 56.7
+     - 57.8
+   * - cm_release (mV)
+     - 31.3
+     - 8.3
+     - 32.8
+     - 8.7
+     - 5.5
+     - 35.1
+   * - gm_loop_stability (°)
+     - 61.7
+     - 55.4
+     - 59.3
+     - 58.1
+     - 60.3
+     - 56.6
+   * - gm_headroom (mV)
+     - 459.8
+     - 149.2
+     - 319.4
+     - 340.4
+     - 316.3
+     - 265.4
+   * - gm_triode (mV)
+     - 502.2
+     - 147.7
+     - 430.1
+     - 264.4
+     - 319.8
+     - 331.9
+   * - ph1_window (ns)
+     - 499.87
+     - 499.84
+     - 499.86
+     - 499.86
+     - 499.84
+     - 499.87
+   * - phase_gap (ns)
+     - 247.7
+     - 245.6
+     - 247.0
+     - 247.0
+     - 247.0
+     - 246.4
 
-The other five crossings have not been run yet, and the item stays open.
+At ff_wcs the ac bench withheld its figures: vtune moved by 0.104% over the 10 µs before the hold
+at 40 µs, just over the bench's 0.1%, with the held point itself within 0.17 mV of the transient.
+The large capacitors and the high vprog (0.343 V) of that corner settle the loop more slowly. With
+the hold at 50 µs the drift was 0.133% and vtune still rose, so the loop has not settled there by
+then; the ac bench at ff_wcs with the hold after tune_ready has not been run.
+
+At ss_cold_high the ota bench finds no tuned point at −20% C: x stays 1.36 V from vcm with vprog at
+0.106 V and vtune at 1.054 V, so the amplifier's loop does not regulate and its loop reading is
+−180°. At its own C and at +20% C it tunes (x within 1 mV) with 65.7 dB and 66.6 dB of gain. The
+gm and cmfb benches at the same corner find tuned points at −20% C (0.1216 V). The cause has not
+been found, and the case has not been mended. A first
+run of ss_cold_high read cmfb_stability −180° because the crossings' cmfb reader lacked the
+open-loop right-half-plane poles of node 2 at the capacitor points; with the reader of
+`signoff/lpf.toml` it reads 59.4°. Both misses stay on the pending list.

@@ -136,8 +136,9 @@ run in the project today.
      - The gm bench takes vcm from the bias block and sweeps the vprog span that its corner
        commands. vcm raised by 73 mV (xrsh 330 µm).
      - Row gm_triode of the project at every corner, and gm_headroom checked at ff_hot with
-       3.0 V by hand (149 mV). `make crossings` has run at ss_cold_high (gm rows met there);
-       the other five crossings are not run yet (design notes, crossing corners).
+       3.0 V by hand (149 mV). `make crossings` at all six crossings: gm_triode at least
+       148 mV and gm_headroom at least 149 mV (ff_hot_low, 3.0 V); two misses of other rows
+       stay open (design notes, crossing corners).
    * - R15
      - The gm and cmfb benches hold vprog at 0.20 V at every corner instead of the corner's tuned
        value.
@@ -164,8 +165,9 @@ run in the project today.
      - The ac and top benches restore ngspice's trtol of 7, which XSPICE devices lower to 1, run
        at reltol 1e-3 after their first 25 µs, and shunt every node with 1 TΩ, which removes a
        tenfold fill-in of the solver at ss_cold (design notes, run time of the whole-IP benches,
-       step control). The ac bench holds vtune at 40 µs, once it has settled (design notes,
-       hold time). The cmfb bench goes to the transient operating point at once.
+       step control). The top bench's runs start first. An earlier ac hold was tried and
+       dropped (design notes, hold time). The cmfb bench goes to the transient operating point
+       at once.
      - The README's minutes of each bench and the CI log's time.
    * - S1
      - A common-mode overload leaves node 2 at vdda and node 1 low. Gm3 is then weak, node 2's

@@ -61,11 +61,12 @@ mismatch and capacitor rows the span over their six seeds or their two capacitor
 
 The array's own configuration passes DRC and LVS, with an area of 5,298.7 µm² (111.7 µm by about
 47 µm), and catches its planted layout fault by LVS. The planted booster fault is caught by
-gm_loop_stability (−180° at every corner, on a copy). The ac bench holds vtune at 40 µs, once it has
-settled, and its .ac and .noise run at that held, powered point with the logic in a defined state;
-every run prints its operating point beside the transient's (design notes, held operating point,
-hold time). The model, the logic bench and the flow are not built yet, and `make crossings` has run
-at one of its six corners (design notes, crossing corners).
+gm_loop_stability (−180° at every corner, on a copy). The ac bench holds vtune one tuning cycle
+after tune_ready, and its .ac and .noise run at that held, powered point with the logic in a
+defined state; every run prints its operating point beside the transient's (design notes, held
+operating point, hold time). The model, the logic bench and the flow are not built yet.
+`make crossings` has run at all six crossings; ota_stability at ss_cold_high and the ac rows at
+ff_wcs are missed there and stay open (design notes, crossing corners).
 
 ## 3. Commands
 
