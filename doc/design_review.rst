@@ -165,7 +165,7 @@ run in the project today.
      - The ac and top benches restore ngspice's trtol of 7, which XSPICE devices lower to 1, run
        at reltol 1e-3 after their first 25 µs, and shunt every node with 1 TΩ, which removes a
        tenfold fill-in of the solver at ss_cold (design notes, run time of the whole-IP benches,
-       step control). The top bench's runs start first. An earlier ac hold was tried and
+       step control). An earlier ac hold was tried and
        dropped (design notes, hold time). The cmfb bench goes to the transient operating point
        at once.
      - The README's minutes of each bench and the CI log's time.
