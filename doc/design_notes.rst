@@ -603,8 +603,11 @@ than 0.1% over the 10 µs before the hold:
   still rising (0.98880 V at 40 µs, 0.99012 V at 50 µs).
 
 So before tune_ready vtune still moves by up to about 0.1% over 10 µs, which is about 0.5% of
-cutoff, and more at ff_wcs. The hold is back one cycle after tune_ready, the guard stays, and the
-bench takes about 8 minutes a run at tt. The runs to 69.5 µs of note 1.24 gave drifts between
+cutoff, and more at ff_wcs. After tune_ready the movement is smaller but of the same order in some
+runs (below), so the guard's 0.1% leaves little margin and a run that trips it shows as an
+unmeasured row. The hold is back one cycle after tune_ready and the guard stays. In
+the next clean-clone run the 27 drifts were −0.078% to +0.074%, each ac run took about 9.3
+minutes, and the whole `.ci/run` 50 minutes. The runs to 69.5 µs of note 1.24 gave drifts between
 58 µs to 60 µs and 66.75 µs to 68.75 µs of 0.001% to 0.07%.
 
 1.27 Crossing corners

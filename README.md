@@ -36,16 +36,16 @@ mismatch and capacitor rows the span over their six seeds or their two capacitor
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| cutoff | 470 to 530 kHz | 507.6 kHz | 508.2 kHz | 504.5 kHz | ac | met |
-| cutoff_mismatch, six seeds | 470 to 530 kHz | 500.8 to 512.2 kHz | 500.2 to 522.6 kHz | 499.7 to 507.9 kHz | ac | met |
-| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 505.7 to 508.2 kHz | 507.6 to 508.4 kHz | 504.0 to 505.4 kHz | ac | met |
+| cutoff | 470 to 530 kHz | 507.7 kHz | 509.2 kHz | 504.8 kHz | ac | met |
+| cutoff_mismatch, six seeds | 470 to 530 kHz | 500.2 to 513.5 kHz | 501.5 to 522.7 kHz | 500.2 to 508.6 kHz | ac | met |
+| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 506.1 to 507.8 kHz | 506.4 to 509.4 kHz | 504.3 to 505.6 kHz | ac | met |
 | gain | 9 to 11 dB | 10.08 dB | 10.03 dB | 10.11 dB | ac | met |
-| attenuation at 1.5 MHz | ≥ 26 dB | 34.79 dB | 34.76 dB | 34.93 dB | ac | met |
-| noise, estimate from .noise with vtune held | ≤ 150 µV | 101.0 µV | 113.6 µV | 81.7 µV | ac | met |
+| attenuation at 1.5 MHz | ≥ 26 dB | 34.78 dB | 34.70 dB | 34.91 dB | ac | met |
+| noise, estimate from .noise with vtune held | ≤ 150 µV | 101.0 µV | 113.3 µV | 81.7 µV | ac | met |
 | function, pass gain at 100 kHz | 9 to 11 dB | 9.94 dB | 9.92 dB | 9.95 dB | top | met |
-| thd | ≤ −40 dB | −50.9 dB | −49.9 dB | −50.6 dB | top | met |
+| thd | ≤ −40 dB | −50.85 dB | −49.92 dB | −50.63 dB | top | met |
 | thd_output_level | ≥ 1 Vpp | 1.130 Vpp | 1.127 Vpp | 1.132 Vpp | top | met |
-| vtune_settling | ≤ 1% | 0.041% | 0.013% | 0.042% | top | met |
+| vtune_settling | ≤ 1% | 0.101% | 0.013% | 0.045% | top | met |
 | supply_current | ≤ 2.4 mA | 1.85 mA | | | top | met |
 | ota_gain, worst of three capacitor points | ≥ 60 dB | 62.5 dB | 62.6 dB | 62.2 dB | ota | met |
 | ota_stability | ≥ 45° | 56.0° | 56.3° | 52.6° | ota | met |
@@ -57,7 +57,7 @@ mismatch and capacitor rows the span over their six seeds or their two capacitor
 | ph1_window (own row) | 499 to 501 ns | 499.9 ns | 499.8 ns | 499.9 ns | phases | met |
 | phase_gap (own row) | ≥ 20 ns | 247.0 ns | 247.0 ns | 246.4 ns | phases | met |
 | array_match (gm_array) | ≤ 0.5% | 0.239% | 0.222% | 0.243% | gm_array | met |
-| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 500.8 to 512.2 kHz | 500.2 to 522.6 kHz | 499.7 to 507.9 kHz | ac | missed at ss_cold seed 3 |
+| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 500.2 to 513.5 kHz | 501.5 to 522.7 kHz | 500.2 to 508.6 kHz | ac | missed at ss_cold seed 3 |
 
 The array's own configuration passes DRC and LVS, with an area of 5,298.7 µm² (111.7 µm by about
 47 µm), and catches its planted layout fault by LVS. The planted booster fault is caught by
@@ -110,11 +110,13 @@ The runs below are outside CI, and their results are in the design notes.
 | `make presets` | rst_n released with the supply ramp, at 20 µs and at 60 µs, at tt |
 | `make crossings` | ota, gm, cmfb, phases and one ac run at the crossing corners of `benches/sweeps.toml` |
 
-In the clean-clone run above, one run took about 5.5 minutes for the ac bench (27 runs), 15.5 for
-the top bench, 4.5 for the cmfb bench, 6 to 10.5 for the phases bench (10.5 at ss_cold), 2.5 for
-the ota bench and a few seconds for the gm bench, with eight runs at a time on 8 cores. The whole
-`.ci/run` took 35 minutes. The whole-IP runs take the first 25 µs at reltol 3e-4 and the rest at
-1e-3 (design notes, step control).
+In the clean-clone run above, one run took about 9.3 minutes for the ac bench (27 runs, at most
+10.7), 18 for the top bench (at most 18.7), 5 for the cmfb bench, 8 for the phases bench (11.3 at
+ss_cold), 3.3 for the ota bench and a few seconds for the gm bench, with eight runs at a time on 8
+cores. The whole `.ci/run` took 50 minutes, within its hour but above the aim of 30; the ac runs,
+which simulate 69.5 µs of the whole IP each, make most of it (design notes, hold time). The
+whole-IP runs take the first 25 µs at reltol 3e-4 and the rest at 1e-3 (design notes, step
+control).
 
 ## 4. Contents
 
