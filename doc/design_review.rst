@@ -137,8 +137,8 @@ run in the project today.
        commands. vcm raised by 73 mV (xrsh 330 µm).
      - Row gm_triode of the project at every corner, and gm_headroom checked at ff_hot with
        3.0 V by hand (149 mV). `make crossings` at all six crossings: gm_triode at least
-       148 mV and gm_headroom at least 149 mV (ff_hot_low, 3.0 V); two misses of other rows
-       stay open (design notes, crossing corners).
+       148 mV and gm_headroom at least 149 mV (gm bench, ff_hot_low, 3.0 V, schematic); two
+       misses of other rows stay open (design notes, crossing corners).
    * - R15
      - The gm and cmfb benches hold vprog at 0.20 V at every corner instead of the corner's tuned
        value.
@@ -151,8 +151,8 @@ run in the project today.
      - minor
      - None in the bench. A 400 µs run (`make settle`) compares the value at 120 µs with the
        final one.
-     - `make settle` at every corner: 0.0005% (tt), 0.029% (ss_cold) and 0.0056% (ff_hot) at
-       120 µs (design notes, vtune's final value).
+     - `make settle` at every corner: 0.0005% (tt, schematic) and 0.029% (ss_cold) and 0.0056%
+       (ff_hot, extracted array) at 120 µs (design notes, vtune's final value).
    * - R17
      - The vcm reference filter is about 0.5 MΩ, not the 1 MΩ of its comment, so its pole is near
        530 kHz.
