@@ -178,11 +178,8 @@ let vprog_op_err_abs = abs(vprog_op_err_mv)
 let drift_abs = abs($drift_pct)
 let cm_op_err_mv = 1000 * max(max(abs(cm1_op - $cm1_tran), abs(cm2_op - $cm2_tran)), abs(cm3_op - $cm3_tran))
 echo "cm_op_err_mv = $&cm_op_err_mv"
-if (vprog_op_err_abs > 1) or (cm_op_err_mv > 10)
-  echo "ac.sp: the held operating point is not the tuned one, no figures"
-else
-if drift_abs > 0.1
-  echo "ac.sp: vtune still moves at the hold, no figures"
+if (vprog_op_err_abs > 1) or (cm_op_err_mv > 10) or (drift_abs > 0.1)
+  echo "ac.sp: the held operating point is not the tuned one or vtune still moves, no figures"
 else
 
 * ---- Frequency response ------------------------------------------------------
@@ -213,7 +210,6 @@ let noise_uvrms = 1e6 * sqrt(noise_sum[length(noise_sum) - 1])
 echo "noise_uvrms is an estimate from .noise with vtune held"
 echo "noise_uvrms = $&noise_uvrms"
 
-end
 end
 .endc
 

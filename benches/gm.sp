@@ -216,13 +216,8 @@ foreach capname own low high
   * g_dev and output conductance at the corner's own capacitors, skipped for a
   * unit without a tuned point, whose operating points under a step are not
   * meaningful (and at ff_hot did not converge)
-  set gdev_run = 0
   if $index = 1
-    if $search_failed = 0
-      set gdev_run = 1
-    end
-  end
-  if $gdev_run = 1
+  if $search_failed = 0
     op
     let id = i(vsrcp)
     set id0 = "$&id"
@@ -255,6 +250,7 @@ foreach capname own low high
     echo "gdev_uav = $&gdev_uav"
     echo "g_over_go = $&g_over_go"
     echo "idev_ua = $&idev_ua"
+  end
   end
 end
 
@@ -332,7 +328,6 @@ echo "sat_bstp_ref_mv = $&sat_bstp_ref_mv"
 echo "sat_bstp_mirout_mv = $&sat_bstp_mirout_mv"
 echo "sat_bstp_mird_mv = $&sat_bstp_mird_mv"
 echo "sat_mainp_mv = $&sat_mainp_mv"
-
 
 * Worst over the whole span above
 let sat_min_mv = $satmin*1000
