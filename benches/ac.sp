@@ -189,6 +189,7 @@ meas ac gain_db find gain at=1k
 let cut_level = gain_db - 3
 meas ac fc when gain=cut_level fall=1
 meas ac g15 find gain at=1.5meg
+wrdata ac_response.dat gain
 let fc_khz = fc / 1000
 let atten_db = gain_db - g15
 echo "gain_db = $&gain_db"

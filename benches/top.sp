@@ -95,7 +95,9 @@ meas tran id avg i(vddd) from=70u to=120u
 let idd_ma = -1000 * (ia + id)
 echo "idd_ma = $&idd_ma"
 
-* ---- Record for the spectrum -------------------------------------------------
+* ---- Records for the datasheet and the spectrum ------------------------------
+wrdata top_vtune.dat v(vtune) v(xcore.vprog)
+
 * No record is written when tune_ready comes after the window starts, which
 * fails the spectrum.
 if t_ready < 70u
