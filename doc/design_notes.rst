@@ -614,8 +614,8 @@ minutes, and the whole `.ci/run` 50 minutes. The runs to 69.5 µs of note 1.24 g
 ---------------------
 
 `make crossings` runs the ota, gm, cmfb, phases and ac benches at the six crossings of
-`benches/sweeps.toml` (schematic array, logic as XSPICE gates in the ac bench, ac held at 40 µs,
-the earlier hold of note 1.26). ss_cold_high is ss at −40 °C and 3.6 V with wcs passives,
+`benches/sweeps.toml` (schematic array, logic as XSPICE gates in the ac bench). The ac column of
+ff_wcs holds after tune_ready, and the other five at 40 µs, the earlier hold of note 1.26. ss_cold_high is ss at −40 °C and 3.6 V with wcs passives,
 ff_hot_low ff at 125 °C and 3.0 V with bcs passives, and the other four tt, ss or ff transistors at the nominal supplies
 with the passive corner named. Cutoff, gain, attenuation and noise come from the corner's own
 capacitors; the block rows are the worst over their three capacitor points.
@@ -637,28 +637,28 @@ capacitors; the block rows are the worst over their three capacitor points.
      - 508.4
      - 509.5
      - 513.6
-     - no figure
+     - 505.2
    * - gain (dB)
      - 10.05
      - 10.10
      - 10.05
      - 10.10
      - 10.10
-     - no figure
+     - 10.07
    * - attenuation (dB)
      - 34.70
      - 34.80
      - 34.75
      - 34.73
      - 34.54
-     - no figure
+     - 34.89
    * - noise (µV)
      - 116.8
      - 80.3
      - 99.6
      - 103.3
      - 115.3
-     - no figure
+     - 77.5
    * - ota_gain (dB)
      - 61.73
      - 62.03
@@ -723,11 +723,12 @@ capacitors; the block rows are the worst over their three capacitor points.
      - 247.0
      - 246.4
 
-At ff_wcs the ac bench withheld its figures: vtune moved by 0.104% over the 10 µs before the hold
-at 40 µs, just over the bench's 0.1%, with the held point itself within 0.17 mV of the transient.
+At ff_wcs the ac bench first withheld its figures with the hold at 40 µs: vtune moved by 0.104%
+over the 10 µs before the hold, just over the bench's 0.1%, and by 0.133% with the hold at 50 µs.
 The large capacitors and the high vprog (0.343 V) of that corner settle the loop more slowly. With
-the hold at 50 µs the drift was 0.133% and vtune still rose, so the loop has not settled there by
-then; the ac bench at ff_wcs with the hold after tune_ready has not been run.
+the hold one tuning cycle after tune_ready (68.8 µs) the drift is 0.024% and the run prints the
+figures in the table (ac bench, ff_wcs, schematic array, `signoff sim benches/sweeps.toml ac
+--corner ff_wcs`, 4.4 minutes).
 
 At ss_cold_high the ota bench finds no tuned point at −20% C: x stays 1.36 V from vcm with vprog at
 0.106 V and vtune at 1.054 V, so the amplifier's loop does not regulate and its loop reading is
@@ -736,4 +737,4 @@ gm and cmfb benches at the same corner find tuned points at −20% C (0.1216 V).
 been found, and the case has not been mended. A first
 run of ss_cold_high read cmfb_stability −180° because the crossings' cmfb reader lacked the
 open-loop right-half-plane poles of node 2 at the capacitor points; with the reader of
-`signoff/lpf.toml` it reads 59.4°. Both misses stay on the pending list.
+`signoff/lpf.toml` it reads 59.4°. The ota miss stays on the pending list.

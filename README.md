@@ -65,8 +65,9 @@ gm_loop_stability (−180° at every corner, on a copy). The ac bench holds vtun
 after tune_ready, and its .ac and .noise run at that held, powered point with the logic in a
 defined state; every run prints its operating point beside the transient's (design notes, held
 operating point, hold time). The model, the logic bench and the flow are not built yet.
-`make crossings` has run at all six crossings; ota_stability at ss_cold_high and the ac rows at
-ff_wcs are missed there and stay open (design notes, crossing corners).
+`make crossings` has run at all six crossings. ota_stability at ss_cold_high is missed there and
+stays open, and the ac rows at ff_wcs are met once the hold follows tune_ready (design notes,
+crossing corners).
 
 ## 3. Commands
 
