@@ -16,7 +16,7 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_IHP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TOP_RUN     := build/signoff/lpf.sim.top/spec/top/tt
 
-.PHONY: all spice netlist xspice deps test top layout layout-plot settle crossings presets clean
+.PHONY: all spice netlist xspice deps test top model layout layout-plot settle crossings presets clean
 
 all: netlist xspice
 
@@ -60,6 +60,12 @@ top: deps all
 	$(SIGNOFF) sim signoff/lpf.toml top --corner tt
 	$(PYTHON) scripts/plot_top.py $(TOP_RUN)/top_wave.dat -o doc/top_tt.png \
 	  --title "top bench, tt, schematic: differential output and spectrum"
+
+# ---- Real-number model at the typical corner --------------------------------
+# Block runs at tt feed the model's parameters, then Icarus runs the model.
+# About two minutes on one core.
+model: deps layout
+	$(SIGNOFF) sim signoff/lpf.toml model --corner tt --samples 0
 
 # ---- Drawn triode array ------------------------------------------------------
 # The kit's PCells load through KLAYOUT_PATH. The GDS stays in build/.

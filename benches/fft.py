@@ -2,10 +2,14 @@
 # ==============================================================================
 # fft.py  Spectrum of a coherent transient record
 # ==============================================================================
-"""Tone, harmonics and passband gain of a record written by ngspice's wrdata.
+"""Tone, harmonics and passband gain of a record written by ngspice's wrdata,
+or the third-order intermodulation of a two-tone record.
 
-The record holds time, output, time, input on a uniform step.  The window
-analysed starts at --start and spans --periods whole periods of the tone.
+The single-tone record holds time, output, time, input on a uniform step.  The
+window analysed starts at --start and spans --periods whole periods of the
+tone.  The two-tone record (--tones F1 F2) holds time and output, spans whole
+periods of both tones, and im3_dbc is the worse of the products at 2F1 - F2 and
+2F2 - F1, each relative to the mean amplitude of the two tones.
 """
 
 import argparse
@@ -52,6 +56,31 @@ def read_record(path):
     return time, data[:, 1], data[:, 3]
 
 
+def read_two_column(path):
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise RecordError(f"{path}:{number}: expected 2 columns, found {len(fields)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise RecordError(f"{path}:{number}: not a number: {line.strip()}")
+    if len(rows) < 64:
+        raise RecordError(f"{path}: {len(rows)} samples, at least 64 needed")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: value that is not finite")
+    step = np.diff(data[:, 0])
+    if np.any(step <= 0) or np.ptp(step) > 1e-6 * np.mean(step):
+        raise RecordError(f"{path}: time step is not uniform")
+    return data[:, 0], data[:, 1]
+
+
 # ---- Spectrum ---------------------------------------------------------------
 
 def window(time, output, stimulus, start, periods, tone):
@@ -95,11 +124,46 @@ def analyse(time, output, stimulus, tone):
     }
 
 
+def analyse_tones(time, output, tones):
+    low, high = sorted(tones)
+    if low <= 0 or low == high:
+        raise RecordError("two different tones above zero are needed")
+    span = time[-1] - time[0]
+    bins = []
+    for tone in (low, high):
+        periods = span * tone
+        if round(periods) < 1 or abs(periods - round(periods)) > 1e-3:
+            raise RecordError(f"record spans {periods:.4f} periods of {tone:.6g} Hz, not a whole number")
+        bins.append(round(periods))
+    bin_low, bin_high = bins
+
+    # The last sample repeats the first one of the next period.
+    samples = len(time) - 1
+    product_high = 2 * bin_high - bin_low
+    if 2 * product_high >= samples:
+        raise RecordError("too few samples for the third-order products")
+    spectrum = np.fft.rfft(output[:samples]) * 2 / samples
+
+    tone_amplitude = (abs(spectrum[bin_low]) + abs(spectrum[bin_high])) / 2
+    if tone_amplitude == 0:
+        raise RecordError("no tones in the record")
+    lower = 20 * math.log10(max(abs(spectrum[2 * bin_low - bin_high]), 1e-300) / tone_amplitude)
+    upper = 20 * math.log10(max(abs(spectrum[product_high]), 1e-300) / tone_amplitude)
+    return {
+        "im3_dbc": max(lower, upper),
+        "im3_low_dbc": lower,
+        "im3_high_dbc": upper,
+        "tones_vpp": 2 * (abs(spectrum[bin_low]) + abs(spectrum[bin_high])),
+    }
+
+
 # ---- Command ----------------------------------------------------------------
 
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--tone", type=float, required=True, help="tone frequency in Hz")
+    tone = parser.add_mutually_exclusive_group(required=True)
+    tone.add_argument("--tone", type=float, help="tone frequency in Hz")
+    tone.add_argument("--tones", type=float, nargs=2, metavar="HZ", help="two-tone frequencies in Hz")
     parser.add_argument("--start", type=float, help="window start in s (default: the record's)")
     parser.add_argument("--periods", type=int, help="whole periods in the window (default: the record's)")
     parser.add_argument("--record", default="top_wave.dat")
@@ -107,6 +171,14 @@ def main(argv):
     options = parser.parse_args(argv[1:])
 
     try:
+        if options.tones:
+            if options.start is not None or options.periods is not None:
+                raise RecordError("--start and --periods apply to a single tone")
+            time, output = read_two_column(os.path.join(options.folder, options.record))
+            figures = analyse_tones(time, output, options.tones)
+            for name, value in figures.items():
+                print(f"{name} = {value:.4f}")
+            return 0
         time, output, stimulus = read_record(os.path.join(options.folder, options.record))
         if options.start is not None or options.periods is not None:
             if options.start is None or options.periods is None:

@@ -126,3 +126,89 @@ def test_window_past_record_end_fails(tmp_path):
     code, figures = run(tmp_path, "--start", str(time[0] + 2 / TONE), "--periods", "5")
     assert code != 0
     assert not figures
+
+
+# ---- Two tones --------------------------------------------------------------
+
+LOW_TONE = 300e3
+HIGH_TONE = 400e3
+
+
+def write_two_tone(folder, time, output, name="model_two_tone.dat"):
+    with open(os.path.join(folder, name), "w") as handle:
+        for t, out in zip(time, output):
+            handle.write(f"{t:.12e} {out:.12e}\n")
+
+
+def two_tone_record(lower_dbc, upper_dbc, amplitude=0.25, span=100e-6, step=20e-9):
+    time = 70e-6 + np.arange(round(span / step) + 1) * step
+    lower = amplitude * 10 ** (lower_dbc / 20)
+    upper = amplitude * 10 ** (upper_dbc / 20)
+    output = (amplitude * np.sin(2 * math.pi * LOW_TONE * time)
+              + amplitude * np.sin(2 * math.pi * HIGH_TONE * time + 0.4)
+              + lower * np.sin(2 * math.pi * (2 * LOW_TONE - HIGH_TONE) * time + 1.0)
+              + upper * np.sin(2 * math.pi * (2 * HIGH_TONE - LOW_TONE) * time - 0.7)
+              + 2e-3)
+    return time, output
+
+
+def run_tones(folder, first=LOW_TONE, second=HIGH_TONE):
+    command = [sys.executable, SCRIPT, "--tones", str(first), str(second), "--folder", str(folder),
+               "--record", "model_two_tone.dat"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+@pytest.mark.parametrize("lower_dbc, upper_dbc", [(-60, -70), (-70, -60)])
+def test_two_tone_worse_product(tmp_path, lower_dbc, upper_dbc):
+    time, output = two_tone_record(lower_dbc, upper_dbc)
+    write_two_tone(tmp_path, time, output)
+    code, figures = run_tones(tmp_path)
+    assert code == 0
+    assert figures["im3_dbc"] == pytest.approx(-60, abs=0.02)
+    assert figures["im3_low_dbc"] == pytest.approx(lower_dbc, abs=0.02)
+    assert figures["im3_high_dbc"] == pytest.approx(upper_dbc, abs=0.02)
+    assert figures["tones_vpp"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_two_tone_order_of_tones(tmp_path):
+    time, output = two_tone_record(-60, -70)
+    write_two_tone(tmp_path, time, output)
+    code, figures = run_tones(tmp_path, HIGH_TONE, LOW_TONE)
+    assert code == 0
+    assert figures["im3_low_dbc"] == pytest.approx(-60, abs=0.02)
+    assert figures["im3_high_dbc"] == pytest.approx(-70, abs=0.02)
+
+
+def test_two_tone_factor_of_two(tmp_path):
+    time, output = two_tone_record(-60, -70, amplitude=0.5)
+    write_two_tone(tmp_path, time, output)
+    code, figures = run_tones(tmp_path)
+    assert code == 0
+    assert figures["im3_dbc"] == pytest.approx(-60, abs=0.02)
+    assert figures["tones_vpp"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_two_tone_garbled_record_fails(tmp_path):
+    shutil.copytree(os.path.join(CASES, "fft_two_tone_garbled"), tmp_path, dirs_exist_ok=True)
+    code, figures = run_tones(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def test_two_tone_partial_period_fails(tmp_path):
+    time, output = two_tone_record(-60, -70)
+    write_two_tone(tmp_path, time[:-120], output[:-120])
+    code, figures = run_tones(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def test_two_tone_missing_record_fails(tmp_path):
+    code, figures = run_tones(tmp_path)
+    assert code != 0
+    assert not figures
