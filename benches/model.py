@@ -4,11 +4,11 @@
 # ==============================================================================
 """Parameters of the real-number model from transistor runs at one corner.
 
-The transistor cutoff comes from an .ac run of the whole filter at the
-master's DC balance point: the vtune at which the replica, driven at
-vcm +- dV/2, draws exactly Ib1.  It is not the transient-tuned cutoff, which
-the ac bench measures; a tuned whole-IP transient costs about ten minutes a
-corner, more than the CI run has left.
+The transistor cutoff is an .ac run of the whole filter at the master's DC
+balance point, the vtune at which the replica, driven at vcm +- dV/2, draws
+exactly Ib1.  It is not the transient-tuned cutoff of the ac bench, because a
+tuned whole-IP transient costs about ten minutes a corner, more than the CI
+run can spend.
 """
 
 import math
@@ -64,9 +64,7 @@ vgnr    gnr   vcmc  dc {{-dhalf}} ac 0
 * replica's error against Ib1. The open timing and hold-reset nodes get 1 GOhm
 * to vcm for their DC level.
 xtune   vdda  0     vcm   vbn   vbp   vtune0 low  high  low   high  low   high
-+       low   high  gpr   gnr   dprt  dnrt  vtune vprog tune_master
-vmdp    dpr   dprt  0
-vmdn    dnr   dnrt  0
++       low   high  gpr   gnr   dpr   dnr   vtune vprog tune_master
 vtn     vtune 0     dc {vtune}
 vx      xtune.x vcmc 0
 rta     xtune.ta  vcmc 1g
@@ -156,7 +154,7 @@ alter vgnr dc = $dlow_set
 
 * ---- Sweep of vtune, test inputs at -20 mV and +20 mV ----------------------------
 dc vtn {vt_start} {vt_stop} {vt_step} vind -0.02 0.02 0.04
-wrdata {folder}/model_sweep.dat v(vprog) i(vx) i(vo1p) i(vo1n) i(vo2p) i(vo2n) i(vmdp) i(vmdn)
+wrdata {folder}/model_sweep.dat v(vprog) i(vx) i(vo1p) i(vo1n) i(vo2p) i(vo2n)
 echo "sweep_done = 1"
 
 * ---- Balance point ----------------------------------------------------------------
@@ -197,7 +195,7 @@ echo "vtune_balance = $&vtune_v"
 echo "vprog_balance = $&vprog_v"
 echo "x_error = $&x_error"
 
-* ---- Unit output conductance, outputs stepped 10 mV across -----------------------
+* ---- Unit output conductance, outputs stepped from -10 mV to +10 mV across ---------
 alter vo1p dc = -0.005
 alter vo1n dc = 0.005
 alter vo2p dc = -0.005
@@ -386,7 +384,7 @@ def read_columns(path, columns):
 
 def master_tables(folder, figures):
     """G of a Gm1 unit, a plain unit and the replica over vtune."""
-    data = read_columns(os.path.join(folder, "model_sweep.dat"), 9)
+    data = read_columns(os.path.join(folder, "model_sweep.dat"), 7)
     points = round((VTUNE_SWEEP[1] - VTUNE_SWEEP[0]) / VTUNE_SWEEP[2]) + 1
     if data.shape[0] != 2 * points:
         raise BenchError(f"model_sweep.dat: {data.shape[0]} rows, {2 * points} expected")
@@ -395,7 +393,7 @@ def master_tables(folder, figures):
     if not np.allclose(low[:, 0], high[:, 0]):
         raise BenchError("model_sweep.dat: the two input levels are not on one vtune grid")
 
-    # Columns: vprog, i(vx), i(vo1p), i(vo1n), i(vo2p), i(vo2n), i(vmdp), i(vmdn)
+    # Columns after vtune: vprog, i(vx), i(vo1p), i(vo1n), i(vo2p), i(vo2n)
     def column(block, index):
         return block[:, index + 1]
 
@@ -414,7 +412,6 @@ def master_tables(folder, figures):
         "g": unit_g(4, 5),
         "grep": g_replica,
     }
-
     return tables
 
 
@@ -423,7 +420,7 @@ def table_value(tables, name, vtune):
 
 
 def cubic_fit(folder):
-    """G and g3 of each test unit over the swing, i = G v + g3 v^3."""
+    """g3 of each test unit from i = G v + g3 v^3 over the swing."""
     data = read_columns(os.path.join(folder, "model_swing.dat"), 5)
     volts = data[:, 0]
     fits = {}
@@ -431,8 +428,7 @@ def cubic_fit(folder):
         current = -(data[:, index_p] - data[:, index_n]) / 2
         current = current - np.interp(0.0, volts, current)
         basis = np.column_stack([volts, volts ** 3])
-        (g_fit, g3_fit), *_ = np.linalg.lstsq(basis, current, rcond=None)
-        fits["g_fit" + name] = g_fit
+        (_, g3_fit), *_ = np.linalg.lstsq(basis, current, rcond=None)
         fits["g3" + name] = g3_fit
     return fits
 
@@ -495,7 +491,7 @@ def main():
     except BenchError as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
-    except (fft.RecordError, cutoff.ResponseError) as error:
+    except (fft.RecordError, cutoff.ResponseError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
 

@@ -737,3 +737,153 @@ been found, and the case has not been mended. A first
 run of ss_cold_high read cmfb_stability −180° because the crossings' cmfb reader lacked the
 open-loop right-half-plane poles of node 2 at the capacitor points; with the reader of
 `signoff/lpf.toml` it reads 59.4°. Both misses stay on the pending list.
+
+1.28 Real-number model
+----------------------
+
+`model/lpf_model.sv` models the filter and its tuning master with real numbers for Icarus
+(`iverilog -g2012`). It takes the phase logic's outputs at vddd levels and the differential input,
+and gives the differential output and vtune. Each unit's differential current is
+i(v) = G·v + g3·v³ − Cff·dv/dt, with G read from a table over vtune. With v1, v2 and v3 the
+differential voltages of nodes 1, 2 and 3 and i1 the current of a Gm1 unit, the node equations are
+the following.
+
+.. code-block:: text
+
+   C1·dv1/dt + Cff·dv2/dt = −3·i1(vin) − i(v1) + i(v2) − go1·v1
+   C2·dv2/dt − Cff·dv1/dt = −i(v1) − go2·v2
+   C3·dv3/dt + Cff·dv2/dt = i(v2) − i(v3) − go3·v3
+
+C1 and C3 are the node capacitances as measured, which already hold the feedthrough of the
+terminating units Gm2 and Gm6. The model integrates the node charges with Heun's method on a
+fixed step of 2 ns (parameter STEP_NS), so a step of vin passes its feedthrough at once.
+
+The master follows the phases. ph3 resets the timing pair, the ph1 latch (set by the rising edge
+of ph1_start, cleared by that of ph1_end) charges it by 2·Ib2·t/C_T over exactly the window that
+the logic makes, and ph2 shares it with the hold pair. While pre is high, vtune and the lag node
+sit at vtune0, C_I holds vcm − vtune0, and ph3 also clears the hold pair. Otherwise the replica's
+error e = G_rep·v_H − Ib1 charges C_I, and vtune = vcm − Rz·e − v_CI. Every G is read at the
+follower gate, behind the lag network.
+
+The model bench takes each parameter from transistor runs of the blocks at its corner, as listed
+below. The blocks are instantiated from `spice/`, so a change to one reaches the model. Rz and the
+lag network keep their drawn values, and a parameter file given as `+lpf_params=FILE` overrides
+the defaults (the bench's figures at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Parameters
+     - Run
+     - Method
+   * - G, G1 over vtune
+     - bias, tune_master and a Gm1 and a plain unit on a second gm_array
+     - vtune forced from 0.55 V to 1.85 V in 25 mV steps, inputs ±20 mV across, outputs held at
+       vcm
+   * - G_rep over vtune
+     - same run
+     - replica inputs at vcm ± ΔV/2 with ΔV = 2·Ib2·T1/C_T, node X held at vcm, G_rep = (i_X +
+       Ib1)/ΔV
+   * - Ib1, Ib2, vtune0, vcm
+     - same run, operating point
+     - drain currents of the reference devices
+   * - C_T, C_H, C_I
+     - same run, .ac at 500 kHz
+     - current into the timing node, the hold node and the integrator node
+   * - g3, g3_1
+     - same run at the balance point
+     - .dc over ±0.42 V a side, least squares of i = G·v + g3·v³
+   * - Cff, go of a unit
+     - same run at the balance point
+     - imaginary part of the unit's transadmittance at 500 kHz, outputs stepped from −10 mV to
+       +10 mV across
+   * - C_k, go_k
+     - bias, filter and tune_master at the balance vtune
+     - ac current into node k with the other nodes shorted across by 1 F, C_k = Im(Y)/ω and
+       go_k = Re(Y) less G at nodes 1 and 3
+
+The balance point is the vtune at which the replica, driven at vcm ± ΔV/2, draws exactly Ib1. The
+transistor cutoff is the whole filter's .ac at that point, with the drawn array extracted. The ac
+bench's transient-tuned cutoff is not used, because a tuned whole-IP transient costs about ten
+minutes a corner. The model's cutoff comes from a 10 mV step after tune_ready, with H(f) from a
+direct DFT and the −3 dB point found by bisection. The figures of the model bench (netlist:
+model, its parameters from schematic blocks with the extracted array) are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - fc_khz_model (kHz)
+     - 504.76
+     - 506.51
+     - 503.50
+   * - fc_khz_transistors (kHz)
+     - 505.44
+     - 508.11
+     - 503.54
+   * - fc_err_pct (%)
+     - 0.135
+     - 0.315
+     - 0.006
+   * - gain_db_model (dB)
+     - 10.09
+     - 10.05
+     - 10.12
+   * - im3_dbc (dBc)
+     - −40.8
+     - −38.5
+     - −41.6
+   * - unit_gain_ratio (G/go)
+     - 467
+     - 308
+     - 672
+   * - balance vtune (V)
+     - 0.9334
+     - 0.9697
+     - 0.9050
+   * - G of a plain unit (µA/V)
+     - 40.07
+     - 44.10
+     - 36.12
+   * - C1, C2, C3 (pF)
+     - 23.60, 8.26, 23.64
+     - 25.92, 9.06, 25.91
+     - 21.26, 7.46, 21.36
+   * - Cff (pF)
+     - 0.209
+     - 0.261
+     - 0.165
+   * - go1, go2, go3 (µA/V)
+     - 0.555, 0.082, 0.260
+     - 0.979, 0.136, 0.479
+     - 0.299, 0.052, 0.126
+   * - g3 (µA/V³)
+     - −1.35
+     - −1.93
+     - −1.11
+   * - run time (minutes)
+     - 1.4
+     - 2.8
+     - 1.4
+
+The tuned vtune of the model lies within 0.03 mV of the balance point at every corner. The static
+transistor cutoff lies 2.3 kHz below the ac bench's transient-tuned one at tt (505.4 against
+507.7 kHz). The first cut of the model had no feedthrough term and read 496.2, 496.8 and 496.0 kHz,
+which is 1.8%, 2.2% and 1.5% low. The ladder's transadmittance from node 1 to node 2 reads
+−40.17 + j0.65 µA/V at 500 kHz at tt, a lag of 0.9° in every integrator, which raises the
+biquad's Q. With Cff taken from the held unit the error fell below 0.4%.
+
+The two tones at 300 kHz and 400 kHz are sized from the model's own response for 0.25 V each at
+the output, and the record is 1 ms long after tune_ready. IM3 misses the stretch row of −55 dBc at
+every corner, by the cubic term alone. A 100 kHz tone of 1.13 Vpp at the output through the same
+model at tt gives an HD3 of −48.9 dB against the top bench's −50.9 dB, so the cubic term is about
+2 dB pessimistic there. The IM3 has not been run on the transistors.
+
+The planted fault `ib2_fingers` gives the sink half of Ib2 five fingers instead of four. The model
+bench then reads ΔV = 582 mV at tt against 517 mV, and model cutoffs of 449.8, 451.2 and 448.6 kHz
+at tt, ss_cold and ff_hot, which fail the row model_cutoff at every corner.

@@ -26,23 +26,23 @@ module lpf_model #(
   // ---- Parameters --------------------------------------------------------------
   // Defaults are the model bench's figures at tt (blocks as schematics, the drawn
   // array extracted). A file named by +lpf_params=FILE overrides them.
-  real c1     = 24.06e-12;   // node capacitances, differential (F)
-  real c2     = 8.345e-12;
-  real c3     = 24.66e-12;
-  real go1    = 0.55e-6;     // node conductances less the terminating unit (S)
-  real go2    = 0.22e-6;
-  real go3    = 0.34e-6;
+  real c1     = 23.60e-12;   // node capacitances, differential, at 500 kHz (F)
+  real c2     = 8.263e-12;
+  real c3     = 23.64e-12;
+  real go1    = 0.555e-6;    // node conductances less the terminating unit (S)
+  real go2    = 0.082e-6;
+  real go3    = 0.260e-6;
   real g3     = -1.346e-6;   // cubic term of a plain unit (A/V^3)
   real g3_1   = -1.449e-6;   // cubic term of a Gm1 unit
-  real cff    = 0.207e-12;   // input-to-output feedthrough of a plain unit (F)
-  real cff_1  = 0.221e-12;   // of a Gm1 unit
+  real cff    = 0.209e-12;   // input-to-output feedthrough of a plain unit (F)
+  real cff_1  = 0.227e-12;   // of a Gm1 unit
   real ib1    = 41.26e-6;    // replica reference current (A)
   real ib2    = 3.440e-6;    // timing current, each side (A)
   real c_t    = 6.650e-12;   // timing capacitor, each side (F)
   real c_h    = 1.394e-12;   // hold capacitor with the replica gate, each side
   real c_i    = 6.045e-12;   // integrator capacitor
-  real rz     = 8.0e3;       // integrator zero resistor (Ohm)
-  real r_lag1 = 840.0e3;     // lag network to the follower gate
+  real rz     = 8.0e3;       // drawn values, not extracted (Ohm, F)
+  real r_lag1 = 840.0e3;
   real r_lag2 = 210.0e3;
   real c_lag  = 6.03e-12;
   real vcm    = 1.601;       // common-mode reference (V)
@@ -174,8 +174,8 @@ module lpf_model #(
   real t_set;
   logic ph1 = 1'b0;
 
-  // ph1 is the vdda latch: set by ph1_start, cleared by ph1_end, so C_T charges
-  // for exactly the window that the logic makes.
+  // ph1 stands for the vdda latch, set by ph1_start and cleared by ph1_end, so
+  // C_T charges for exactly the window that the logic makes.
   always @(posedge ph1_start) begin
     ph1   = 1'b1;
     t_set = $realtime;
