@@ -16,7 +16,7 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_IHP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TOP_RUN     := build/signoff/lpf.sim.top/spec/top/tt
 
-.PHONY: all spice netlist xspice deps test top layout layout-plot settle crossings presets clean
+.PHONY: all spice netlist xspice deps test top logic flow layout layout-plot settle crossings presets clean
 
 all: netlist xspice
 
@@ -60,6 +60,15 @@ top: deps all
 	$(SIGNOFF) sim signoff/lpf.toml top --corner tt
 	$(PYTHON) scripts/plot_top.py $(TOP_RUN)/top_wave.dat -o doc/top_tt.png \
 	  --title "top bench, tt, schematic: differential output and spectrum"
+
+# ---- Phase logic benches and flow ------------------------------------------------
+# Both run outside signoff into build/logic and build/flow. The flow takes
+# about a minute on one core.
+logic:
+	bash benches/logic.sh
+
+flow:
+	bash scripts/flow.sh
 
 # ---- Drawn triode array ------------------------------------------------------
 # The kit's PCells load through KLAYOUT_PATH. The GDS stays in build/.
