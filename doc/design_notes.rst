@@ -737,3 +737,128 @@ been found, and the case has not been mended. A first
 run of ss_cold_high read cmfb_stability −180° because the crossings' cmfb reader lacked the
 open-loop right-half-plane poles of node 2 at the capacitor points; with the reader of
 `signoff/lpf.toml` it reads 59.4°. Both misses stay on the pending list.
+
+1.28 Phase logic bench, reset test and flow
+-------------------------------------------
+
+The logic bench (`benches/logic.sh`, `make logic`) runs two Icarus testbenches on lpf_phases, once
+on the RTL and once on the gate netlist of kit cells. The gate netlist is the mapping of
+`scripts/lpf_phases.tcl` written out as Verilog and simulated with the kit's cell models, whose
+delays are zero. The self-checking bench `benches/logic_tb.sv` runs the clock at 2 MHz with the
+filter model on the outputs, and forms ph1 from ph1_start and ph1_end as the NOR latch of
+phase_drv does, with clear taking priority. rst_n is released at 2.1 µs, asserted again at
+130.1 µs inside a ph1 window, released at 133.1 µs, and the run ends at 263.1 µs. Each violation
+of a rule in the table below counts one failure and is printed with its time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Check
+     - Rule
+   * - overlap
+     - no phase rises while another is high
+   * - gap
+     - at least 20 ns from the last fall of any phase to the next rise
+   * - window
+     - ph1 lasts 500 ns within 1 ns
+   * - order
+     - ph1 follows a ph3, ph2 follows a ph1, and every ph3 after the first follows a ph2
+   * - cycle
+     - each phase rises again 2000 ns (four clocks) after its last rise, within 1 ns
+   * - start, stalled
+     - every phase has risen within 8 clocks of release, and again within the last tuning cycle
+       before the next assertion and before the end
+   * - pre
+     - high under reset and up to the first rising edge after the second ph2 that follows a ph1,
+       low after it
+   * - ready
+     - tune_ready low under reset and up to the 128th rising edge after release, high from it on
+   * - reset
+     - 10 ns after rst_n falls, every phase is low, pre is high and tune_ready is low
+   * - settle
+     - vtune moves by less than 0.1% between 108 µs and 118 µs after each release
+   * - range
+     - vtune 118 µs after each release lies within 0.6 V to 1.6 V
+   * - unknown
+     - no output reads X or Z after time 0
+
+pre and tune_ready are read a quarter period after every rising edge. A pulse cut short by the
+reset assertion is not judged.
+
+The reset test `benches/reset_tb.sv` holds rst_n low for 8 clocks with the clock running and reads
+every output 1 ns after every clock edge, from the first edge under reset to 300 clocks after
+release. In its second case the clock is held low under reset, the outputs are read every 250 ns,
+rst_n is released with the clock still stopped, and the clock starts 2 µs later. Both cases run on
+the RTL and on the gate netlist. The figure unknown_outputs is the number of outputs that read X
+or Z at a sample, summed over the four runs, and failures is the sum of the two runs of the
+self-checking bench.
+
+rst_n must reach its low level through an event at time 0. In the first cut of the bench rst_n was
+declared with an initial value of 0, so the asynchronous resets of the RTL never acted, and
+ph2_logic and ph3_logic read X until the first falling clock edge. Both benches now start rst_n
+with a nonblocking assignment at time 0, which the flip-flops see as a falling edge, as at
+power-up.
+
+The flow (`scripts/flow.sh`, `make flow`) runs the stock ORFS flow of ihp-sg13g2 from
+`$FLOW_HOME` on the RTL, with `flow/config.mk` and `flow/constraint.sdc`, into build/flow (the run
+folder under signoff). `flow/sta.tcl` then loads the routed database with its extracted
+parasitics and one corner's Liberty alone, applies a derate of 0.95 early and 1.05 late, and
+prints the worst setup and hold slack. `benches/logic_figures.py` reads the violations left after
+detailed routing from the flow's metrics and takes the worst slack of the two corners. The
+settings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Setting
+     - Value
+   * - CORNERS
+     - slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C)
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+   * - die and core
+     - 130 µm square, core 95 µm square
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 µm
+   * - tracks, Metal1 to Metal5
+     - 0.48 µm in x, 0.42 µm in y, global routing adjustment 0.3
+   * - FILL_CELLS
+     - sg13g2_fill_1 and sg13g2_fill_2
+   * - clock
+     - 500 ns, setup uncertainty 0.5 ns
+   * - rst_n and outputs
+     - 100 ns (a fifth of the period) from the rising edge, 10 fF on each output
+
+ph2_logic and ph3_fall are falling-edge registers, so their paths from and to the rising-edge
+registers are timed over half a period. Two failures were met on the way. With a 55 µm core the
+power grid stopped with PDN-0185, because the platform's TopMetal2 stripes did not fit, so the core
+is 95 µm wide although the 42 synthesised cells take 994 µm². With the clock uncertainty of 0.5 ns
+applied to hold as well, hold repair put delay gates into the registers' feedback paths. The
+uncertainty now applies to setup alone.
+
+The figures of the flow bench (`signoff sim signoff/lpf.toml flow --corner tt`, routed design with
+extracted parasitics) are given below. The run took 0.9 minutes, of which the ORFS flow took 50 s
+on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 12 50
+
+   * - Figure
+     - Value
+     - Corner
+     - Worst path
+   * - route_violations
+     - 0
+     -
+     - 11 after the first iteration of detailed routing
+   * - setup_slack_ns
+     - 148.708 ns
+     - slow
+     - ph3_fall to the output ph3_logic, from the falling edge
+   * - hold_slack_ns
+     - 0.176 ns
+     - fast
+     - feedback of the enable registers pre_logic, tune_ready and armed

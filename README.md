@@ -132,4 +132,5 @@ The files of the IP are listed below.
 | tests/ | tests of the scripts, their inputs and the planted faults |
 | scripts/ | netlist generators of the phase logic and the plot scripts |
 | layout/ | KLayout script of the drawn triode array |
+| flow/ | ORFS configuration, constraints and routed timing script of the phase logic |
 | doc/ | design review, design notes and the picture of the array's layout |
