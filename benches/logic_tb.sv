@@ -16,8 +16,10 @@ module logic_tb;
   localparam real SettleAt    = 118_000.0;   // ns after release
   localparam real SettleSpan  = 10_000.0;    // ns
   localparam real DriftMax    = 0.1;         // %
-  localparam real VtuneMin    = 0.6;         // V
-  localparam real VtuneMax    = 1.6;         // V
+
+  // The span of vtune over which the model's G is tabulated.
+  localparam real VtuneMin    = 0.55;        // V
+  localparam real VtuneMax    = 1.85;        // V
 
   // Both releases and the second assertion sit between clock edges, and the
   // assertion falls inside a ph1 window.
@@ -262,7 +264,7 @@ module logic_tb;
     end
     drift = 100.0 * (late - early) / late;
     if (drift < 0.0) drift = -drift;
-    $display("vtune %.6f V at %.1f us, %.5f %% over %.0f us, tune_ready after clock %0d, pre after clock %0d",
+    $display("vtune %.6f V at %.1f us, %.2e %% over %.0f us, tune_ready after clock %0d, pre after clock %0d",
              late, $realtime / 1000.0, drift, SettleSpan / 1000.0, ready_clock, pre_clock);
     if (drift >= DriftMax)
       fail("settle", $sformatf("vtune moved %.4f %% over %.0f us", drift, SettleSpan / 1000.0));

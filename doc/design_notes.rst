@@ -779,7 +779,8 @@ of a rule in the table below counts one failure and is printed with its time.
    * - settle
      - vtune moves by less than 0.1% between 108 µs and 118 µs after each release
    * - range
-     - vtune 118 µs after each release lies within 0.6 V to 1.6 V
+     - vtune 118 µs after each release lies within 0.55 V to 1.85 V, the span of the model's G
+       table
    * - unknown
      - no output reads X or Z after time 0
 
@@ -789,7 +790,7 @@ reset assertion is not judged.
 The reset test `benches/reset_tb.sv` holds rst_n low for 8 clocks with the clock running and reads
 every output 1 ns after every clock edge, from the first edge under reset to 300 clocks after
 release. In its second case the clock is held low under reset, the outputs are read every 250 ns,
-rst_n is released with the clock still stopped, and the clock starts 2 µs later. Both cases run on
+rst_n is released with the clock still stopped, and the clock starts 1 µs later. Both cases run on
 the RTL and on the gate netlist. The figure unknown_outputs is the number of outputs that read X
 or Z at a sample, summed over the four runs, and failures is the sum of the two runs of the
 self-checking bench.
@@ -799,6 +800,41 @@ declared with an initial value of 0, so the asynchronous resets of the RTL never
 ph2_logic and ph3_logic read X until the first falling clock edge. Both benches now start rst_n
 with a nonblocking assignment at time 0, which the flip-flops see as a falling edge, as at
 power-up.
+
+The figures of the logic bench (`signoff sim signoff/lpf.toml logic --corner tt`, the model at its
+typical defaults) are given below. The run took 0.2 minutes. Every phase edge that follows
+another phase comes from the opposite clock edge, so each gap is half a period at zero delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 44
+
+   * - Run
+     - Netlist
+     - Count
+     - Readings
+   * - self-checking bench
+     - RTL
+     - 0 failures
+     - ph1 window 500.000 ns, least gap 250.000 ns, pre low from the 11th rising edge and
+       tune_ready high from the 128th after each release, vtune 0.933214 V at 120.1 µs and
+       251.1 µs with no change over the 10 µs before
+   * - self-checking bench
+     - gates
+     - 0 failures
+     - the same readings
+   * - reset test, clock running
+     - RTL, gates
+     - 0 unknown
+     - 616 samples each
+   * - reset test, clock stopped
+     - RTL, gates
+     - 0 unknown
+     - 620 samples each
+
+The planted fault `tests/faults/ready_early.patch` sets tune_ready when tick reads 127, one clock
+early. Applied to a copy of the project, it gave 4 failures of the ready check, one after each
+release on the RTL and on the gate netlist (at 65.375 µs and 196.375 µs).
 
 The flow (`scripts/flow.sh`, `make flow`) runs the stock ORFS flow of ihp-sg13g2 from
 `$FLOW_HOME` on the RTL, with `flow/config.mk` and `flow/constraint.sdc`, into build/flow (the run
