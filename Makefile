@@ -16,7 +16,7 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_IHP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TOP_RUN     := build/signoff/lpf.sim.top/spec/top/tt
 
-.PHONY: all spice netlist xspice deps test top model layout layout-plot settle crossings presets clean
+.PHONY: all spice netlist xspice deps test top model logic flow layout layout-plot settle crossings presets clean
 
 all: netlist xspice
 
@@ -66,6 +66,15 @@ top: deps all
 # About two minutes on one core.
 model: deps layout
 	$(SIGNOFF) sim signoff/lpf.toml model --corner tt --samples 0
+
+# ---- Phase logic benches and flow ------------------------------------------------
+# Both run outside signoff into build/logic and build/flow. The flow takes
+# about a minute on one core.
+logic:
+	bash benches/logic.sh
+
+flow:
+	bash scripts/flow.sh
 
 # ---- Drawn triode array ------------------------------------------------------
 # The kit's PCells load through KLAYOUT_PATH. The GDS stays in build/.
