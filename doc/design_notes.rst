@@ -733,11 +733,43 @@ figures in the table (ac bench, ff_wcs, schematic array, `signoff sim benches/sw
 At ss_cold_high the ota bench finds no tuned point at −20% C: x stays 1.36 V from vcm with vprog at
 0.106 V and vtune at 1.054 V, so the amplifier's loop does not regulate and its loop reading is
 −180°. At its own C and at +20% C it tunes (x within 1 mV) with 65.7 dB and 66.6 dB of gain. The
-gm and cmfb benches at the same corner find tuned points at −20% C (0.1216 V). The cause has not
-been found, and the case has not been mended. A first
-run of ss_cold_high read cmfb_stability −180° because the crossings' cmfb reader lacked the
+circuit itself tunes there. The ac bench at ss_cold_high with cap_carea at 1.2e-15 (`signoff sim
+benches/sweeps.toml ac --corner ss_cold_high --at cap_carea=1.2e-15`, schematic array, 4.5 minutes)
+settles to vprog 0.1217 V and reads a cutoff of 510.2 kHz, a gain of 10.07 dB and 34.77 dB of
+attenuation. A copy of the ota bench that prints the secant search shows that the search is right.
+It ends at vtune 0.9083 V and vprog 0.1213 V with X held at vcm. The failure is in the working
+point that follows, where both helpers are released. Newton's method does not converge there, and
+ngspice's transient fallback (10 µs) leaves the loop still slewing, with X at 0.445 V, vcm at
+1.808 V and C_I not charged. That state is what the bench reads. Three changes were tried on that
+copy, each a run of the ota bench at ss_cold_high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change
+     - Result at −20% C
+   * - nodesets also on cz, vcmf and vprog (from the lock point)
+     - the +20% point now converges by Newton, −20% still falls back, same state
+   * - `optran 1 1 1 100n 300u 0`, a longer fallback
+     - still in the fallback after 14 minutes, stopped
+   * - `optran 1 1 1 1u 100u 0`
+     - the fallback ends in another unsettled state (X at 2.25 V, amplifier output at 0 V)
+
+None of them was kept, and ota_stability at this crossing stays open.
+
+A first run of ss_cold_high read cmfb_stability −180° because the crossings' cmfb reader lacked the
 open-loop right-half-plane poles of node 2 at the capacitor points; with the reader of
-`signoff/lpf.toml` it reads 59.4°. The ota miss stays on the pending list.
+`signoff/lpf.toml` it reads 59.4°.
+
+The same ac run at ss_cold_high with −20% C reads 171.9 µV of input-referred noise (an estimate
+from .noise with vtune held), above the specification's 150 µV. The specification holds the noise
+at the corner's own capacitance, where ss_cold_high reads 116.8 µV, and CI's ac runs at the
+capacitor points print the noise without judging it. In the clean-clone run of the hold after
+tune_ready they read 134.8, 167.6 and 96.6 µV at −20% C at tt, ss_cold and ff_hot, and 78.7,
+101.3 and 52.3 µV at +20%. A smaller C needs a smaller G, so vprog falls (0.122 V at
+ss_cold_high), and the booster noise that reaches I_D with the gain (V_ov − vprog)/vprog rises
+faster than kT/C. The case is listed as open.
 
 1.28 Real-number model
 ----------------------
