@@ -24,15 +24,15 @@ class RecordError(Exception):
 
 # ---- Reading ----------------------------------------------------------------
 
-def read_record(path):
+def read_table(path, columns):
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 4:
-                raise RecordError(f"{path}:{number}: expected 4 columns, found {len(fields)}")
+            if len(fields) != columns:
+                raise RecordError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
             try:
                 rows.append([float(field) for field in fields])
             except ValueError:
@@ -43,12 +43,21 @@ def read_record(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: value that is not finite")
-    time = data[:, 0]
-    if np.any(data[:, 2] != time):
-        raise RecordError(f"{path}: output and input are not on one time base")
+    return data
+
+
+def check_uniform(path, time):
     step = np.diff(time)
     if np.any(step <= 0) or np.ptp(step) > 1e-6 * np.mean(step):
         raise RecordError(f"{path}: time step is not uniform")
+
+
+def read_record(path):
+    data = read_table(path, 4)
+    time = data[:, 0]
+    if np.any(data[:, 2] != time):
+        raise RecordError(f"{path}: output and input are not on one time base")
+    check_uniform(path, time)
     return time, data[:, 1], data[:, 3]
 
 
@@ -63,6 +72,17 @@ def window(time, output, stimulus, start, periods, tone):
     return time[keep], output[keep], stimulus[keep]
 
 
+def spectrum(time, signal):
+    # The last sample repeats the first one of the next period.
+    samples = len(time) - 1
+    lines = np.fft.rfft(signal[:samples]) * 2 / samples
+    lines[0] /= 2
+    if samples % 2 == 0:
+        lines[-1] /= 2
+    frequency = np.arange(len(lines)) / (time[-1] - time[0])
+    return frequency, lines
+
+
 def analyse(time, output, stimulus, tone):
     span = time[-1] - time[0]
     periods = span * tone
@@ -70,12 +90,10 @@ def analyse(time, output, stimulus, tone):
     if whole < 1 or abs(periods - whole) > 1e-3:
         raise RecordError(f"record spans {periods:.4f} periods of the tone, not a whole number")
 
-    # The last sample repeats the first one of the next period.
-    samples = len(time) - 1
-    if 2 * HARMONICS[-1] * whole >= samples:
+    if 2 * HARMONICS[-1] * whole >= len(time) - 1:
         raise RecordError("too few samples for the harmonics")
-    out_spectrum = np.fft.rfft(output[:samples]) * 2 / samples
-    in_spectrum = np.fft.rfft(stimulus[:samples]) * 2 / samples
+    _, out_spectrum = spectrum(time, output)
+    _, in_spectrum = spectrum(time, stimulus)
 
     fundamental = out_spectrum[whole]
     drive = in_spectrum[whole]

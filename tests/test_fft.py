@@ -76,6 +76,20 @@ def test_swapped_sign_of_output(tmp_path):
     assert figures["pass_phase_deg"] == pytest.approx(140, abs=0.1)
 
 
+def test_spectrum_lines_and_offset():
+    sys.path.insert(0, os.path.dirname(SCRIPT))
+    import fft
+
+    time = np.arange(4001) * 5e-9
+    signal = 0.02 + 0.5 * np.cos(2 * math.pi * 300e3 * time) + 0.1 * np.sin(2 * math.pi * 1e6 * time)
+    frequency, lines = fft.spectrum(time, signal)
+    assert frequency[1] == pytest.approx(50e3)
+    assert abs(lines[0]) == pytest.approx(0.02, rel=1e-9)
+    assert abs(lines[6]) == pytest.approx(0.5, rel=1e-9)
+    assert abs(lines[20]) == pytest.approx(0.1, rel=1e-9)
+    assert abs(lines[12]) < 1e-12
+
+
 # ---- Bad input --------------------------------------------------------------
 
 def test_missing_record_fails(tmp_path):
