@@ -16,7 +16,7 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_IHP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TOP_RUN     := build/signoff/lpf.sim.top/spec/top/tt
 
-.PHONY: all spice netlist xspice deps test top layout layout-plot settle crossings presets clean
+.PHONY: all spice netlist xspice deps test top datasheet layout layout-plot settle crossings presets clean
 
 all: netlist xspice
 
@@ -60,6 +60,16 @@ top: deps all
 	$(SIGNOFF) sim signoff/lpf.toml top --corner tt
 	$(PYTHON) scripts/plot_top.py $(TOP_RUN)/top_wave.dat -o doc/top_tt.png \
 	  --title "top bench, tt, schematic: differential output and spectrum"
+
+# ---- Datasheet curves --------------------------------------------------------
+# RUN is a sign-off run folder, or the --out folder of `signoff sim`, holding
+# spec/BENCH/RUNNAME/. The pictures in doc/ are generated, and RUN_NAME is
+# printed under each of them.
+RUN      ?= build/signoff/lpf
+RUN_NAME ?= $(RUN)
+
+datasheet: deps
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) -o doc --run-name "$(RUN_NAME)"
 
 # ---- Drawn triode array ------------------------------------------------------
 # The kit's PCells load through KLAYOUT_PATH. The GDS stays in build/.

@@ -1,0 +1,182 @@
+# ==============================================================================
+# test_plot_datasheet.py  Tests of the datasheet curve generator
+# ==============================================================================
+
+import importlib.util
+import math
+import os
+import shutil
+import struct
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "scripts", "plot_datasheet.py")
+CASES = os.path.join(ROOT, "tests", "cases")
+PICTURES = ("datasheet_response.png", "datasheet_thd.png", "datasheet_vtune.png", "datasheet_two_tone.png")
+
+specification = importlib.util.spec_from_file_location("plot_datasheet", SCRIPT)
+plot_datasheet = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(plot_datasheet)
+
+
+# ---- Synthetic run -----------------------------------------------------------
+
+def write_columns(path, *columns):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        for row in zip(*columns):
+            handle.write(" " + "  ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def make_run(folder, corners=("tt", "ss_cold", "ff_hot")):
+    frequency = np.logspace(3, 7, 201)
+    for corner in corners:
+        for name in (corner, f"{corner}_cap_carea_1.2e-15", f"{corner}_cap_carea_1.8e-15"):
+            gain = 10 - 10 * np.log10(1 + (frequency / 5e5) ** 6)
+            write_columns(os.path.join(folder, "spec", "ac", name, "ac_response.dat"), frequency, gain)
+
+        time = np.linspace(0, 120e-6, 1201)
+        vtune = 0.93 + 0.3 * np.exp(-time / 10e-6)
+        write_columns(os.path.join(folder, "spec", "top", corner, "top_vtune.dat"),
+                      time, vtune, time, vtune - 0.73)
+
+    time = np.arange(0, 120e-6 + 5e-9, 10e-9)
+    vin = 0.11 * np.sin(2 * math.pi * 100e3 * time)
+    vout = 0.55 * np.sin(2 * math.pi * 100e3 * time - 0.5) + 1e-3 * np.sin(6 * math.pi * 100e3 * time)
+    write_columns(os.path.join(folder, "spec", "top", "tt", "top_wave.dat"), time, vout, time, vin)
+
+    time = np.arange(0, 40e-6 + 5e-9, 10e-9)
+    vout = 0.25 * (np.sin(2 * math.pi * 300e3 * time) + np.sin(2 * math.pi * 400e3 * time))
+    write_columns(os.path.join(folder, "spec", "model", "tt", "model_two_tone.dat"), time, vout)
+
+
+def run(folder, output):
+    command = [sys.executable, SCRIPT, str(folder), "-o", str(output), "--run-name", "synthetic"]
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+def png_size(path):
+    with open(path, "rb") as image:
+        header = image.read(24)
+    return struct.unpack(">II", header[16:24])
+
+
+# ---- Whole run ---------------------------------------------------------------
+
+def test_whole_run_writes_every_picture(tmp_path):
+    make_run(tmp_path / "run")
+    result = run(tmp_path / "run", tmp_path)
+    assert result.returncode == 0, result.stderr
+    for name in PICTURES:
+        assert png_size(tmp_path / name) == (800, 500)
+    assert "note:" not in result.stdout
+
+
+def test_partial_run_lists_what_is_left_out(tmp_path):
+    make_run(tmp_path / "run", corners=("tt",))
+    result = run(tmp_path / "run", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "ac/ss_cold_cap_carea_1.8e-15 is not in this run" in result.stdout
+    assert "top/ff_hot is not in this run" in result.stdout
+
+
+# ---- Missing and garbled input -----------------------------------------------
+
+def test_missing_tt_response_fails(tmp_path):
+    make_run(tmp_path / "run")
+    shutil.rmtree(tmp_path / "run" / "spec" / "ac" / "tt")
+    result = run(tmp_path / "run", tmp_path)
+    assert result.returncode != 0
+    assert "no ac run at tt" in result.stderr
+    assert not (tmp_path / "datasheet_response.png").exists()
+
+
+def test_missing_two_tone_record_fails(tmp_path):
+    make_run(tmp_path / "run")
+    os.remove(tmp_path / "run" / "spec" / "model" / "tt" / "model_two_tone.dat")
+    result = run(tmp_path / "run", tmp_path)
+    assert result.returncode != 0
+    assert "model_two_tone.dat: no two-tone record of the model bench" in result.stderr
+    assert not (tmp_path / "datasheet_two_tone.png").exists()
+
+
+def test_not_a_run_folder_fails(tmp_path):
+    result = run(tmp_path / "nothing", tmp_path)
+    assert result.returncode != 0
+
+
+def test_garbled_response_fails(tmp_path):
+    make_run(tmp_path / "run")
+    shutil.copy(os.path.join(CASES, "datasheet_garbled_response", "ac_response.dat"),
+                tmp_path / "run" / "spec" / "ac" / "ss_cold")
+    result = run(tmp_path / "run", tmp_path)
+    assert result.returncode != 0
+    assert "not finite" in result.stderr
+
+
+def test_garbled_vtune_fails(tmp_path):
+    make_run(tmp_path / "run")
+    shutil.copy(os.path.join(CASES, "datasheet_garbled_vtune", "top_vtune.dat"),
+                tmp_path / "run" / "spec" / "top" / "ff_hot")
+    result = run(tmp_path / "run", tmp_path)
+    assert result.returncode != 0
+    assert "expected 4 columns" in result.stderr
+
+
+def test_falling_frequency_fails(tmp_path):
+    path = tmp_path / "ac_response.dat"
+    frequency = np.logspace(3, 7, 101)
+    write_columns(path, frequency[::-1], np.zeros(101))
+    with pytest.raises(plot_datasheet.RecordError):
+        plot_datasheet.read_response(str(path))
+
+
+# ---- Measurements ------------------------------------------------------------
+
+def test_settling_error_known_answer():
+    vtune = np.array([1.5, 0.99, 1.01, 0.9, 1.0])
+    error = plot_datasheet.settling_error_pct(vtune)
+    assert error == pytest.approx([50, -1, 1, -10, 0])
+
+
+def test_settling_error_against_the_last_sample():
+    error = plot_datasheet.settling_error_pct(np.array([2.0, 1.0, 0.5]))
+    assert error == pytest.approx([300, 100, 0])
+
+
+def test_two_tone_window_and_levels():
+    time = np.arange(0, 35e-6 + 5e-9, 10e-9)
+    vout = 0.25 * np.sin(2 * math.pi * 300e3 * time) + 0.125 * np.sin(2 * math.pi * 400e3 * time)
+    vout += 1e-3 * np.sin(2 * math.pi * 500e3 * time)
+    kept, signal = plot_datasheet.last_whole_periods(time, vout, 100e3)
+    assert kept[0] == pytest.approx(25e-6)
+    assert kept[-1] == pytest.approx(35e-6)
+
+    frequency, lines = plot_datasheet.fft.spectrum(kept, signal)
+    level = {round(f): abs(line) for f, line in zip(frequency, lines)}
+    assert level[300000] == pytest.approx(0.25, rel=1e-6)
+    assert level[400000] == pytest.approx(0.125, rel=1e-6)
+    assert level[500000] == pytest.approx(1e-3, rel=1e-4)
+    assert level[200000] < 1e-9
+
+
+def test_two_tone_window_needs_a_whole_period():
+    time = np.arange(0, 35e-6, 30e-9)
+    with pytest.raises(plot_datasheet.RecordError):
+        plot_datasheet.last_whole_periods(time, np.zeros(len(time)), 100e3)
+
+
+def test_spectrum_window_of_the_top_bench():
+    tone, start, periods = plot_datasheet.spectrum_window(os.path.join(ROOT, "signoff", "lpf.toml"))
+    assert (tone, start, periods) == (100e3, 70e-6, 5)
+
+
+def test_spectrum_window_without_fft_fails(tmp_path):
+    config = tmp_path / "bench.toml"
+    config.write_text('[[bench]]\nname = "top"\ndeck = "benches/top.sp"\n')
+    with pytest.raises(plot_datasheet.RecordError):
+        plot_datasheet.spectrum_window(str(config))
