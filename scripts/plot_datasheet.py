@@ -26,7 +26,6 @@ CORNERS     = ("tt", "ss_cold", "ff_hot")
 CAP_POINTS  = (("1.2e-15", "-20% C", "--"), ("1.8e-15", "+20% C", ":"))
 COLOURS     = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 TRANSISTORS = "schematic with extracted array"
-MODEL       = "model"
 
 # ---- Two-tone record of the model bench --------------------------------------
 TONES        = (300e3, 400e3)
@@ -104,7 +103,7 @@ def last_whole_periods(time, signal, spacing):
     start = time[-1] - periods / spacing
     keep = time >= start - step / 2
     kept = time[keep]
-    if abs((kept[-1] - kept[0]) * spacing - periods) > 1e-3:
+    if abs((kept[-1] - kept[0]) * spacing - periods) > 1e-6:
         raise RecordError(f"time step {step:.4g} s does not divide the period of {spacing:.4g} Hz")
     return kept, signal[keep]
 
@@ -276,7 +275,7 @@ def plot_two_tone(run, run_name, output):
     spectrum.grid(True, linewidth=0.3)
 
     periods = round((time[-1] - time[0]) * TONE_SPACING)
-    title = (f"model bench, tt, {MODEL}: tones at {low / 1e3:g} and {high / 1e3:g} kHz, "
+    title = (f"model bench, tt, model: tones at {low / 1e3:g} and {high / 1e3:g} kHz, "
              f"last {periods} periods of {1e6 / TONE_SPACING:g} us")
     finish(figure, title, f"run {run_name}", output, run_name)
 
