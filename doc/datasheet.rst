@@ -1,0 +1,424 @@
+.. ==============================================================================
+.. datasheet.rst  Datasheet of the channel-select filter
+.. ==============================================================================
+
+=====================================
+ourwin-lpf channel-select Gm-C filter
+=====================================
+
+1. Description
+==============
+
+ourwin-lpf is the channel-select lowpass filter of one zero-IF baseband path (I or Q) of a
+Bluetooth Low Energy receiver, built of sg13_hv devices and cap_cmim capacitors on IHP SG13G2. It
+is a third-order Gm-C ladder with a 0.5 dB-ripple Chebyshev response, a −3 dB cutoff of 500 kHz
+and 10 dB of gain. Every transconductor is pseudo-differential. Its input devices work in triode,
+and a regulated cascode holds their drains at vprog, so that G = μCox(W/L)·vprog and the
+transconductance stays linear over the whole signal swing. A master-slave loop compares a replica
+transconductor with switched capacitors clocked at 2 MHz and sets vprog, which holds the cutoff
+over process, supply, temperature and capacitor spread with no trim.
+
+The main features are listed below.
+
+- Third-order 0.5 dB Chebyshev lowpass with its ripple edge near 428 kHz and −3 dB at 500 kHz
+- 10 dB of gain, set by a Gm1 of three unit transconductors
+- THD of −49.9 dB or better at 1.13 Vpp differential output and 100 kHz
+- Automatic tuning from a 2 MHz clock and a 10 µA reference, with tune_ready asserted 128 clock
+  periods after reset release
+- vdda from 3.0 V to 3.6 V, vddd from 1.08 V to 1.32 V, −40 °C to 125 °C
+- 1.85 mA from all supplies at the typical corner
+- Triode input devices of all units in one drawn common-centroid array (gm_array), 5,298.7 µm²
+
+2. Block diagram and pins
+=========================
+
+The signal path is drawn at the bottom and the tuning master above it. The phase logic runs at
+vddd, and level shifters move its phases to vdda.
+
+::
+
+   clk, rst_n ─► lpf_phases ─► level shifters ─► ph1 ph2 ph3 pre
+                      └─► tune_ready
+   iref ─► bias ─► bias currents, vcm, vtune0
+          ┌──────────────────────────── tuning master ──────────────────────────┐
+          │ Ib2 ─► C_T pair ─► hold pair C_H ─► replica unit at vcm ± ΔV/2        │
+          │ replica current − Ib1 ─► ota_fc with C_I ─► vtune ─► follower ─► vprog │
+          └──────────────────────────────────────────────────────────────┬──────┘
+                                                                         │ vprog to every unit
+   inp, inn ─► Gm1 ─► node 1 ─► Gm3 ─► node 2 ─► Gm5 ─► node 3 ─► outp, outn
+                      (C1, Gm2) ◄── Gm4 ──┘      (C2)    (C3, Gm6)
+
+The pins of lpf_top are listed in the table below.
+
+.. list-table:: Table 1. Pins of lpf_top
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Type
+     - Function
+   * - vdda
+     - supply
+     - Analog supply, 3.0 V to 3.6 V
+   * - vddd
+     - supply
+     - Logic supply of lpf_phases and the low side of the level shifters, 1.08 V to 1.32 V
+   * - vss
+     - ground
+     - Common ground of both supplies
+   * - iref
+     - input
+     - 10 µA reference current, sunk by a diode-connected hv NMOS
+   * - clk
+     - input
+     - 2 MHz tuning clock at vddd levels
+   * - rst_n
+     - input
+     - Active-low reset of the phase logic at vddd levels
+   * - inp, inn
+     - input
+     - Differential input, common mode at vcm
+   * - outp, outn
+     - output
+     - Differential output, node 3 of the ladder
+   * - vcm
+     - output
+     - Common-mode reference for the input driver, near 1.6 V at tt, buffered and decoupled by
+       5.4 pF inside
+   * - vtune
+     - test
+     - Output of the tuning integrator, left open in operation, held through a bench resistor
+       for .ac and .noise
+   * - tune_ready
+     - output
+     - Asserted at vddd level 128 clock periods (64 µs) after reset release, and stays high
+
+3. Electrical characteristics
+=============================
+
+The figures below come from the last whole sign-off run on a clean clone (`signoff run
+signoff/lpf.toml`), and every limit is the specification's. Transistor figures are simulated with
+the drawn gm_array extracted with wiring R and C and every other block as its schematic netlist,
+which the tables call "schematic with extracted array". The phase logic runs as XSPICE gates of
+its synthesised netlist in the ac and top benches. The corners are given in the table below.
+
+.. list-table:: Table 2. Corners
+   :header-rows: 1
+   :widths: 16 14 14 14 18 24
+
+   * - Corner
+     - Process
+     - vdda
+     - vddd
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 27 °C
+     - typical
+   * - ss_cold
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - −40 °C
+     - wcs
+   * - ff_hot
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 125 °C
+     - bcs
+
+At every corner iref is 10 µA and clk is 2 MHz, the input is driven from 1 kΩ per side with its
+common mode at vcm, and each output is loaded with 1 pF. Gains are taken between the input and
+output pins. The ac bench tunes from supply-up, holds vtune one tuning cycle after tune_ready and
+runs its .ac and .noise at that powered point. The top bench runs the whole IP from supply-up with
+the loop closed and a 100 kHz tone of 0.36 Vpp differential at the source. The ac rows give each
+corner's nominal run, the mismatch rows the span over six fixed seeds, and the capacitor rows the
+span over cap_cmim at −20% and +20% in filter and replica alike.
+
+The characteristics of the filter are listed in the table below.
+
+.. list-table:: Table 3. Filter characteristics
+   :header-rows: 1
+   :widths: 26 13 12 12 12 25
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench, netlist
+   * - −3 dB cutoff (kHz)
+     - 470 to 530
+     - 507.7
+     - 509.2
+     - 504.8
+     - ac, schematic with extracted array
+   * - −3 dB cutoff, six mismatch seeds (kHz)
+     - 470 to 530
+     - 500.2 to 513.5
+     - 501.5 to 522.7
+     - 500.2 to 508.6
+     - ac, schematic with extracted array
+   * - −3 dB cutoff, cap_cmim −20% and +20% (kHz)
+     - 470 to 530
+     - 506.1 to 507.8
+     - 506.4 to 509.4
+     - 504.3 to 505.6
+     - ac, schematic with extracted array
+   * - Gain at 1 kHz (dB)
+     - 9 to 11
+     - 10.08
+     - 10.03
+     - 10.11
+     - ac, schematic with extracted array
+   * - Attenuation at 1.5 MHz against the gain at 1 kHz (dB)
+     - ≥ 26
+     - 34.78
+     - 34.70
+     - 34.91
+     - ac, schematic with extracted array
+   * - Input-referred noise, 1 kHz to 500 kHz, estimate from .noise with vtune held (µV rms)
+     - ≤ 150
+     - 101.0
+     - 113.3
+     - 81.7
+     - ac, schematic with extracted array
+   * - Gain at 100 kHz, tuned from supply-up (dB)
+     - 9 to 11
+     - 9.94
+     - 9.92
+     - 9.95
+     - top, schematic with extracted array
+   * - THD at 100 kHz, harmonics 2 to 10 (dB)
+     - ≤ −40
+     - −50.85
+     - −49.92
+     - −50.63
+     - top, schematic with extracted array
+   * - Output level of the THD row (Vpp differential)
+     - ≥ 1
+     - 1.130
+     - 1.127
+     - 1.132
+     - top, schematic with extracted array
+   * - vtune at 100 µs against 120 µs after supply-up (%)
+     - ≤ 1
+     - 0.101
+     - 0.013
+     - 0.045
+     - top, schematic with extracted array
+   * - Supply current, all supplies and iref, tuned (mA)
+     - ≤ 2.4
+     - 1.85
+     - not a row
+     - not a row
+     - top, schematic with extracted array
+   * - −3 dB cutoff of the model against the transistors (%)
+     - ≤ 3
+     - to be filled from the model bench's run
+     - to be filled
+     - to be filled
+     - model, model against schematic with extracted array
+   * - IM3, tones at 300 kHz and 400 kHz, 1 Vpp combined output (dBc), stretch
+     - ≤ −55
+     - to be filled from the model bench's run
+     - to be filled
+     - to be filled
+     - model, model
+   * - −3 dB cutoff within ±3%, six mismatch seeds (kHz), stretch
+     - 485 to 515
+     - 500.2 to 513.5
+     - 501.5 to 522.7 (missed at seed 3)
+     - 500.2 to 508.6
+     - ac, schematic with extracted array
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis and the clocked
+tuning master is held still for it. The source resistors are noiseless in that run, so the figure
+is the filter's own.
+
+The loops and blocks inside the filter are characterised by the rows below. The ota, gm and cmfb
+benches find their corner's tuned vprog themselves and give the worst of three capacitor points
+(−20%, nominal and +20% cap_cmim).
+
+.. list-table:: Table 4. Internal loops and blocks
+   :header-rows: 1
+   :widths: 30 13 12 12 12 21
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench, netlist
+   * - Gain of the tuning amplifier ota_fc (dB)
+     - ≥ 60
+     - 62.5
+     - 62.6
+     - 62.2
+     - ota, schematic with extracted array
+   * - Phase margin of ota_fc in the tuning loop (°)
+     - ≥ 45
+     - 56.0
+     - 56.3
+     - 52.6
+     - ota, schematic with extracted array
+   * - Phase margin of the regulated cascode (°)
+     - ≥ 45
+     - 58.7
+     - 61.6
+     - 55.4
+     - gm, schematic
+   * - Saturation margin of boosters, cascodes and sources (mV)
+     - ≥ 100
+     - 330
+     - 318
+     - 289
+     - gm, schematic
+   * - Triode margin of the input devices (mV)
+     - ≥ 100
+     - 348
+     - 484
+     - 161
+     - gm, schematic
+   * - Phase margin of the CMFB, worst node (°)
+     - ≥ 45
+     - 57.4
+     - 59.7
+     - 56.2
+     - cmfb, schematic with extracted array
+   * - Common-mode error 20 µs after release from the rails (mV)
+     - ≤ 50
+     - 19.0
+     - 26.9
+     - 9.9
+     - cmfb, schematic with extracted array
+   * - ph1 window (ns)
+     - 499 to 501
+     - 499.9
+     - 499.8
+     - 499.9
+     - phases, schematic (kit cells as transistors)
+   * - Gap between phases (ns)
+     - ≥ 20
+     - 247.0
+     - 247.0
+     - 246.4
+     - phases, schematic (kit cells as transistors)
+   * - Match of the array's devices (%)
+     - ≤ 0.5
+     - 0.239
+     - 0.222
+     - 0.243
+     - gm_array, extracted layout
+
+The gm bench builds one unit from its leaf cells with plain triode devices of the array's size,
+so that the booster loop can be opened, and holds no gm_array. The array's own configuration
+gives zero DRC errors, an LVS match and an area of 5,298.7 µm² (111.7 µm by 47.4 µm).
+
+4. Typical curves
+=================
+
+Figures 1 to 4 are generated files. `make datasheet RUN=folder` draws them from a sign-off run
+folder (by default build/signoff/lpf, the last `signoff run`) with `scripts/plot_datasheet.py`.
+Each picture prints under the plot the run that it was drawn from, which can differ from the run
+of Table 3. Figure 4 waits for the model bench, and the generator stops with an error while its
+record is missing.
+
+.. figure:: datasheet_response.png
+
+   Figure 1. Differential gain from the input pins to the output pins, ac bench at tt, ss_cold and
+   ff_hot, each at its own cap_cmim (solid), at −20% (dashed) and at +20% (dotted), schematic with
+   extracted array, vtune held one tuning cycle after tune_ready.
+
+.. figure:: datasheet_thd.png
+
+   Figure 2. Differential output and input for a 100 kHz tone, and the output spectrum over the
+   five periods from 70 µs on which THD is read, top bench at tt, schematic with extracted array.
+
+.. figure:: datasheet_vtune.png
+
+   Figure 3. vtune (solid) and vprog (dashed) from supply-up, and vtune against its value at
+   120 µs, top bench at tt, ss_cold and ff_hot, schematic with extracted array. The shaded band is
+   the ±1% of the settling row, which is read at 100 µs. The spikes are the ripple of each tuning
+   cycle of 2 µs.
+
+.. figure:: datasheet_two_tone.png
+
+   Figure 4. Output spectrum for tones at 300 kHz and 400 kHz of 0.25 V each at the output, over
+   the whole 10 µs periods in the second half of the record, model bench at tt, model. The IM3
+   products fall at 200 kHz and 500 kHz.
+
+.. figure:: gm_array.png
+
+   Figure 5. Layout of gm_array, drawn from the GDS of `make layout` by `make layout-plot`. The
+   replica holds the four centre fingers, and a ring of dummies and a ring of substrate ties
+   surround the array.
+
+5. Application
+==============
+
+5.1 Driver and load
+-------------------
+
+The input must be driven differentially with its common mode taken from vcm, from a source
+resistance like that of the benches (section 3). The gains are read at the pins, so the source
+resistance does not enter them. vcm is a reference and not a supply, because its buffer has a
+20 µA tail and the common mode of every unit is built on it. The benches read vcm through a buffer
+that draws no current, and a DC load on the pin has not been simulated. At tt, 0.36 Vpp
+differential at the source gives 1.13 Vpp differential at the output.
+
+Each output is node 3 of the ladder, a high-impedance node terminated by Gm6 (about 25 kΩ
+differential). The load of the benches, which stands for the next stage's input, is counted in
+the drawn value of C3. A different capacitive load therefore moves the real pole, and a resistive
+load must stay far above 25 kΩ to avoid a loss of gain. clk must run and rst_n must be released
+before the filter is used, and the output is valid once tune_ready is asserted.
+
+5.2 I and Q pair
+----------------
+
+An I and Q receiver uses two instances of lpf_top, each with its own tuning master. The two
+instances can share vdda, vddd, vss, clk and rst_n, because clk and rst_n drive only gate inputs
+of lpf_phases. Each instance needs its own 10 µA reference on iref, because iref feeds a
+diode-connected device in each bias block and two tied diodes would split one current by their
+mismatch. Each instance gives its own vcm to its own driver, and its own tune_ready. The
+cutoffs of the two paths differ by the mismatch spread of Table 3, which sets the I and Q gain and
+phase imbalance. The pair itself has not been simulated.
+
+6. Open items
+=============
+
+The items below are not met or not built, and each stays on the sign-off's pending list until it
+is closed.
+
+.. list-table:: Table 5. Open items
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Reason
+   * - Model agreement and IM3
+     - The real-number model, its parameter extraction from block runs and its bench are not
+       built yet, so the model rows of Table 3 and Figure 4 have no figure. The planted fault
+       that must move a figure of the model waits for it.
+   * - Phase logic bench, reset test and flow
+     - The self-checking bench around the model, the Icarus reset test and the OpenROAD flow of
+       lpf_phases are not built yet, and neither is the planted logic fault.
+   * - Kit cells as transistors in the whole IP
+     - The ac and top benches run the phase logic as XSPICE gates. With the kit cells as
+       transistors the whole-IP transient stops with "timestep too small" at a clock edge (tt at
+       84.25 µs, ff_hot at 15.75 µs). The phases bench runs the cells as transistors with their
+       drivers at every corner.
+   * - ota_stability at the ss_cold_high crossing
+     - At −20% C the ota bench finds no tuned point (x 1.36 V from vcm, vprog 0.106 V) and reads
+       −180°. The cause has not been found.
+   * - ac rows at the ff_wcs crossing
+     - The ac bench withheld its figures because vtune still moved by 0.104% over 10 µs at a
+       40 µs hold and 0.133% at 50 µs. The crossing has not been run with the hold after
+       tune_ready.
+   * - Cutoff within ±3% with mismatch (stretch)
+     - Seed 3 at ss_cold gives 522.7 kHz, inside the binding ±6% but outside ±3%. The stretch
+       row gates nothing.
