@@ -91,7 +91,8 @@ The pins of lpf_top are listed in the table below.
        for .ac and .noise
    * - tune_ready
      - output
-     - Asserted at vddd level 128 clock periods (64 µs) after reset release, and stays high
+     - Asserted at vddd level 128 clock periods after reset release (63.75 µs in the top bench at
+       tt), and stays high
 
 3. Electrical characteristics
 =============================
