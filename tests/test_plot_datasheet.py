@@ -135,6 +135,23 @@ def test_falling_frequency_fails(tmp_path):
         plot_datasheet.read_response(str(path))
 
 
+# ---- Readers -----------------------------------------------------------------
+
+def test_readers_keep_the_column_order(tmp_path):
+    frequency = np.logspace(3, 7, 101)
+    write_columns(str(tmp_path / "ac_response.dat"), frequency, -frequency / 1e6)
+    read_frequency, gain = plot_datasheet.read_response(str(tmp_path / "ac_response.dat"))
+    assert read_frequency == pytest.approx(frequency)
+    assert gain == pytest.approx(-frequency / 1e6)
+
+    time = np.linspace(0, 120e-6, 101)
+    write_columns(str(tmp_path / "top_vtune.dat"), time, 0.9 + time, time, 0.2 - time)
+    read_time, vtune, vprog = plot_datasheet.read_vtune(str(tmp_path / "top_vtune.dat"))
+    assert read_time == pytest.approx(time)
+    assert vtune == pytest.approx(0.9 + time)
+    assert vprog == pytest.approx(0.2 - time)
+
+
 # ---- Measurements ------------------------------------------------------------
 
 def test_settling_error_known_answer():
