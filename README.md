@@ -67,7 +67,9 @@ gm_loop_stability (−180° at every corner, on a copy). The ac bench holds vtun
 after tune_ready, and its .ac and .noise run at that held, powered point with the logic in a
 defined state; every run prints its operating point beside the transient's (design notes, held
 operating point, hold time). The real-number model's cutoff lies within 0.4% of the transistors' at
-every corner (design notes, real-number model). The logic bench and the flow are not built yet.
+every corner (design notes, real-number model). The phase logic's self-checking bench and its
+reset test run in Icarus on the RTL and on the kit-cell netlist, and the stock ORFS flow routes it
+with positive slack at the slow and fast corners (design notes, phase logic bench).
 `make crossings` has run at all six crossings. ota_stability at ss_cold_high is missed there and
 stays open, and the ac rows at ff_wcs are met once the hold follows tune_ready (design notes,
 crossing corners).
@@ -88,6 +90,12 @@ The real-number model takes its parameters from block runs at the typical corner
 Icarus with the phase logic:
 
     make model
+
+The phase logic's self-checking bench and reset test, and its stock ORFS flow at the slow and fast
+corners, run with:
+
+    make logic
+    make flow
 
 These commands install the Python packages that they use (numpy, pytest, matplotlib). The
 sign-off needs `signoff`, which must be installed on the machine. `.ci/run` runs both commands,
