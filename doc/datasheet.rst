@@ -239,7 +239,10 @@ The characteristics of the filter are listed in the table below.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and the clocked
 tuning master is held still for it. The source resistors are noiseless in that run, so the figure
-is the filter's own.
+is the filter's own. The noise row is held at each corner's own capacitance only. In the ac runs
+behind Figure 1 the estimate with cap_cmim at −20% read 135.2 µV at tt, 166.8 µV at ss_cold and
+96.6 µV at ff_hot, and with +20% 78.7 µV, 101.5 µV and 52.3 µV. The estimate is highest where
+the tuned vprog is lowest (0.122 V at ss_cold with −20% C).
 
 The loops and blocks inside the filter are characterised by the rows below. The ota, gm and cmfb
 benches find their corner's tuned vprog themselves and give the worst of three capacitor points
@@ -392,8 +395,8 @@ phase imbalance. The pair itself has not been simulated.
 6. Open items
 =============
 
-The items below are not met or not built, and each stays on the sign-off's pending list until it
-is closed.
+The items below are not met, not built or not covered by a row. All but the last stand on the
+pending list of the sign-off until they are closed.
 
 .. list-table:: Table 5. Open items
    :header-rows: 1
@@ -423,3 +426,6 @@ is closed.
    * - Cutoff within ±3% with mismatch (stretch)
      - Seed 3 at ss_cold gives 522.7 kHz, inside the binding ±6% but outside ±3%. The stretch
        row gates nothing.
+   * - Noise with cap_cmim at −20%
+     - The estimate at ss_cold with −20% C is above the limit of the noise row, which is held
+       at each corner's own capacitance only (section 3).
