@@ -395,8 +395,8 @@ phase imbalance. The pair itself has not been simulated.
 6. Open items
 =============
 
-The items below are not met, not built or not covered by a row. All but the last stand on the
-pending list of the sign-off until they are closed.
+The items below are not met or not covered by a row. Each stands on the pending list of the
+sign-off until it is closed.
 
 .. list-table:: Table 5. Open items
    :header-rows: 1
@@ -404,25 +404,20 @@ pending list of the sign-off until they are closed.
 
    * - Item
      - Reason
-   * - Model agreement and IM3
-     - The real-number model, its parameter extraction from block runs and its bench are not
-       built yet, so the model rows of Table 3 and Figure 4 have no figure. The planted fault
-       that must move a figure of the model waits for it.
-   * - Phase logic bench, reset test and flow
-     - The self-checking bench around the model, the Icarus reset test and the OpenROAD flow of
-       lpf_phases are not built yet, and neither is the planted logic fault.
    * - Kit cells as transistors in the whole IP
      - The ac and top benches run the phase logic as XSPICE gates. With the kit cells as
        transistors the whole-IP transient stops with "timestep too small" at a clock edge (tt at
        84.25 µs, ff_hot at 15.75 µs). The phases bench runs the cells as transistors with their
        drivers at every corner.
    * - ota_stability at the ss_cold_high crossing
-     - At −20% C the ota bench finds no tuned point (x 1.36 V from vcm, vprog 0.106 V) and reads
-       −180°. The cause has not been found.
-   * - ac rows at the ff_wcs crossing
-     - The ac bench withheld its figures because vtune still moved by 0.104% over 10 µs at a
-       40 µs hold and 0.133% at 50 µs. The crossing has not been run with the hold after
-       tune_ready.
+     - At −20% C the ota bench's search finds the lock point (vtune 0.908 V, vprog 0.121 V), but
+       its released working point does not converge and ngspice's transient fallback leaves the
+       loop slewing, so the bench reads −180°. The whole IP tunes there (ac bench, vprog
+       0.1217 V, cutoff 510.2 kHz). Three changes to the bench were tried and none was kept.
+   * - IM3 at 300 kHz and 400 kHz (stretch)
+     - The model reads about −41 dBc against −55 dBc (Table 3). It comes from the cubic term of
+       the units, and the model's HD3 at 100 kHz reads about 2 dB worse than the top bench's
+       transistors. The stretch row gates nothing.
    * - Cutoff within ±3% with mismatch (stretch)
      - Seed 3 at ss_cold gives 522.7 kHz, inside the binding ±6% but outside ±3%. The stretch
        row gates nothing.
