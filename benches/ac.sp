@@ -59,6 +59,17 @@ xcore   vdda vddd 0 iref inp inn outp outn vcm vtune
 xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
 +       vddd 0                                              lpf_phases_xspice
 
+* ---- Transient --------------------------------------------------------------
+* With a 20 ns step limit two of three decks at tt stopped at power-up with
+* "timestep too small" at iref. tune_ready rises 128 clocks after the reset,
+* at 66.75 us, and the hold is one tuning cycle later. Before tune_ready vtune
+* still moves by up to about 0.1% over 10 us (design notes, ac hold time), and
+* the guard below withholds the figures of a run whose vtune still moves. The
+* transient is the netlist's own and starts with `run`, since an option changed
+* at a pause reaches such a transient, while a `tran` typed as a command keeps
+* the options of its start (design notes, step control).
+.tran 10n 69.5u 0 10n
+
 .control
 * ---- Step control ------------------------------------------------------------
 * ngspice cuts trtol from 7 to 1 for the whole circuit once XSPICE gates are
@@ -67,25 +78,24 @@ xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
 * stopped with "timestep too small" at power-up or at a rising edge of
 * ph1_start, always within the first 19 us (design notes, step control). The
 * first 25 us therefore run at 3e-4, which ran each of those decks through,
-* and the rest at 1e-3, which costs about a third less time. At ss_cold a few
-* nodes have almost no conductance, and their tiny pivots made ten times the
-* fill-in. A 1 TOhm shunt on every node keeps the pivots and the fill-in as at
-* tt, and gives the tgate-isolated capacitors of the tuning master a DC path.
+* and the rest at 1e-3, which takes about 30% fewer time points. At ss_cold a
+* few nodes have almost no conductance, and their tiny pivots made ten times
+* the fill-in. A 1 TOhm shunt on every node keeps the pivots and the fill-in
+* as at tt, and gives the tgate-isolated capacitors of the tuning master a DC
+* path. The transient uses the KLU solver, which factors this matrix in about
+* a third of the time of ngspice's default solver. The .ac and .noise keep
+* that default solver, with which their figures were first made.
 set xtrtol=7
 option reltol=3e-4 rshunt=1e12
+option klu
 
 save v(vtune) v(tune_ready) v(carea) v(xcore.vprog) v(vcm) i(vdda) v(inp) v(inn) v(vdda) v(vddd)
 +    v(xcore.xfilter.n1p) v(xcore.xfilter.n1n) v(xcore.xfilter.n2p)
 +    v(xcore.xfilter.n2n) v(outp) v(outn)
-* With a 20 ns step limit two of three decks at tt stopped at power-up with
-* "timestep too small" at iref. tune_ready rises 128 clocks after the reset,
-* at 66.75 us, and the hold is one tuning cycle later. Before tune_ready vtune
-* still moves by up to about 0.1% over 10 us (design notes, ac hold time), and
-* the guard below withholds the figures of a run whose vtune still moves. The
-* run pauses at 25 us for the change of reltol (the pause is ngspice's own,
-* not a stop).
+* The run pauses at 25 us for the change of reltol (the pause is ngspice's
+* own, not a stop).
 stop when time > 25u
-tran 10n 69.5u 0 10n
+run
 delete all
 option reltol=1e-3
 resume
@@ -151,6 +161,7 @@ altermod a.xlogic.aout out_high=0
 alter rfend = 1
 alter rfph2 = 1
 alter rfph3 = 1
+option sparse
 op
 let cm1_op = (v(xcore.xfilter.n1p) + v(xcore.xfilter.n1n)) / 2
 let cm2_op = (v(xcore.xfilter.n2p) + v(xcore.xfilter.n2n)) / 2

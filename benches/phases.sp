@@ -14,6 +14,10 @@ phases: tuning phase logic, level shifters and ph1 window
 * the cells stop with "timestep too small" at a clock edge.
 .option cshunt=1e-14
 
+* The KLU solver: the same figures as ngspice's default solver, in about 7%
+* less time (tt).
+.option klu
+
 * ---- Supplies ----------------------------------------------------------------
 vdda    vdda    0  pwl(0 0 100n {vdd})
 vddd    vddd    0  pwl(0 0 100n {vddd})
