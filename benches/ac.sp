@@ -59,32 +59,21 @@ xcore   vdda vddd 0 iref inp inn outp outn vcm vtune
 xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
 +       vddd 0                                              lpf_phases_xspice
 
-* ---- Transient --------------------------------------------------------------
-* With a 20 ns step limit two of three decks at tt stopped at power-up with
-* "timestep too small" at iref. tune_ready rises 128 clocks after the reset,
-* at 66.75 us, and the hold is one tuning cycle later. Before tune_ready vtune
-* still moves by up to about 0.1% over 10 us (design notes, ac hold time), and
-* the guard below withholds the figures of a run whose vtune still moves. The
-* transient is the netlist's own and starts with `run`, since an option changed
-* at a pause reaches such a transient, while a `tran` typed as a command keeps
-* the options of its start (design notes, step control).
-.tran 10n 69.5u 0 10n
-
 .control
 * ---- Step control ------------------------------------------------------------
 * ngspice cuts trtol from 7 to 1 for the whole circuit once XSPICE gates are
-* present, which tripled the run time, so trtol and reltol go back to their
-* defaults. With reltol at its default of 1e-3 throughout, one deck in four
+* present, which tripled the run time, so trtol goes back to its default.
+* reltol is 3e-4 for the whole transient. At 1e-3 throughout one deck in four
 * stopped with "timestep too small" at power-up or at a rising edge of
-* ph1_start, always within the first 19 us (design notes, step control). The
-* first 25 us therefore run at 3e-4, which ran each of those decks through,
-* and the rest at 1e-3, which takes about 30% fewer time points. At ss_cold a
-* few nodes have almost no conductance, and their tiny pivots made ten times
-* the fill-in. A 1 TOhm shunt on every node keeps the pivots and the fill-in
-* as at tt, and gives the tgate-isolated capacitors of the tuning master a DC
-* path. The transient uses the KLU solver, which factors this matrix in about
-* a third of the time of ngspice's default solver. The .ac and .noise keep
-* that default solver, with which their figures were first made.
+* ph1_start within the first 19 us, and at 1e-3 after the first 25 us two of
+* 27 decks of a CI run stopped at clock edges at 26.75 us and 54.26 us (design
+* notes, step control and run time). At ss_cold a few nodes have almost no
+* conductance, and their tiny pivots made ten times the fill-in. A 1 TOhm
+* shunt on every node keeps the pivots and the fill-in as at tt, and gives the
+* tgate-isolated capacitors of the tuning master a DC path. The transient uses
+* the KLU solver, which factors this matrix in about a third of the time of
+* ngspice's default solver. The .ac and .noise keep that default solver, with
+* which their figures were first made.
 set xtrtol=7
 option reltol=3e-4 rshunt=1e12
 option klu
@@ -92,13 +81,14 @@ option klu
 save v(vtune) v(tune_ready) v(carea) v(xcore.vprog) v(vcm) i(vdda) v(inp) v(inn) v(vdda) v(vddd)
 +    v(xcore.xfilter.n1p) v(xcore.xfilter.n1n) v(xcore.xfilter.n2p)
 +    v(xcore.xfilter.n2n) v(outp) v(outn)
-* The run pauses at 25 us for the change of reltol (the pause is ngspice's
-* own, not a stop).
-stop when time > 25u
-run
-delete all
+* With a 20 ns step limit two of three decks at tt stopped at power-up with
+* "timestep too small" at iref. tune_ready rises 128 clocks after the reset,
+* at 66.75 us, and the hold is one tuning cycle later. Before tune_ready vtune
+* still moves by up to about 0.1% over 10 us (design notes, ac hold time), and
+* the guard below withholds the figures of a run whose vtune still moves.
+tran 10n 69.5u 0 10n
+* The held operating point, .ac and .noise run at ngspice's default reltol.
 option reltol=1e-3
-resume
 
 * ---- Tuning from supply-up ---------------------------------------------------
 * Transient values are averages over the last tuning cycle (2 us) before the

@@ -45,31 +45,24 @@ xcore   vdda vddd 0 iref inp inn outp outn vcm vtune
 xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
 +       vddd 0                                              lpf_phases_xspice
 
-.tran 10n 120u 0 10n
-
 .control
 * ---- Step control ------------------------------------------------------------
 * ngspice cuts trtol from 7 to 1 for the whole circuit once XSPICE gates are
 * present, which tripled the run time, so trtol goes back to its default.
-* reltol is 3e-4 for the first 25 us and 1e-3 after, as in the ac bench: at
-* 1e-3 throughout the tt run stopped with "timestep too small" at power-up
-* (design notes, step control). The transient is the netlist's own and starts
-* with `run`, so that the change of reltol at the pause reaches it. At ss_cold
-* a few nodes have almost no conductance, and their tiny pivots made ten
-* times the fill-in. A 1 TOhm shunt on every node keeps the pivots and the
-* fill-in as at tt. The KLU solver factors this matrix in about a third of
-* the time of ngspice's default solver.
+* reltol is 3e-4 for the whole transient, as in the ac bench: at 1e-3 the tt
+* run stopped with "timestep too small" at power-up, and ac runs stopped at
+* clock edges after 25 us (design notes, step control and run time). At
+* ss_cold a few nodes have almost no conductance, and their tiny pivots made
+* ten times the fill-in. A 1 TOhm shunt on every node keeps the pivots and the
+* fill-in as at tt. The KLU solver factors this matrix in about a third of the
+* time of ngspice's default solver.
 set xtrtol=7
 option reltol=3e-4 rshunt=1e12
 option klu
 
 save v(outp) v(outn) v(inp) v(inn) v(vtune) v(tune_ready) v(xcore.ph1) v(vdda)
 +    v(xcore.vprog) i(vdda) i(vddd)
-stop when time > 25u
-run
-delete all
-option reltol=1e-3
-resume
+tran 10n 120u 0 10n
 
 * ---- Tuning ------------------------------------------------------------------
 meas tran t_ready when v(tune_ready)=0.6 rise=1

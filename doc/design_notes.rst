@@ -573,8 +573,8 @@ The ac and top benches were meant to run the first 25 µs at reltol 3e-4 and the
 run pauses at 25 µs (`stop when time > 25u`), the option is changed and the run resumes. The four
 stopping decks ran through to 69.5 µs in that way (with the change at 20 µs). Note 1.30 found that
 the change did not reach a transient typed as a `tran` command, so these runs, and every CI run
-until note 1.30, ran at 3e-4 throughout. The settle and preset benches, outside CI, run at 3e-4
-throughout.
+before note 1.30, ran at 3e-4 throughout. The pause is gone, and the ac and top benches run at
+3e-4 throughout, as do the settle and preset benches outside CI.
 
 1.25 Tuned-point search of the cmfb bench
 -----------------------------------------
@@ -1095,26 +1095,28 @@ phases runs start after them; the whole took about 425 minutes of processor time
 ngspice's run statistics (`rusage all`) of the tt ac deck, run as an ngspice deck of its own,
 showed where the time goes. Of 121 s for the first 25 µs, 88 s went to loading the devices and 23 s
 to factoring the matrix with KLU (ngspice's default solver took 83 s to factor the same steps, in a
-run beside other runs). The noise analysis took 15 s and the .ac 6 s of a 462 s run. Two findings
-cut the time:
+run beside other runs). The noise analysis took 15 s and the .ac 6 s of a 462 s run. Three
+findings followed:
 
-- The change of reltol at the 25 µs pause never took effect. From 25 µs to 40 µs the run took 7,267
-  time points with the change and 7,267 without it, and 5,085 with reltol at 1e-3 from the start.
-  A `tran` typed in `.control` is a task of its own, which copies the options when it is created
-  and copies them back into the circuit on every resume, while `option` changes the options of the
-  netlist's default task. The ac and top benches now hold their transient as a `.tran` line of the
-  netlist and start it with `run`, so that the change at the pause reaches it. Each whole-IP run of
-  CI so far therefore ran at 3e-4 throughout, and runs at 1e-3 after 25 µs from now on.
+- The change of reltol at the 25 µs pause of note 1.24 never took effect. From 25 µs to 40 µs the
+  run took 7,267 time points with the change and 7,267 without it, and 5,085 with reltol at 1e-3
+  from the start. A `tran` typed in `.control` is a task of its own, which copies the options when
+  it is created and copies them back into the circuit on every resume, while `option` changes the
+  options of the netlist's default task. Changing trtol (to 20) or the integration method (to
+  trapezoidal) at the same pause also left the time points the same.
+- With the transient as a `.tran` line of the netlist, started with `run`, the change did take
+  effect. In a clean-clone CI run made that way each ac run took 5.2 to 5.4 minutes, but two of
+  the 16 ac runs that had ended stopped with "timestep too small" at clock edges, trouble node
+  iref: ss_cold seed 2 at 26.75 µs and ss_cold seed 5 at 54.26 µs. A voided run leaves its row
+  unmeasured, so the run was stopped there, and the ac and top benches now run at 3e-4 throughout,
+  with no pause, which is what every CI run before had done.
 - The KLU solver factors this matrix in about a third of the time. The ac, top and phases benches
   now use it for their transients. The ac bench goes back to ngspice's default solver before its
   operating point, .ac and .noise, with which those figures were first made.
 
-Changing trtol (to 20) or the integration method (to trapezoidal) at the same pause, with the
-`tran` command, left the time points the same. Neither was tried from the start, since both
-stopped decks in the first 20 µs before (note 1.24).
-
-The runs below were made with `signoff sim signoff/lpf.toml BENCH --corner tt` (schematic netlists
-with the array extracted with R and C), with about eight simulations at a time on the 8 cores.
+The runs below were made at tt with `signoff sim signoff/lpf.toml BENCH --corner tt` or as the
+deck that it wrote run by ngspice alone (schematic netlists with the array extracted with R and
+C), with three to eight simulations at a time on the 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -1124,24 +1126,28 @@ with the array extracted with R and C), with about eight simulations at a time o
      - Settings
      - Minutes
      - Figures at tt
-   * - ac, 9 runs
-     - reltol 3e-4 throughout, default solver (the CI run before)
-     - 10 to 12
-     - cutoff 506.4 kHz (CI run)
-   * - ac, 9 runs
-     - 1e-3 after 25 µs, KLU for the transient
+   * - ac, nominal and both capacitor points, three at a time
+     - reltol 3e-4, default solver
+     - 7.6 to 7.9
+     - cutoff 507.0, 505.5 and 507.4 kHz, noise 101.2 µV
+   * - ac, the same three runs
+     - reltol 3e-4, KLU for the transient
+     - 7.1 to 7.2
+     - cutoff 506.4, 504.7 and 507.0 kHz, noise 101.3 µV
+   * - ac, 9 runs, eight at a time
+     - 1e-3 after 25 µs, KLU (not kept)
      - 6.5 to 7.1
-     - cutoff 506.8 kHz, seeds 501.5 to 513.9 kHz, noise 101.2 µV, drift 0.008%
+     - cutoff 506.8 kHz, seeds 501.5 to 513.9 kHz, noise 101.2 µV
    * - top
-     - reltol 3e-4 throughout, default solver (the same deck run by ngspice)
+     - reltol 3e-4, default solver (the deck run by ngspice)
      - 18.9
      - vtune error 0.153%, 1.853 mA
    * - top
-     - reltol 3e-4 throughout, KLU
+     - reltol 3e-4, KLU
      - 12.5
-     - THD −50.76 dB, vtune error 0.260%, 1.853 mA
+     - THD −50.76 dB, 1.130 Vpp, pass 9.94 dB, vtune error 0.260%, 1.853 mA
    * - top
-     - 1e-3 after 25 µs, KLU
+     - 1e-3 after 25 µs, KLU (not kept)
      - 10.9
      - THD −50.90 dB, 1.130 Vpp, pass 9.93 dB, vtune error 0.005%, 1.853 mA
    * - phases
@@ -1149,12 +1155,10 @@ with the array extracted with R and C), with about eight simulations at a time o
      - 8.0
      - t1 499.86 ns, gap 246.98 ns
    * - phases
-     - KLU (the same deck run by ngspice)
+     - KLU (the deck run by ngspice)
      - 7.4
      - t1 499.86 ns, gap 246.98 ns
 
-vtune_settling compares vtune sampled at 100 µs with its value at 120 µs, so the ripple of vtune
-(about 0.5 mV on vprog) moves it between runs; it stayed well below its 1% in each. With reltol at
-1e-3 after 25 µs a run may again stop with "timestep too small" after 25 µs, which none of the runs
-above did; the next CI run shows it at every corner.
-
+The solver moves the tuned cutoff by about 0.1%, less than the spread between runs of the same
+deck under other settings in note 1.9. vtune_settling compares vtune sampled at 100 µs with its
+value at 120 µs, so the ripple of vtune moves it between runs; it stayed well below its 1% in each.
