@@ -98,7 +98,8 @@ The pins of lpf_top are listed in the table below.
 =============================
 
 The figures below come from the last whole sign-off run on a clean clone (`signoff run
-signoff/lpf.toml`), and every limit is the specification's. Transistor figures are simulated with
+signoff/lpf.toml` in `.ci/run`, at commit 5d04289), and every limit is the specification's unless
+a row says that it is the design's own. Transistor figures are simulated with
 the drawn gm_array extracted with wiring R and C and every other block as its schematic netlist,
 which the tables call "schematic with extracted array". The phase logic runs as XSPICE gates of
 its synthesised netlist in the ac and top benches. The corners are given in the table below.
@@ -154,20 +155,20 @@ The characteristics of the filter are listed in the table below.
      - Bench, netlist
    * - −3 dB cutoff (kHz)
      - 470 to 530
-     - 507.7
-     - 509.2
+     - 507.1
+     - 509.1
      - 504.8
      - ac, schematic with extracted array
    * - −3 dB cutoff, six mismatch seeds (kHz)
      - 470 to 530
-     - 500.2 to 513.5
-     - 501.5 to 522.7
+     - 501.5 to 513.5
+     - 501.5 to 520.3
      - 500.2 to 508.6
      - ac, schematic with extracted array
    * - −3 dB cutoff, cap_cmim −20% and +20% (kHz)
      - 470 to 530
-     - 506.1 to 507.8
-     - 506.4 to 509.4
+     - 505.8 to 506.9
+     - 507.1 to 509.5
      - 504.3 to 505.6
      - ac, schematic with extracted array
    * - Gain at 1 kHz (dB)
@@ -178,13 +179,13 @@ The characteristics of the filter are listed in the table below.
      - ac, schematic with extracted array
    * - Attenuation at 1.5 MHz against the gain at 1 kHz (dB)
      - ≥ 26
-     - 34.78
-     - 34.70
+     - 34.82
+     - 34.71
      - 34.91
      - ac, schematic with extracted array
    * - Input-referred noise, 1 kHz to 500 kHz, estimate from .noise with vtune held (µV rms)
      - ≤ 150
-     - 101.0
+     - 101.1
      - 113.3
      - 81.7
      - ac, schematic with extracted array
@@ -196,21 +197,21 @@ The characteristics of the filter are listed in the table below.
      - top, schematic with extracted array
    * - THD at 100 kHz, harmonics 2 to 10 (dB)
      - ≤ −40
-     - −50.85
-     - −49.92
-     - −50.63
+     - −50.91
+     - −49.91
+     - −50.64
      - top, schematic with extracted array
    * - Output level of the THD row (Vpp differential)
      - ≥ 1
      - 1.130
-     - 1.127
+     - 1.128
      - 1.132
      - top, schematic with extracted array
    * - vtune at 100 µs against 120 µs after supply-up (%)
      - ≤ 1
-     - 0.101
+     - 0.011
      - 0.013
-     - 0.045
+     - 0.046
      - top, schematic with extracted array
    * - Supply current, all supplies and iref, tuned (mA)
      - ≤ 2.4
@@ -220,28 +221,28 @@ The characteristics of the filter are listed in the table below.
      - top, schematic with extracted array
    * - −3 dB cutoff of the model against the transistors (%)
      - ≤ 3
-     - to be filled from the model bench's run
-     - to be filled
-     - to be filled
+     - 0.135
+     - 0.315
+     - 0.006
      - model, model against schematic with extracted array
    * - IM3, tones at 300 kHz and 400 kHz, 1 Vpp combined output (dBc), stretch
      - ≤ −55
-     - to be filled from the model bench's run
-     - to be filled
-     - to be filled
+     - −40.8
+     - −38.5
+     - −41.6
      - model, model
    * - −3 dB cutoff within ±3%, six mismatch seeds (kHz), stretch
      - 485 to 515
-     - 500.2 to 513.5
-     - 501.5 to 522.7 (missed at seed 3)
+     - 501.5 to 513.5
+     - 501.5 to 520.3 (missed at seed 3)
      - 500.2 to 508.6
      - ac, schematic with extracted array
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and the clocked
 tuning master is held still for it. The source resistors are noiseless in that run, so the figure
 is the filter's own. The noise row is held at each corner's own capacitance only. In the ac runs
-behind Figure 1 the estimate with cap_cmim at −20% read 135.2 µV at tt, 166.8 µV at ss_cold and
-96.6 µV at ff_hot, and with +20% 78.7 µV, 101.5 µV and 52.3 µV. The estimate is highest where
+behind Figure 1 the estimate with cap_cmim at −20% read 134.9 µV at tt, 167.3 µV at ss_cold and
+96.6 µV at ff_hot, and with +20% 78.9 µV, 101.3 µV and 52.3 µV. The estimate is highest where
 the tuned vprog is lowest (0.122 V at ss_cold with −20% C).
 
 The loops and blocks inside the filter are characterised by the rows below. The ota, gm and cmfb
@@ -277,13 +278,13 @@ benches find their corner's tuned vprog themselves and give the worst of three c
      - 55.4
      - gm, schematic
    * - Saturation margin of boosters, cascodes and sources (mV)
-     - ≥ 100
+     - ≥ 100 (own row)
      - 330
      - 318
      - 289
      - gm, schematic
    * - Triode margin of the input devices (mV)
-     - ≥ 100
+     - ≥ 100 (own row)
      - 348
      - 484
      - 161
@@ -295,29 +296,74 @@ benches find their corner's tuned vprog themselves and give the worst of three c
      - 56.2
      - cmfb, schematic with extracted array
    * - Common-mode error 20 µs after release from the rails (mV)
-     - ≤ 50
-     - 19.0
+     - ≤ 50 (own row)
+     - 18.9
      - 26.9
      - 9.9
      - cmfb, schematic with extracted array
    * - ph1 window (ns)
-     - 499 to 501
+     - 499 to 501 (own row)
      - 499.9
      - 499.8
      - 499.9
      - phases, schematic (kit cells as transistors)
    * - Gap between phases (ns)
-     - ≥ 20
+     - ≥ 20 (own row)
      - 247.0
      - 247.0
      - 246.4
      - phases, schematic (kit cells as transistors)
    * - Match of the array's devices (%)
-     - ≤ 0.5
+     - ≤ 0.5 (own row)
      - 0.239
      - 0.222
      - 0.243
      - gm_array, extracted layout
+   * - −3 dB cutoff of the real-number model, tuned by its own master (kHz)
+     - 470 to 530 (own row)
+     - 504.8
+     - 506.5
+     - 503.5
+     - model, model
+   * - Least G/go of a Gm1 unit and a plain unit at the master's balance point
+     - ≥ 200 (own row)
+     - 467
+     - 308
+     - 672
+     - model, schematic
+
+The phase logic and its flow are judged by the rows below, each at one corner. The logic bench and
+the reset test run in Icarus at zero delay, where no process corner applies, and the flow times its
+own slow and fast Liberty corners with a 5% derate.
+
+.. list-table:: Table 4a. Phase logic
+   :header-rows: 1
+   :widths: 44 14 14 28
+
+   * - Parameter
+     - Limit
+     - Value
+     - Bench, netlist
+   * - Failed checks of the self-checking logic bench
+     - 0
+     - 0
+     - logic, RTL and kit-cell netlist, with the model on the outputs
+   * - Outputs at X or Z after reset
+     - 0
+     - 0
+     - logic, RTL and kit-cell netlist
+   * - Routing violations after detailed routing
+     - 0
+     - 0
+     - flow, routed lpf_phases
+   * - Setup slack, slow corner (ns)
+     - ≥ 0
+     - 148.708
+     - flow, routed with extracted parasitics
+   * - Hold slack, fast corner (ns)
+     - ≥ 0
+     - 0.176
+     - flow, routed with extracted parasitics
 
 The gm bench builds one unit from its leaf cells with plain triode devices of the array's size,
 so that the booster loop can be opened, and holds no gm_array. The array's own configuration
@@ -328,9 +374,9 @@ gives zero DRC errors, an LVS match and an area of 5,298.7 µm² (111.7 µm by 4
 
 Figures 1 to 4 are generated files. `make datasheet RUN=folder` draws them from a sign-off run
 folder (by default build/signoff/lpf, the last `signoff run`) with `scripts/plot_datasheet.py`.
-Each picture prints under the plot the run that it was drawn from, which can differ from the run
-of Table 3. Figure 4 waits for the model bench, and the generator stops with an error while its
-record is missing.
+Each picture prints under the plot the run that it was drawn from; those below and Tables 3 to 4a
+come from the same clean-clone run. The generator stops with an error when a record that it draws
+is missing.
 
 .. figure:: datasheet_response.png
 
@@ -419,7 +465,7 @@ sign-off until it is closed.
        the units, and the model's HD3 at 100 kHz reads about 2 dB worse than the top bench's
        transistors. The stretch row gates nothing.
    * - Cutoff within ±3% with mismatch (stretch)
-     - Seed 3 at ss_cold gives 522.7 kHz, inside the binding ±6% but outside ±3%. The stretch
+     - Seed 3 at ss_cold gives 520.3 kHz, inside the binding ±6% but outside ±3%. The stretch
        row gates nothing.
    * - Noise with cap_cmim at −20%
      - The estimate at ss_cold with −20% C is above the limit of the noise row, which is held

@@ -1106,7 +1106,7 @@ findings followed:
   trapezoidal) at the same pause also left the time points the same.
 - With the transient as a `.tran` line of the netlist, started with `run`, the change did take
   effect. In a clean-clone CI run made that way each ac run took 5.2 to 5.4 minutes, but two of
-  the 16 ac runs that had ended stopped with "timestep too small" at clock edges, trouble node
+  the 14 ac runs that had ended stopped with "timestep too small" at clock edges, trouble node
   iref: ss_cold seed 2 at 26.75 µs and ss_cold seed 5 at 54.26 µs. A voided run leaves its row
   unmeasured, so the run was stopped there, and the ac and top benches now run at 3e-4 throughout,
   with no pause, which is what every CI run before had done.
@@ -1162,3 +1162,11 @@ C), with three to eight simulations at a time on the 8 cores.
 The solver moves the tuned cutoff by about 0.1%, less than the spread between runs of the same
 deck under other settings in note 1.9. vtune_settling compares vtune sampled at 100 µs with its
 value at 120 µs, so the ripple of vtune moves it between runs; it stayed well below its 1% in each.
+
+The clean-clone `.ci/run` at commit 5d04289, with reltol 3e-4 throughout and KLU, ended SIGNOFF
+PASS in 35 minutes and about 230 minutes of processor time: the specification's rows took 31
+minutes and the planted faults 3. One run took 5.0 to 6.6 minutes for the ac bench, 8.6 to 8.9 for
+the top bench and 5.1 to 5.7 for the phases bench, and no run stopped. The ac runs of the
+65-minute CI run, with the default solver, took 10 to 12 minutes, against 9.3 in the CI run of
+note 1.26 with the same settings, so that run may also have been slowed by other load on the
+machine, which was not recorded.

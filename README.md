@@ -31,23 +31,23 @@ The signal path is at the bottom and the tuning master above it.
 
 ## 2. Results
 
-The table below gives the figures of a whole `.ci/run` on a clean clone (`signoff run
-signoff/lpf.toml`), with the drawn array extracted with wiring R and C in every bench that holds it
+The table below gives the figures of a whole `.ci/run` on a clean clone at commit 5d04289
+(`signoff run signoff/lpf.toml`, which ended SIGNOFF PASS), with the drawn array extracted with wiring R and C in every bench that holds it
 and the other blocks as schematic netlists. The ac rows give each corner's nominal run, and the
 mismatch and capacitor rows the span over their six seeds or their two capacitor points.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| cutoff | 470 to 530 kHz | 507.7 kHz | 509.2 kHz | 504.8 kHz | ac | met |
-| cutoff_mismatch, six seeds | 470 to 530 kHz | 500.2 to 513.5 kHz | 501.5 to 522.7 kHz | 500.2 to 508.6 kHz | ac | met |
-| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 506.1 to 507.8 kHz | 506.4 to 509.4 kHz | 504.3 to 505.6 kHz | ac | met |
+| cutoff | 470 to 530 kHz | 507.1 kHz | 509.1 kHz | 504.8 kHz | ac | met |
+| cutoff_mismatch, six seeds | 470 to 530 kHz | 501.5 to 513.5 kHz | 501.5 to 520.3 kHz | 500.2 to 508.6 kHz | ac | met |
+| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 505.8 to 506.9 kHz | 507.1 to 509.5 kHz | 504.3 to 505.6 kHz | ac | met |
 | gain | 9 to 11 dB | 10.08 dB | 10.03 dB | 10.11 dB | ac | met |
-| attenuation at 1.5 MHz | ≥ 26 dB | 34.78 dB | 34.70 dB | 34.91 dB | ac | met |
-| noise, estimate from .noise with vtune held | ≤ 150 µV | 101.0 µV | 113.3 µV | 81.7 µV | ac | met |
+| attenuation at 1.5 MHz | ≥ 26 dB | 34.82 dB | 34.71 dB | 34.91 dB | ac | met |
+| noise, estimate from .noise with vtune held | ≤ 150 µV | 101.1 µV | 113.3 µV | 81.7 µV | ac | met |
 | function, pass gain at 100 kHz | 9 to 11 dB | 9.94 dB | 9.92 dB | 9.95 dB | top | met |
-| thd | ≤ −40 dB | −50.85 dB | −49.92 dB | −50.63 dB | top | met |
-| thd_output_level | ≥ 1 Vpp | 1.130 Vpp | 1.127 Vpp | 1.132 Vpp | top | met |
-| vtune_settling | ≤ 1% | 0.101% | 0.013% | 0.045% | top | met |
+| thd | ≤ −40 dB | −50.91 dB | −49.91 dB | −50.64 dB | top | met |
+| thd_output_level | ≥ 1 Vpp | 1.130 Vpp | 1.128 Vpp | 1.132 Vpp | top | met |
+| vtune_settling | ≤ 1% | 0.011% | 0.013% | 0.046% | top | met |
 | supply_current | ≤ 2.4 mA | 1.85 mA | | | top | met |
 | ota_gain, worst of three capacitor points | ≥ 60 dB | 62.5 dB | 62.6 dB | 62.2 dB | ota | met |
 | ota_stability | ≥ 45° | 56.0° | 56.3° | 52.6° | ota | met |
@@ -55,21 +55,31 @@ mismatch and capacitor rows the span over their six seeds or their two capacitor
 | gm_headroom (own row) | ≥ 100 mV | 330 mV | 318 mV | 289 mV | gm | met |
 | gm_triode (own row) | ≥ 100 mV | 348 mV | 484 mV | 161 mV | gm | met |
 | cmfb_stability | ≥ 45° | 57.4° | 59.7° | 56.2° | cmfb | met |
-| cm_release_high and low (own rows) | ≤ 50 mV | 19.0 mV | 26.9 mV | 9.9 mV | cmfb | met |
+| cm_release_high and low (own rows) | ≤ 50 mV | 18.9 mV | 26.9 mV | 9.9 mV | cmfb | met |
 | ph1_window (own row) | 499 to 501 ns | 499.9 ns | 499.8 ns | 499.9 ns | phases | met |
 | phase_gap (own row) | ≥ 20 ns | 247.0 ns | 247.0 ns | 246.4 ns | phases | met |
+| model_agreement, model against transistors | ≤ 3% | 0.135% | 0.315% | 0.006% | model | met |
+| model_cutoff (own row) | 470 to 530 kHz | 504.8 kHz | 506.5 kHz | 503.5 kHz | model | met |
+| unit_gain_ratio (own row) | ≥ 200 | 467 | 308 | 672 | model | met |
+| logic_bench, failures | 0 | 0 | | | logic | met |
+| logic_reset, outputs unknown after reset | 0 | 0 | | | logic | met |
+| flow_routing, violations | 0 | 0 | | | flow | met |
+| flow_setup_slack, slow corner | ≥ 0 ns | 148.708 ns | | | flow | met |
+| flow_hold_slack, fast corner | ≥ 0 ns | 0.176 ns | | | flow | met |
 | array_match (gm_array) | ≤ 0.5% | 0.239% | 0.222% | 0.243% | gm_array | met |
-| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 500.2 to 513.5 kHz | 501.5 to 522.7 kHz | 500.2 to 508.6 kHz | ac | missed at ss_cold seed 3 |
+| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 501.5 to 513.5 kHz | 501.5 to 520.3 kHz | 500.2 to 508.6 kHz | ac | missed at ss_cold seed 3 |
+| im3, model (stretch) | ≤ −55 dBc | −40.8 dBc | −38.5 dBc | −41.6 dBc | model | missed |
 
-The array's own configuration passes DRC and LVS, with an area of 5,298.7 µm² (111.7 µm by about
-47 µm), and catches its planted layout fault by LVS. The planted booster fault is caught by
-gm_loop_stability (−180° at every corner, on a copy). The ac bench holds vtune one tuning cycle
-after tune_ready, and its .ac and .noise run at that held, powered point with the logic in a
-defined state; every run prints its operating point beside the transient's (design notes, held
-operating point, hold time). The real-number model's cutoff lies within 0.4% of the transistors' at
-every corner (design notes, real-number model). The phase logic's self-checking bench and its
-reset test run in Icarus on the RTL and on the kit-cell netlist, and the stock ORFS flow routes it
-with positive slack at the slow and fast corners (design notes, phase logic bench).
+The array's own configuration passes DRC and LVS, with an area of 5,298.7 µm² (111.7 µm by about 47
+µm), and catches its planted layout fault by LVS. The planted booster fault is caught by
+gm_loop_stability (−180° at every corner, on a copy), a wrong finger count in the sink half of the
+tuning master's Ib2 by model_cutoff, and tune_ready a clock early by logic_bench. The ac bench holds
+vtune one tuning cycle after tune_ready, and its .ac and .noise run at that held, powered point with
+the logic in a defined state; every run prints its operating point beside the transient's (design
+notes, held operating point, hold time). The real-number model's cutoff lies within 0.4% of the
+transistors' at every corner (design notes, real-number model). The phase logic's self-checking
+bench and its reset test run in Icarus on the RTL and on the kit-cell netlist, and the stock ORFS
+flow routes it with positive slack at the slow and fast corners (design notes, phase logic bench).
 `make crossings` has run at all six crossings. ota_stability at ss_cold_high is missed there and
 stays open, and the ac rows at ff_wcs are met once the hold follows tune_ready (design notes,
 crossing corners).
@@ -135,13 +145,13 @@ The runs below are outside CI, and their results are in the design notes.
 | `make presets` | rst_n released with the supply ramp, at 20 µs and at 60 µs, at tt |
 | `make crossings` | ota, gm, cmfb, phases and one ac run at the crossing corners of `benches/sweeps.toml` |
 
-In the clean-clone run above, one run took about 9.3 minutes for the ac bench (27 runs, at most
-10.7), 18 for the top bench (at most 18.7), 5 for the cmfb bench, 8 for the phases bench (11.3 at
-ss_cold), 3.3 for the ota bench and a few seconds for the gm bench, with eight runs at a time on 8
-cores. The whole `.ci/run` took 50 minutes, within its hour but above the aim of 30; the ac runs,
-which simulate 69.5 µs of the whole IP each, make most of it (design notes, hold time). The
-whole-IP runs take the first 25 µs at reltol 3e-4 and the rest at 1e-3 (design notes, step
-control).
+In the clean-clone run above, one run took 5.0 to 6.6 minutes for the ac bench (27 runs), 8.6 to
+8.9 for the top bench, 5.1 to 5.7 for the phases bench, 3.6 to 4.2 for the cmfb bench, 1.4 to 4.4
+for the ota bench and a few seconds for the gm bench, with eight runs at a time on 8 cores. The
+specification's rows took 31 minutes, the planted faults 3 minutes, and the whole `.ci/run` 35
+minutes, within its hour but above the aim of 30; the ac runs, which simulate 69.5 µs of the whole
+IP each, make most of it (design notes, hold time). The whole-IP runs take their transient at
+reltol 3e-4 with the KLU solver (design notes, step control and run time of the sign-off).
 
 ## 4. Contents
 
