@@ -85,22 +85,43 @@ save v(vtune) v(tune_ready) v(carea) v(xcore.vprog) v(vcm) i(vdda) v(inp) v(inn)
 * "timestep too small" at iref. tune_ready rises 128 clocks after the reset,
 * at 66.75 us, and the hold is one tuning cycle later. Before tune_ready vtune
 * still moves by up to about 0.1% over 10 us (design notes, ac hold time), and
-* the guard below withholds the figures of a run whose vtune still moves.
-tran 10n 69.5u 0 10n
-* The held operating point, .ac and .noise run at ngspice's default reltol.
-option reltol=1e-3
+* in some runs it still moves that much after it. The transient therefore
+* pauses at 69.5 us, and while vtune moved by more than 0.1% over the 10 us
+* before the hold it runs on by 10 us, at most three times (to 99.5 us). The
+* guard below withholds the figures of a run whose vtune still moves then.
+stop when time > 69.5u
+tran 10n 99.5u 0 10n
 
 * ---- Tuning from supply-up ---------------------------------------------------
 * Transient values are averages over the last tuning cycle (2 us) before the
 * hold, so that the ripple of vtune and vprog does not enter the held point.
 * The drift compares that cycle with the one 10 us earlier.
 meas tran t_ready when v(tune_ready)=0.6 rise=1
-let t_hold = t_ready + 2u
-let t_cycle = t_hold - 2u
-let t_back = t_hold - 12u
-let t_back_end = t_hold - 10u
-meas tran vtune_hold  avg v(vtune) from=$&t_cycle to=$&t_hold
-meas tran vtune_back  avg v(vtune) from=$&t_back to=$&t_back_end
+let extra = 0
+let again = 1
+while again
+  let t_hold = t_ready + 2u + 10u * extra
+  let t_cycle = t_hold - 2u
+  let t_back = t_hold - 12u
+  let t_back_end = t_hold - 10u
+  meas tran vtune_hold  avg v(vtune) from=$&t_cycle to=$&t_hold
+  meas tran vtune_back  avg v(vtune) from=$&t_back to=$&t_back_end
+  let drift_pct = 100 * (vtune_hold - vtune_back) / vtune_hold
+  let again = (abs(drift_pct) gt 0.1) and (extra lt 3)
+  if again
+    let extra = extra + 1
+    let t_stop = 69.5u + 10u * extra
+    delete all
+    stop when time > $&t_stop
+    resume
+  end
+end
+* The pause would otherwise stay armed in the analyses below.
+delete all
+* The held operating point, .ac and .noise run at ngspice's default reltol.
+option reltol=1e-3
+let t_hold_us = t_hold * 1e6
+echo "t_hold_us = $&t_hold_us"
 meas tran vprog_tran  avg v(xcore.vprog) from=$&t_cycle to=$&t_hold
 meas tran vcm_tran    avg v(vcm) from=$&t_cycle to=$&t_hold
 meas tran n1p_tran    avg v(xcore.xfilter.n1p) from=$&t_cycle to=$&t_hold
@@ -112,7 +133,6 @@ meas tran outn_tran   avg v(outn) from=$&t_cycle to=$&t_hold
 meas tran idda_tran   avg i(vdda) from=$&t_cycle to=$&t_hold
 meas tran carea find v(carea) at=1u
 let drift_mv = 1000 * (vtune_hold - vtune_back)
-let drift_pct = 100 * (vtune_hold - vtune_back) / vtune_hold
 echo "vtune_drift_mv = $&drift_mv"
 echo "vtune_drift_pct = $&drift_pct"
 echo "cap_carea_ff = $&carea"
@@ -173,8 +193,8 @@ echo "vprog_op_err_mv = $&vprog_op_err_mv"
 
 * ---- Guard -------------------------------------------------------------------
 * An operating point away from the tuned one (a latched ladder, an unsettled
-* lag network), or a vtune that moved by more than 0.1% over the 10 us before
-* the hold, prints no figure, so the rows fail.
+* lag network), or a vtune that still moved by more than 0.1% over the 10 us
+* before the last hold, prints no figure, so the rows fail.
 let vprog_op_err_abs = abs(vprog_op_err_mv)
 let drift_abs = abs($drift_pct)
 let cm_op_err_mv = 1000 * max(max(abs(cm1_op - $cm1_tran), abs(cm2_op - $cm2_tran)), abs(cm3_op - $cm3_tran))

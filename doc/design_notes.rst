@@ -1170,3 +1170,32 @@ the top bench and 5.1 to 5.7 for the phases bench, and no run stopped. The ac ru
 65-minute CI run, with the default solver, took 10 to 12 minutes, against 9.3 in the CI run of
 note 1.26 with the same settings, so that run may also have been slowed by other load on the
 machine, which was not recorded.
+
+1.31 Settling guard of the ac bench at ss_cold
+----------------------------------------------
+
+A second clean-clone `.ci/run` on the same decks as note 1.30 (commit c86cac8, which changed only
+documents) ended SIGNOFF FAIL: the ac run at ss_cold seed 3 printed no cutoff, because its vtune
+had moved by −0.1065% (−1.03 mV) over the 10 µs before the hold, just over the guard's 0.1% of
+note 1.26. In the run of note 1.30 the same deck passed the guard and read 520.3 kHz, and its
+nominal ss_cold run read 509.1 kHz against 509.5 kHz now, so the runs are not repeatable to the
+last digit, and a run near the guard's bound can fall on either side of it. A drift of 1 mV of
+vtune moves vprog by about as much, which is about 0.6% of the cutoff at ss_cold, so the guard is
+kept.
+
+The ac bench now keeps simulating while vtune still moves. The transient pauses at 69.5 µs, one
+tuning cycle after tune_ready, and while the drift exceeds 0.1% it runs on by 10 µs and takes the
+hold one cycle before the new pause, at most three times (to 99.5 µs). A run that still moves then
+prints no figure, as before. Each run prints t_hold_us, the hold that it used. A run that settles
+costs no more than before.
+
+The first form of the loop wrote its comparison with `<`, which ngspice's shell reads as a
+redirection, so every run ran on three times. The second left the pause armed in the operating
+point, .ac and .noise, whose every point then gave an ngspice error ("time: no such node"), which
+voids a run; with it, `signoff sim signoff/lpf.toml ac --corner ss_cold` (9 runs) held every run at
+68.75 µs, with drifts of −0.066% to +0.086%, and printed 507.8 kHz nominal and 501.4 to 520.1 kHz
+over the six seeds. The same ss_cold deck run by ngspice with the bound lowered to 0.0001%, so that
+it ran on all three times, held at 98.75 µs with a drift of 0.004% and printed 508.9 kHz. With the
+pause deleted after the loop, `signoff sim signoff/lpf.toml ac --corner ss_cold --samples 0` gave
+no error, held its three runs at 68.75 µs with drifts of −0.008% to +0.017%, and read 509.3 kHz
+nominal, 508.5 and 509.4 kHz at −20% and +20% C, and 113.2 µV of noise.
