@@ -135,11 +135,12 @@ its synthesised netlist in the ac and top benches. The corners are given in the 
 
 At every corner iref is 10 µA and clk is 2 MHz, the input is driven from 1 kΩ per side with its
 common mode at vcm, and each output is loaded with 1 pF. Gains are taken between the input and
-output pins. The ac bench tunes from supply-up, holds vtune one tuning cycle after tune_ready and
-runs its .ac and .noise at that powered point. The top bench runs the whole IP from supply-up with
-the loop closed and a 100 kHz tone of 0.36 Vpp differential at the source. The ac rows give each
-corner's nominal run, the mismatch rows the span over six fixed seeds, and the capacitor rows the
-span over cap_cmim at −20% and +20% in filter and replica alike.
+output pins. The ac bench tunes from supply-up, holds vtune one tuning cycle after tune_ready (or up
+to three 10 µs windows later, while vtune still moves by more than 0.1% over 10 µs) and runs its .ac
+and .noise at that powered point. The top bench runs the whole IP from supply-up with the loop
+closed and a 100 kHz tone of 0.36 Vpp differential at the source. The ac rows give each corner's
+nominal run, the mismatch rows the span over six fixed seeds, and the capacitor rows the span over
+cap_cmim at −20% and +20% in filter and replica alike.
 
 The characteristics of the filter are listed in the table below.
 
@@ -382,7 +383,7 @@ is missing.
 
    Figure 1. Differential gain from the input pins to the output pins, ac bench at tt, ss_cold and
    ff_hot, each at its own cap_cmim (solid), at −20% (dashed) and at +20% (dotted), schematic with
-   extracted array, vtune held one tuning cycle after tune_ready.
+   extracted array, vtune held one tuning cycle after tune_ready or later while it still moves.
 
 .. figure:: datasheet_thd.png
 
