@@ -98,7 +98,7 @@ The pins of lpf_top are listed in the table below.
 =============================
 
 The figures below come from the last whole sign-off run on a clean clone (`signoff run
-signoff/lpf.toml` in `.ci/run`, at commit 5d04289), and every limit is the specification's unless
+signoff/lpf.toml` in `.ci/run`, at commit bb7e4c7), and every limit is the specification's unless
 a row says that it is the design's own. Transistor figures are simulated with
 the drawn gm_array extracted with wiring R and C and every other block as its schematic netlist,
 which the tables call "schematic with extracted array". The phase logic runs as XSPICE gates of
@@ -156,20 +156,20 @@ The characteristics of the filter are listed in the table below.
      - Bench, netlist
    * - −3 dB cutoff (kHz)
      - 470 to 530
-     - 507.1
-     - 509.1
+     - 506.8
+     - 509.4
      - 504.8
      - ac, schematic with extracted array
    * - −3 dB cutoff, six mismatch seeds (kHz)
      - 470 to 530
-     - 501.5 to 513.5
-     - 501.5 to 520.3
+     - 501.2 to 513.5
+     - 501.6 to 520.5
      - 500.2 to 508.6
      - ac, schematic with extracted array
    * - −3 dB cutoff, cap_cmim −20% and +20% (kHz)
      - 470 to 530
-     - 505.8 to 506.9
-     - 507.1 to 509.5
+     - 505.2 to 507.6
+     - 507.0 to 509.1
      - 504.3 to 505.6
      - ac, schematic with extracted array
    * - Gain at 1 kHz (dB)
@@ -180,14 +180,14 @@ The characteristics of the filter are listed in the table below.
      - ac, schematic with extracted array
    * - Attenuation at 1.5 MHz against the gain at 1 kHz (dB)
      - ≥ 26
-     - 34.82
-     - 34.71
+     - 34.83
+     - 34.69
      - 34.91
      - ac, schematic with extracted array
    * - Input-referred noise, 1 kHz to 500 kHz, estimate from .noise with vtune held (µV rms)
      - ≤ 150
-     - 101.1
-     - 113.3
+     - 101.2
+     - 113.2
      - 81.7
      - ac, schematic with extracted array
    * - Gain at 100 kHz, tuned from supply-up (dB)
@@ -198,21 +198,21 @@ The characteristics of the filter are listed in the table below.
      - top, schematic with extracted array
    * - THD at 100 kHz, harmonics 2 to 10 (dB)
      - ≤ −40
-     - −50.91
-     - −49.91
-     - −50.64
+     - −51.03
+     - −49.92
+     - −50.65
      - top, schematic with extracted array
    * - Output level of the THD row (Vpp differential)
      - ≥ 1
      - 1.130
-     - 1.128
+     - 1.127
      - 1.132
      - top, schematic with extracted array
    * - vtune at 100 µs against 120 µs after supply-up (%)
      - ≤ 1
-     - 0.011
+     - 0.060
      - 0.013
-     - 0.046
+     - 0.033
      - top, schematic with extracted array
    * - Supply current, all supplies and iref, tuned (mA)
      - ≤ 2.4
@@ -234,16 +234,16 @@ The characteristics of the filter are listed in the table below.
      - model, model
    * - −3 dB cutoff within ±3%, six mismatch seeds (kHz), stretch
      - 485 to 515
-     - 501.5 to 513.5
-     - 501.5 to 520.3 (missed at seed 3)
+     - 501.2 to 513.5
+     - 501.6 to 520.5 (missed at seed 3)
      - 500.2 to 508.6
      - ac, schematic with extracted array
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and the clocked
 tuning master is held still for it. The source resistors are noiseless in that run, so the figure
 is the filter's own. The noise row is held at each corner's own capacitance only. In the ac runs
-behind Figure 1 the estimate with cap_cmim at −20% read 134.9 µV at tt, 167.3 µV at ss_cold and
-96.6 µV at ff_hot, and with +20% 78.9 µV, 101.3 µV and 52.3 µV. The estimate is highest where
+behind Figure 1 the estimate with cap_cmim at −20% read 135.1 µV at tt, 167.3 µV at ss_cold and
+96.6 µV at ff_hot, and with +20% 78.7 µV, 101.4 µV and 52.3 µV. The estimate is highest where
 the tuned vprog is lowest (0.122 V at ss_cold with −20% C).
 
 The loops and blocks inside the filter are characterised by the rows below. The ota, gm and cmfb
@@ -466,7 +466,7 @@ sign-off until it is closed.
        the units, and the model's HD3 at 100 kHz reads about 2 dB worse than the top bench's
        transistors. The stretch row gates nothing.
    * - Cutoff within ±3% with mismatch (stretch)
-     - Seed 3 at ss_cold gives 520.3 kHz, inside the binding ±6% but outside ±3%. The stretch
+     - Seed 3 at ss_cold gives 520.5 kHz, inside the binding ±6% but outside ±3%. The stretch
        row gates nothing.
    * - Noise with cap_cmim at −20%
      - The estimate at ss_cold with −20% C is above the limit of the noise row, which is held

@@ -1199,3 +1199,10 @@ it ran on all three times, held at 98.75 µs with a drift of 0.004% and printed 
 pause deleted after the loop, `signoff sim signoff/lpf.toml ac --corner ss_cold --samples 0` gave
 no error, held its three runs at 68.75 µs with drifts of −0.008% to +0.017%, and read 509.3 kHz
 nominal, 508.5 and 509.4 kHz at −20% and +20% C, and 113.2 µV of noise.
+
+The clean-clone `.ci/run` at commit bb7e4c7 ended SIGNOFF PASS for gm_array and lpf in 46 minutes
+(the specification's rows 42, the planted faults 3). All 27 ac runs held at 68.75 µs, with drifts of
+−0.079% to +0.079%, so none ran on; ss_cold seed 3 read 520.5 kHz. One ac run took 6.6 to 8.2
+minutes and one top run 13.6 to 13.9, against 5.0 to 6.6 and 8.6 to 8.9 minutes for the same work
+in the run of note 1.30, so the machine's speed moved the whole by about a quarter between the two
+runs.

@@ -31,23 +31,23 @@ The signal path is at the bottom and the tuning master above it.
 
 ## 2. Results
 
-The table below gives the figures of a whole `.ci/run` on a clean clone at commit 5d04289
+The table below gives the figures of a whole `.ci/run` on a clean clone at commit bb7e4c7
 (`signoff run signoff/lpf.toml`, which ended SIGNOFF PASS), with the drawn array extracted with wiring R and C in every bench that holds it
 and the other blocks as schematic netlists. The ac rows give each corner's nominal run, and the
 mismatch and capacitor rows the span over their six seeds or their two capacitor points.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| cutoff | 470 to 530 kHz | 507.1 kHz | 509.1 kHz | 504.8 kHz | ac | met |
-| cutoff_mismatch, six seeds | 470 to 530 kHz | 501.5 to 513.5 kHz | 501.5 to 520.3 kHz | 500.2 to 508.6 kHz | ac | met |
-| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 505.8 to 506.9 kHz | 507.1 to 509.5 kHz | 504.3 to 505.6 kHz | ac | met |
+| cutoff | 470 to 530 kHz | 506.8 kHz | 509.4 kHz | 504.8 kHz | ac | met |
+| cutoff_mismatch, six seeds | 470 to 530 kHz | 501.2 to 513.5 kHz | 501.6 to 520.5 kHz | 500.2 to 508.6 kHz | ac | met |
+| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 505.2 to 507.6 kHz | 507.0 to 509.1 kHz | 504.3 to 505.6 kHz | ac | met |
 | gain | 9 to 11 dB | 10.08 dB | 10.03 dB | 10.11 dB | ac | met |
-| attenuation at 1.5 MHz | ≥ 26 dB | 34.82 dB | 34.71 dB | 34.91 dB | ac | met |
-| noise, estimate from .noise with vtune held | ≤ 150 µV | 101.1 µV | 113.3 µV | 81.7 µV | ac | met |
+| attenuation at 1.5 MHz | ≥ 26 dB | 34.83 dB | 34.69 dB | 34.91 dB | ac | met |
+| noise, estimate from .noise with vtune held | ≤ 150 µV | 101.2 µV | 113.2 µV | 81.7 µV | ac | met |
 | function, pass gain at 100 kHz | 9 to 11 dB | 9.94 dB | 9.92 dB | 9.95 dB | top | met |
-| thd | ≤ −40 dB | −50.91 dB | −49.91 dB | −50.64 dB | top | met |
-| thd_output_level | ≥ 1 Vpp | 1.130 Vpp | 1.128 Vpp | 1.132 Vpp | top | met |
-| vtune_settling | ≤ 1% | 0.011% | 0.013% | 0.046% | top | met |
+| thd | ≤ −40 dB | −51.03 dB | −49.92 dB | −50.65 dB | top | met |
+| thd_output_level | ≥ 1 Vpp | 1.130 Vpp | 1.127 Vpp | 1.132 Vpp | top | met |
+| vtune_settling | ≤ 1% | 0.060% | 0.013% | 0.033% | top | met |
 | supply_current | ≤ 2.4 mA | 1.85 mA | | | top | met |
 | ota_gain, worst of three capacitor points | ≥ 60 dB | 62.5 dB | 62.6 dB | 62.2 dB | ota | met |
 | ota_stability | ≥ 45° | 56.0° | 56.3° | 52.6° | ota | met |
@@ -67,7 +67,7 @@ mismatch and capacitor rows the span over their six seeds or their two capacitor
 | flow_setup_slack, slow corner | ≥ 0 ns | 148.708 ns | | | flow | met |
 | flow_hold_slack, fast corner | ≥ 0 ns | 0.176 ns | | | flow | met |
 | array_match (gm_array) | ≤ 0.5% | 0.239% | 0.222% | 0.243% | gm_array | met |
-| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 501.5 to 513.5 kHz | 501.5 to 520.3 kHz | 500.2 to 508.6 kHz | ac | missed at ss_cold seed 3 |
+| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 501.2 to 513.5 kHz | 501.6 to 520.5 kHz | 500.2 to 508.6 kHz | ac | missed at ss_cold seed 3 |
 | im3, model (stretch) | ≤ −55 dBc | −40.8 dBc | −38.5 dBc | −41.6 dBc | model | missed |
 
 The array's own configuration passes DRC and LVS, with an area of 5,298.7 µm² (111.7 µm by about 47
@@ -145,13 +145,15 @@ The runs below are outside CI, and their results are in the design notes.
 | `make presets` | rst_n released with the supply ramp, at 20 µs and at 60 µs, at tt |
 | `make crossings` | ota, gm, cmfb, phases and one ac run at the crossing corners of `benches/sweeps.toml` |
 
-In the clean-clone run above, one run took 5.0 to 6.6 minutes for the ac bench (27 runs), 8.6 to
-8.9 for the top bench, 5.1 to 5.7 for the phases bench, 3.6 to 4.2 for the cmfb bench, 1.4 to 4.4
-for the ota bench and a few seconds for the gm bench, with eight runs at a time on 8 cores. The
-specification's rows took 31 minutes, the planted faults 3 minutes, and the whole `.ci/run` 35
-minutes, within its hour but above the aim of 30; the ac runs, which simulate 69.5 µs of the whole
-IP each, make most of it (design notes, hold time). The whole-IP runs take their transient at
-reltol 3e-4 with the KLU solver (design notes, step control and run time of the sign-off).
+In the clean-clone run above, one run took 6.6 to 8.2 minutes for the ac bench (27 runs, each held
+at 68.75 µs), 13.6 to 13.9 for the top bench, 7.9 to 8.6 for the phases bench, 5.9 to 6.4 for the
+cmfb bench, 2.2 to 3.7 for the ota bench and a few seconds for the gm bench, with eight runs at a
+time on 8 cores. The specification's rows took 42 minutes, the planted faults 3 minutes, and the
+whole `.ci/run` 46 minutes, within its hour but above the aim of 30; decks that did the same work took 35
+minutes in the run before, so the machine's speed moves it by about a quarter. The ac runs, which
+simulate 69.5 µs of the whole IP each, make most of it (design notes, hold time). The whole-IP runs
+take their transient at reltol 3e-4 with the KLU solver (design notes, step control and run time
+of the sign-off).
 
 ## 4. Contents
 
