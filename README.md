@@ -149,11 +149,11 @@ In the clean-clone run above, one run took 6.6 to 8.2 minutes for the ac bench (
 at 68.75 µs), 13.6 to 13.9 for the top bench, 7.9 to 8.6 for the phases bench, 5.9 to 6.4 for the
 cmfb bench, 2.2 to 3.7 for the ota bench and a few seconds for the gm bench, with eight runs at a
 time on 8 cores. The specification's rows took 42 minutes, the planted faults 3 minutes, and the
-whole `.ci/run` 46 minutes, within its hour but above the aim of 30; decks that did the same work took 35
-minutes in the run before, so the machine's speed moves it by about a quarter. The ac runs, which
-simulate 69.5 µs of the whole IP each, make most of it (design notes, hold time). The whole-IP runs
-take their transient at reltol 3e-4 with the KLU solver (design notes, step control and run time
-of the sign-off).
+whole `.ci/run` 46 minutes, within its hour but above the aim of 30; decks that did the same work
+took 35 minutes in the run before, so the machine's speed moves it by about a quarter. The ac runs,
+which simulate 69.5 µs of the whole IP each, make most of it (design notes, hold time). The whole-IP
+runs take their transient at reltol 3e-4 with the KLU solver (design notes, step control and run
+time of the sign-off).
 
 ## 4. Contents
 
