@@ -61,7 +61,7 @@ option reltol=3e-4 rshunt=1e12
 option klu
 
 save v(outp) v(outn) v(inp) v(inn) v(vtune) v(tune_ready) v(xcore.ph1) v(vdda)
-+    v(xcore.vprog) i(vdda) i(vddd)
++    v(xcore.vprog) v(xcore.pre) i(vdda) i(vddd)
 tran 10n 120u 0 10n
 
 * ---- Tuning ------------------------------------------------------------------
@@ -78,6 +78,17 @@ meas tran vprog_max max v(xcore.vprog) from=118u to=120u
 meas tran vprog_min min v(xcore.vprog) from=118u to=120u
 let vprog_ripple_mv = 1000 * (vprog_max - vprog_min)
 echo "vprog_ripple_mv = $&vprog_ripple_mv"
+
+* ---- vprog after the preset -------------------------------------------------
+* Every unit is checked for triode and saturation margin up to 0.40 V of
+* vprog, so the loop's start from the preset must stay below it.
+meas tran vdda_pre find v(vdda) at=3u
+let half_pre = vdda_pre / 2
+meas tran t_pre when v(xcore.pre)=$&half_pre fall=1
+meas tran vprog_peak max v(xcore.vprog) from=$&t_pre to=120u
+let pre_us = 1e6 * (t_pre - 3u)
+echo "pre_release_us = $&pre_us"
+echo "vprog_peak_v = $&vprog_peak"
 
 * ---- ph1 window at vdda ------------------------------------------------------
 meas tran vdda_run find v(vdda) at=100u
