@@ -5,10 +5,11 @@
 """Writes the synthesised phase logic as XSPICE digital models for ngspice.
 
 Every combinational kit cell becomes a d_lut whose table comes from the
-cell's Liberty function, and every sg13g2_dfrbpq flip-flop a d_dff with its
-active-low reset inverted.  Clock and reset enter through adc_bridge and the
-outputs leave through dac_bridge, so the subcircuit has the ports of the cell
-netlist and drives its loads through a resistance like a cell output.
+cell's Liberty function, every tie cell a pullup or pulldown, and every
+sg13g2_dfrbpq flip-flop a d_dff with its active-low reset inverted.  Clock
+and reset enter through adc_bridge and the outputs leave through dac_bridge,
+so the subcircuit has the ports of the cell netlist and drives its loads
+through a resistance like a cell output.
 """
 
 import argparse
@@ -105,9 +106,12 @@ def evaluate(expression, values):
                 raise NetlistError(f"unbalanced parentheses in {expression}")
         else:
             name = take()
-            if name not in values:
+            if name in ("0", "1"):
+                value = int(name)
+            elif name in values:
+                value = int(values[name])
+            else:
                 raise NetlistError(f"unknown pin {name} in {expression}")
-            value = int(values[name])
         while peek() == "'":
             take()
             value = 1 - value
@@ -179,6 +183,12 @@ def write_netlist(design, top, functions, source, output):
         elif kind in functions:
             out_pin, in_pins, expression = functions[kind]
             table = truth_table(in_pins, expression)
+            # A tie cell has no inputs, which d_lut cannot take, so it becomes
+            # a pullup or pulldown.
+            if not in_pins:
+                constant = "xspice_one" if table == "1" else "xspice_zero"
+                lines.append(f"atie{index} {node(pins[out_pin][0])} {constant}")
+                continue
             model = f"xspice_{kind}"
             tables[model] = table
             ins = " ".join(node(pins[pin][0]) for pin in in_pins)

@@ -38,3 +38,40 @@ def test_swapped_inputs_change_the_table():
 def test_garbled_function_fails(function):
     with pytest.raises(netlist_xspice.NetlistError):
         netlist_xspice.truth_table(["A", "B"], function)
+
+
+# ---- Tie cells ----------------------------------------------------------------
+
+@pytest.mark.parametrize("function, table", [("1", "1"), ("0", "0")])
+def test_constant_function(function, table):
+    assert netlist_xspice.truth_table([], function) == table
+
+
+def tied_design(tie_cell):
+    cells = {
+        "tie": {"type": tie_cell, "connections": {"L_HI": [3]}},
+        "flop": {"type": netlist_xspice.FLOP,
+                 "connections": {"D": [3], "CLK": [2], "RESET_B": [3], "Q": [4]}},
+    }
+    return {"modules": {"top": {
+        "ports": {"clk": {"direction": "input", "bits": [2]},
+                  "q": {"direction": "output", "bits": [4]}},
+        "netnames": {"clk": {"bits": [2]}, "q": {"bits": [4]}, "tied": {"bits": [3]}},
+        "cells": cells,
+    }}}
+
+
+def test_tie_cell_becomes_pullup(tmp_path):
+    output = tmp_path / "tied.spice"
+    functions = {"sg13g2_tiehi": ("L_HI", [], "1")}
+    netlist_xspice.write_netlist(tied_design("sg13g2_tiehi"), "top", functions, "tied.sv", output)
+    lines = output.read_text().splitlines()
+    assert "atie0 d_tied xspice_one" in lines
+    assert not any(line.startswith("alut") for line in lines)
+
+
+def test_unknown_constant_fails(tmp_path):
+    functions = {"sg13g2_tiehi": ("L_HI", [], "2")}
+    with pytest.raises(netlist_xspice.NetlistError):
+        netlist_xspice.write_netlist(tied_design("sg13g2_tiehi"), "top", functions, "tied.sv",
+                                     tmp_path / "tied.spice")
