@@ -67,6 +67,7 @@ run reset_gates reset_gates_stopped +stopped
 for log in logic_rtl logic_gates; do
   echo "$log: $(grep -E '^ph1 window' "$work/$log.log" || true)"
   grep -E '^vtune' "$work/$log.log" | sed "s/^/$log: /" || true
+  grep -E '^release' "$work/$log.log" | sed "s/^/$log: /" || true
 done
 for log in reset_rtl_running reset_rtl_stopped reset_gates_running reset_gates_stopped; do
   echo "$log: $(grep -E 'samples$' "$work/$log.log" || true)"

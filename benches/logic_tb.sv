@@ -12,6 +12,7 @@ module logic_tb;
   localparam real WindowTol   = 1.0;         // ns
   localparam int  CycleClocks = 4;
   localparam int  ReadyClocks = 128;
+  localparam int  SyncClocks  = 2;
   localparam int  StartClocks = 8;
   localparam real SettleAt    = 118_000.0;   // ns after release
   localparam real SettleSpan  = 10_000.0;    // ns
@@ -27,6 +28,13 @@ module logic_tb;
   localparam real Reset2   = 130_100.0;
   localparam real Release2 = 133_100.0;
   localparam real RunEnd   = 263_100.0;
+
+  // Releases of rst_n against a rising clock edge: well before, a little
+  // before, coincident, a little after and well after.
+  real release_offset [5] = '{-100.0, -0.1, 0.0, 0.1, 100.0};   // ns
+
+  // Outputs that change at one instant are read this long after it.
+  localparam real Settle = 0.001;   // ns
 
   // ---- Design and model --------------------------------------------------------
   logic clk = 1'b0;
@@ -99,8 +107,10 @@ module logic_tb;
   bit  ph3_since_ph1, ph1_since_ph2, ph2_since_ph3;
   int  ph2_after_ph1;
   int  pre_clock, ready_clock;
+  real pre_fall_at;
 
   real gap_min    = 1.0e9;
+  real pre_gap    = 1.0e9;
   real window_min = 1.0e9;
   real window_max = 0.0;
 
@@ -112,6 +122,7 @@ module logic_tb;
     ph2_after_ph1 = 0;
     pre_clock     = -1;
     ready_clock   = -1;
+    pre_fall_at   = -1.0;
     for (int k = 0; k < 3; k++) begin
       pulses[k]  = 0;
       rise_at[k] = -1.0;
@@ -139,7 +150,7 @@ module logic_tb;
       return;
     end
 
-    // overlap and gap
+    // overlap and gap, pre's fall counted as a phase's
     last_fall = -1.0;
     for (int j = 0; j < 3; j++)
       if (j != k) begin
@@ -147,11 +158,15 @@ module logic_tb;
           fail("overlap", {phase_name(k), " rose while ", phase_name(j), " high"});
         if (fall_at[j] > last_fall) last_fall = fall_at[j];
       end
+    if (pre_fall_at >= last_fall && pre_fall_at >= 0.0) begin
+      last_fall = pre_fall_at;
+      if ($realtime - pre_fall_at < pre_gap) pre_gap = $realtime - pre_fall_at;
+    end
     if (last_fall >= 0.0) begin
       gap = $realtime - last_fall;
       if (gap < gap_min) gap_min = gap;
       if (gap < MinGap)
-        fail("gap", $sformatf("%s rose %.3f ns after the last phase fell", phase_name(k), gap));
+        fail("gap", $sformatf("%s rose %.3f ns after the last phase or pre fell", phase_name(k), gap));
     end
 
     // order ph3, ph1, ph2
@@ -215,6 +230,10 @@ module logic_tb;
 
   // ---- Preset and ready flag ---------------------------------------------------
   // Each rising edge sets what pre and tune_ready must read once it has passed.
+  // rst_n is released between edges here, except in the offset sweep, which
+  // makes its own checks.
+  bit edge_checks = 1'b1;
+
   always @(posedge clk) begin : edge_check
     bit   held;
     logic pre_expected, ready_expected;
@@ -222,10 +241,10 @@ module logic_tb;
     held = (rst_n !== 1'b1);
     if (!held) clocks++;
     pre_expected   = held || ph2_after_ph1 < 2;
-    ready_expected = !held && clocks >= ReadyClocks;
+    ready_expected = !held && clocks >= SyncClocks + ReadyClocks;
 
     #(Period / 4.0);
-    if (held == (rst_n !== 1'b1)) begin
+    if (edge_checks && held == (rst_n !== 1'b1)) begin
       if (pre !== pre_expected)
         fail("pre", $sformatf("pre %b after clock %0d, %0d ph2 after a ph1", pre, clocks, ph2_after_ph1));
       if (tune_ready !== ready_expected)
@@ -233,7 +252,23 @@ module logic_tb;
     end
   end
 
-  always @(negedge pre)        if (rst_n === 1'b1) pre_clock   = clocks;
+  // pre falls with the second ph2 after a ph1 and rises only with reset.
+  task automatic pre_fell();
+    real at;
+
+    at          = $realtime;
+    pre_clock   = clocks;
+    pre_fall_at = at;
+    #(Settle);
+    if (phase !== 3'b000)
+      fail("overlap", $sformatf("pre fell with phases %b high", phase));
+    if (ph2_after_ph1 != 2 || fall_at[1] != at)
+      fail("pre", $sformatf("pre fell %.3f ns after ph2, %0d ph2 after a ph1",
+                            at - fall_at[1], ph2_after_ph1));
+  endtask
+
+  always @(negedge pre)        if (rst_n === 1'b1) pre_fell();
+  always @(posedge pre)        if (rst_n === 1'b1) fail("pre", "pre rose without reset");
   always @(posedge tune_ready) if (rst_n === 1'b1) ready_clock = clocks;
 
   // ---- Sequence checks ---------------------------------------------------------
@@ -272,6 +307,44 @@ module logic_tb;
       fail("range", $sformatf("vtune %.4f V outside %.2f V to %.2f V", late, VtuneMin, VtuneMax));
   endtask
 
+  // ---- Release offset sweep ----------------------------------------------------
+  // Edge k is the k-th rising edge after edge 0, which rst_n is released
+  // against. A release before edge 0 is synchronised at edge 1 and one after it
+  // at edge 2. A coincident release may take either. ph1_start falls on the
+  // first edge after the synchronised release, and tune_ready must rise exactly
+  // ReadyClocks edges after that release and stay high.
+  task automatic release_at_offset(input real offset);
+    real edge_at;
+    int  first_low, first_ready, released, earliest, latest;
+
+    @(posedge clk);
+    #(Period / 5.0) rst_n = 1'b0;
+    edge_at = $realtime - Period / 5.0 + 3.0 * Period;
+    #(edge_at + offset - $realtime) rst_n = 1'b1;
+
+    first_low   = -1;
+    first_ready = -1;
+    for (int k = 0; k <= SyncClocks + ReadyClocks + 2; k++) begin
+      #(edge_at + k * Period + Period / 4.0 - $realtime);
+      if (first_low < 0 && ph1_start === 1'b0) first_low = k;
+      if (first_ready < 0 && tune_ready === 1'b1) first_ready = k;
+      if (first_ready >= 0 && tune_ready !== 1'b1)
+        fail("release", $sformatf("tune_ready fell after edge %0d, release %+.3f ns", k, offset));
+    end
+
+    released = first_low - 1;
+    earliest = (offset > 0.0) ? 2 : 1;
+    latest   = (offset < 0.0) ? 1 : 2;
+    $display("release %+8.3f ns from edge 0: synchronised at edge %0d, tune_ready at edge %0d",
+             offset, released, first_ready);
+    if (first_low < 0 || released < earliest || released > latest)
+      fail("release", $sformatf("release %+.3f ns synchronised at edge %0d, expected %0d to %0d",
+                                offset, released, earliest, latest));
+    if (first_ready < 0 || first_ready - released != ReadyClocks)
+      fail("release", $sformatf("release %+.3f ns: tune_ready %0d edges after the synchronised release",
+                                offset, first_ready - released));
+  endtask
+
   // ---- Run ---------------------------------------------------------------------
   initial begin
     #(Release1) rst_n = 1'b1;
@@ -287,7 +360,11 @@ module logic_tb;
     #(RunEnd - $realtime);
     check_running();
 
-    $display("ph1 window %.3f ns to %.3f ns, least phase gap %.3f ns", window_min, window_max, gap_min);
+    edge_checks = 1'b0;
+    foreach (release_offset[i]) release_at_offset(release_offset[i]);
+
+    $display("ph1 window %.3f ns to %.3f ns, least phase gap %.3f ns, pre to the next phase %.3f ns",
+             window_min, window_max, gap_min, pre_gap);
     $display("failures = %0d", failures);
     $finish;
   end
