@@ -82,15 +82,16 @@ save v(vtune) v(tune_ready) v(carea) v(xcore.vprog) v(vcm) i(vdda) v(inp) v(inn)
 +    v(xcore.xfilter.n1p) v(xcore.xfilter.n1n) v(xcore.xfilter.n2p)
 +    v(xcore.xfilter.n2n) v(outp) v(outn)
 * With a 20 ns step limit two of three decks at tt stopped at power-up with
-* "timestep too small" at iref. tune_ready rises 128 clocks after the reset,
-* at 66.75 us, and the hold is one tuning cycle later. Before tune_ready vtune
-* still moves by up to about 0.1% over 10 us (design notes, ac hold time), and
-* in some runs it still moves that much after it. The transient therefore
-* pauses at 69.5 us, and while vtune moved by more than 0.1% over the 10 us
-* before the hold it runs on by 10 us, at most three times (to 99.5 us). The
-* guard below withholds the figures of a run whose vtune still moves then.
-stop when time > 69.5u
-tran 10n 99.5u 0 10n
+* "timestep too small" at iref. tune_ready rises 128 clocks after the
+* synchronised reset release, at 67.75 us, and the hold is one tuning cycle
+* later. Before tune_ready vtune still moves by up to about 0.1% over 10 us
+* (design notes, ac hold time), and in some runs it still moves that much
+* after it. The transient therefore pauses at 70.5 us, and while vtune moved
+* by more than 0.1% over the 10 us before the hold it runs on by 10 us, at
+* most three times (to 100.5 us). The guard below withholds the figures of a
+* run whose vtune still moves then.
+stop when time > 70.5u
+tran 10n 100.5u 0 10n
 
 * ---- Tuning from supply-up ---------------------------------------------------
 * Transient values are averages over the last tuning cycle (2 us) before the
@@ -110,7 +111,7 @@ while again
   let again = (abs(drift_pct) gt 0.1) and (extra lt 3)
   if again
     let extra = extra + 1
-    let t_stop = 69.5u + 10u * extra
+    let t_stop = 70.5u + 10u * extra
     delete all
     stop when time > $&t_stop
     resume
