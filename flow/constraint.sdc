@@ -13,9 +13,9 @@ set_clock_uncertainty -setup 0.5 [get_clocks clk]
 set_clock_transition  1.0 [get_clocks clk]
 
 # ---- Inputs ------------------------------------------------------------------
-# rst_n is released between clock edges by the supply sequencer, so its
-# recovery and removal are timed against a fifth of the period.
-set_input_delay [expr {$clk_period * 0.2}] -clock clk [get_ports rst_n]
+# rst_n may rise at any time and reaches only the reset synchroniser, so it
+# is not timed. The synchronised release is timed from the clock.
+set_false_path -from [get_ports rst_n]
 set_input_transition 1.0 [get_ports rst_n]
 
 # ---- Outputs -----------------------------------------------------------------
