@@ -76,7 +76,22 @@ if reset_ph3 > reset_max
 end
 
 * ---- Preset ----------------------------------------------------------------
+* pre must fall well ahead of the next ph3, or the two switches in series with
+* the hold capacitors conduct together. A failed meas keeps the value set
+* here, so a missing crossing stops the run instead of leaving a stale time.
+let pre_fall = -1
+let pre_ph3  = -1
 meas tran pre_fall   when v(pre)=$vh fall=1
+if pre_fall < 0
+  echo "phases.sp: pre never falls"
+  quit 1
+end
+meas tran pre_ph3    when v(ph3)=$vh rise=1 td=$&pre_fall
+if pre_ph3 <= pre_fall
+  echo "phases.sp: no ph3 after pre falls"
+  quit 1
+end
+let pre_gap = pre_ph3 - pre_fall
 
 * ---- Cycles ------------------------------------------------------------------
 * Cycle k starts with the k-th ph1 and runs ph1, ph2, ph3 up to the next ph1.
@@ -132,6 +147,7 @@ let gap_min_ns    = gap_min * 1e9
 let idda_ua       = -idda_avg * 1e6
 let iddd_ua       = -iddd_avg * 1e6
 let reset_max_v   = reset_max
+let pre_gap_ns    = pre_gap * 1e9
 echo "t1_ns = $&t1_ns"
 echo "t1_worst_ns = $&t1_worst_ns"
 echo "gap_min_ns = $&gap_min_ns"
@@ -140,6 +156,7 @@ echo "cycles = $&cycles"
 echo "idda_ua = $&idda_ua"
 echo "iddd_ua = $&iddd_ua"
 echo "reset_max_v = $&reset_max_v"
+echo "pre_gap_ns = $&pre_gap_ns"
 .endc
 
 .end

@@ -74,7 +74,9 @@ The pins of lpf_top are listed in the table below.
      - 2 MHz tuning clock at vddd levels
    * - rst_n
      - input
-     - Active-low reset of the phase logic at vddd levels
+     - Active-low reset of the phase logic at vddd levels. It is synchronised inside the logic,
+       and tune_ready rises on the 128th rising clock edge after the synchronised release, the
+       130th after rst_n rises (the 131st when rst_n rises at an edge).
    * - inp, inn
      - input
      - Differential input, common mode at vcm
