@@ -12,15 +12,15 @@
 xtail   tail  vbp   vdda  vdda  sg13_hv_pmos w=6u  l=2u            $ one PMOS unit, 10 uA
 
 * ---- Input pair ---------------------------------------------------------------
-xsense  out   sense tail  vdda  sg13_hv_pmos w=40u l=4u  ng=4      $ 5 uA, 160 um2 for 0.5 mV of pair offset
-xref    mir   ref   tail  vdda  sg13_hv_pmos w=40u l=4u  ng=4
+xsense  out   sense tail  vdda  sg13_hv_pmos w=160u l=2u ng=16     $ 5 uA near weak inversion for gm, 320 um2 against offset
+xref    mir   ref   tail  vdda  sg13_hv_pmos w=160u l=2u ng=16
 
 * ---- Mirror load --------------------------------------------------------------
-xmird   mir   mir   vss   vss   sg13_hv_nmos w=4u  l=8u            $ long, low gm keeps its offset small at the input
-xmiro   out   mir   vss   vss   sg13_hv_nmos w=4u  l=8u
+xmird   mir   mir   vss   vss   sg13_hv_nmos w=6u  l=12u           $ long, gm a fifth of the pair's, 72 um2
+xmiro   out   mir   vss   vss   sg13_hv_nmos w=6u  l=12u
 
 * ---- Compensation -------------------------------------------------------------
-xcomp   out   vss               cap_cmim     w=14u l=14u           $ 0.3 pF, dominant pole with the cascode gate
+xcomp   out   vss               cap_cmim     w=18u l=18u           $ 0.5 pF, dominant pole against the pair's gm
 
 * ---- Estimated wiring --------------------------------------------------------
 cw_tail   tail   vss   3f                                         $ three drains and sources
