@@ -61,6 +61,20 @@ iprb2   0     cmo2  dc 0 ac 0
 vprb3   cmo3  cmi3  dc 0 ac 0
 iprb3   0     cmo3  dc 0 ac 0
 
+* ---- CMFB output sense --------------------------------------------------------
+* One diode finger of a cmfb, copied at each cmfb output's voltage through a
+* buffer, so that i(vsen) is the output diode's current a unit. The buffers
+* draw nothing from the cmfb outputs and leave the loop gains as they are.
+ecmo1   cmc1  0     cmo1  0     1
+vsen1   cmc1  sen1  0
+xsen1   sen1  sen1  vdda  vdda  sg13_hv_pmos w=1u l=1.5u
+ecmo2   cmc2  0     cmo2  0     1
+vsen2   cmc2  sen2  0
+xsen2   sen2  sen2  vdda  vdda  sg13_hv_pmos w=1u l=1.5u
+ecmo3   cmc3  0     cmo3  0     1
+vsen3   cmc3  sen3  0
+xsen3   sen3  sen3  vdda  vdda  sg13_hv_pmos w=1u l=1.5u
+
 * ---- Starting point -----------------------------------------------------------
 * The ladder has more than one DC solution without its CM loops settled, so
 * the operating point starts from the normal one. vcmset is replaced by the
@@ -93,7 +107,10 @@ option noinit
 * Newton, gmin and source stepping all fail on the whole ladder, and every
 * operating point ends in the transient one. Going there at once gives the
 * same point (within 3 uV at ss_cold) in a sixth of the time. A reset drops
-* the setting, so it follows every reset.
+* the setting, so it follows every reset. Newton does converge from nodesets
+* of every node but the array's taken from that point, and lands within 1 uV
+* of it at tt, but not from shared values for the booster and cmfb nodes, so
+* each point is checked against the expected state below instead.
 optran 0 0 0 100n 10u 0
 
 * ---- Tuned point at each capacitor point ---------------------------------------
@@ -113,6 +130,7 @@ set ib1_now = "$&ib1"
 set ib2_now = "$&ib2"
 
 set index = 0
+set points_off = 0
 foreach capname low high own
   if $index = 0
     alterparam cap_carea = 1.2e-15
@@ -186,6 +204,60 @@ foreach capname low high own
   alter vprog dc = $vp_new
   echo "vprog_tuned_{$capname}_v = $vp_new"
 
+  * ---- Operating point against the expected state -----------------------------
+  * The point comes from the transient fallback, which could as well be a
+  * latched or unsettled ladder, so it is printed against the state that the
+  * design sets. 50 mV of common mode is the bound of the release rows, a third
+  * of the 0.15 V at which the catch acts, and above the static error of the
+  * CM loops (27 mV on node 1 at ss_cold). The cmfb diode has a range of 0 to
+  * 12.5 uA a unit, of which the middle 80% is taken as in range. The bias
+  * lines copy 10 uA with a few percent of channel-length error, so Ib1 (four
+  * units) and Ib2 (two thirds of one) must lie within 10% of their values.
+  op
+  let err_pct = 100*(i(vdnr) - i(vdpr) - $ib1_now)/$ib1_now
+  let vcm_v = v(vcm)
+  let vcm_shift_mv = 1000*(v(vcm) - $vcm_found)
+  let cm1_v = (v(xdut.n1p) + v(xdut.n1n))/2 - v(vcm)
+  let cm2_v = (v(xdut.n2p) + v(xdut.n2n))/2 - v(vcm)
+  let cm3_v = (v(outp) + v(outn))/2 - v(vcm)
+  let cm1_mv = 1000*cm1_v
+  let cm2_mv = 1000*cm2_v
+  let cm3_mv = 1000*cm3_v
+  let diode1_ua = -1e6*i(vsen1)
+  let diode2_ua = -1e6*i(vsen2)
+  let diode3_ua = -1e6*i(vsen3)
+  let ib1_ua = 1e6*i(vmib1)
+  let ib2_ua = 1e6*(i(vmib2n) + i(vmib2p))
+  echo "operating point at capacitor point $capname against the expected state"
+  echo "  vprog    $vp_new V   replica error $&err_pct % of Ib1   expected within 0.1%"
+  echo "  vcm      $&vcm_v V   $&vcm_shift_mv mV from the first point   expected within 1 mV"
+  echo "  node 1   $&cm1_mv mV from vcm   expected within 50 mV"
+  echo "  node 2   $&cm2_mv mV from vcm   expected within 50 mV"
+  echo "  node 3   $&cm3_mv mV from vcm   expected within 50 mV"
+  echo "  cmfb 1   $&diode1_ua uA a unit   expected 1.25 to 11.25 uA"
+  echo "  cmfb 2   $&diode2_ua uA a unit   expected 1.25 to 11.25 uA"
+  echo "  cmfb 3   $&diode3_ua uA a unit   expected 1.25 to 11.25 uA"
+  echo "  Ib1      $&ib1_ua uA   expected 40 uA within 10%"
+  echo "  Ib2      $&ib2_ua uA   expected 6.67 uA within 10%"
+  let off = (abs(err_pct) gt 0.1) + (abs(vcm_shift_mv) gt 1)
+  let off = off + (abs(cm1_mv) gt 50) + (abs(cm2_mv) gt 50) + (abs(cm3_mv) gt 50)
+  let off = off + (diode1_ua lt 1.25) + (diode1_ua gt 11.25)
+  let off = off + (diode2_ua lt 1.25) + (diode2_ua gt 11.25)
+  let off = off + (diode3_ua lt 1.25) + (diode3_ua gt 11.25)
+  let off = off + (abs(ib1_ua/40 - 1) gt 0.1) + (abs(ib2_ua*0.15 - 1) gt 0.1)
+  set cm1_point = "$&cm1_v"
+  set cm2_point = "$&cm2_v"
+  set cm3_point = "$&cm3_v"
+  set off_now = "$&off"
+
+  * ---- Loop gains --------------------------------------------------------------
+  * Kept as plots and written only once every point has matched, so that the
+  * loop reader never sees the loops of some points and not of others.
+  if $off_now > 0
+    echo "cmfb.sp: the operating point at capacitor point $capname is not the expected one"
+    set points_off = 1
+  else
+
   alter @vprb1[acmag] = 1
   ac dec 20 1 1g
   let vx = v(cmo1)
@@ -195,7 +267,7 @@ foreach capname low high own
   alter @iprb1[acmag] = 1
   ac dec 20 1 1g
   let t = -1/(1 - 1/(2*({$vplot}.ix*v(cmo1) - {$vplot}.vx*i(vprb1)) + {$vplot}.vx + i(vprb1)))
-  wrdata loopgain_node1{$suffix}.dat t
+  set loop1{$suffix} = $curplot
   alter @iprb1[acmag] = 0
 
   alter @vprb2[acmag] = 1
@@ -207,7 +279,7 @@ foreach capname low high own
   alter @iprb2[acmag] = 1
   ac dec 20 1 1g
   let t = -1/(1 - 1/(2*({$vplot}.ix*v(cmo2) - {$vplot}.vx*i(vprb2)) + {$vplot}.vx + i(vprb2)))
-  wrdata loopgain_node2{$suffix}.dat t
+  set loop2{$suffix} = $curplot
   alter @iprb2[acmag] = 0
 
   alter @vprb3[acmag] = 1
@@ -219,16 +291,42 @@ foreach capname low high own
   alter @iprb3[acmag] = 1
   ac dec 20 1 1g
   let t = -1/(1 - 1/(2*({$vplot}.ix*v(cmo3) - {$vplot}.vx*i(vprb3)) + {$vplot}.vx + i(vprb3)))
-  wrdata loopgain_node3{$suffix}.dat t
+  set loop3{$suffix} = $curplot
   alter @iprb3[acmag] = 0
 
+  end
 end
 
+* ---- Figures only from expected points ------------------------------------------
+* A point away from the expected state writes no loop gain and runs no
+* release test, so pm_deg and the release rows have no value and fail.
+if $points_off > 0
+  echo "cmfb.sp: an operating point is not the expected one, no figures"
+else
+
+wrdata loopgain_node1_low.dat  {$loop1_low}.t
+wrdata loopgain_node2_low.dat  {$loop2_low}.t
+wrdata loopgain_node3_low.dat  {$loop3_low}.t
+wrdata loopgain_node1_high.dat {$loop1_high}.t
+wrdata loopgain_node2_high.dat {$loop2_high}.t
+wrdata loopgain_node3_high.dat {$loop3_high}.t
+wrdata loopgain_node1.dat      {$loop1}.t
+wrdata loopgain_node2.dat      {$loop2}.t
+wrdata loopgain_node3.dat      {$loop3}.t
+
 * ---- Release and common-mode step ---------------------------------------------
+* The transient starts from the operating point of the corner's own C, the
+* last one checked above, and its first values must be that point.
 tran 20n 70u
 let cm1 = (v(xdut.n1p) + v(xdut.n1n))/2 - v(vcm)
 let cm2 = (v(xdut.n2p) + v(xdut.n2n))/2 - v(vcm)
 let cm3 = (v(outp) + v(outn))/2 - v(vcm)
+let start_mv = 1000*max(max(abs(cm1[0] - ($cm1_point)), abs(cm2[0] - ($cm2_point))), abs(cm3[0] - ($cm3_point)))
+echo "transient start against the operating point: $&start_mv mV   expected within 1 mV"
+if start_mv > 1
+  echo "cmfb.sp: the transient does not start from the checked point, no release figures"
+else
+
 meas tran rel_a1 find cm1 at=22u
 meas tran rel_a2 find cm2 at=22u
 meas tran rel_a3 find cm3 at=22u
@@ -264,5 +362,8 @@ let cm_forced_a_mv = 1000*(forced_a2 - forced_a1)
 let cm_forced_b_mv = 1000*(forced_b2 - forced_b1)
 echo "cm_forced_a_mv = $&cm_forced_a_mv"
 echo "cm_forced_b_mv = $&cm_forced_b_mv"
+
+end
+end
 .endc
 .end
