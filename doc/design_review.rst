@@ -11,7 +11,8 @@ Design review
 
 The plan of the filter was reviewed before any circuit existed, by readers who had only the
 requirements, the limits and the plan. A second review of the plan followed later, and a third
-review read the first whole circuit, its benches and run logs (R10 to R18). Each finding below was
+review read the first whole circuit, its benches and run logs (R10 to R18). A fourth read the
+logs of the first signed-off design's clean-clone run (R19 to R25). Each finding below was
 worked as a concrete case. The table gives the failing case, its severity, the fix taken
 in the design and the test or run that covers it. A cover marked "not covered yet" has no bench or
 run in the project today.
@@ -31,16 +32,19 @@ run in the project today.
      - serious
      - Replica driven at vcm ± ΔV/2 with ΔV ≈ 0.5 V, triode devices of 40 µm², mirrored side
        currents with long wide devices, wide source bus planned for the drawn array.
-     - Row cutoff_mismatch (6 seeds at each corner). The hand budget of the replica offset is
-       not written yet.
+     - Rows cutoff_mismatch and cutoff_3sigma (6 seeds at each corner) and
+       cutoff_mismatch_low_cap (6 seeds at ss_cold with −20% C). The hand budget of the replica
+       offset is in the design notes (booster offset and DC gain).
    * - R2
      - At supply-up the hold pair starts at 0 V, the error has the wrong sign and vtune runs to
        the rail.
      - serious
-     - The pre phase shorts C_I, holds vtune at vtune0 and resets the hold pair to vcm. vprog
-       is clamped at 0.5 V.
-     - Row vtune_settling in the top bench. The runs with rst_n released at 0, 20 and 60 µs and
-       with vtune started at the rail are not run yet.
+     - The pre phase shorts C_I and holds vtune at vtune0 while four shares bring the hold pair
+       to its level (R24). vprog is clamped at 0.57 V.
+     - Rows vtune_settling and vprog_peak in the top bench at every corner. `make presets` (rst_n
+       released with the supply ramp, at 20 µs and at 60 µs, tt) and `make clamp` (vtune started
+       at the rail at every corner), recorded in the design notes (late reset release, vprog
+       clamp from the rail).
    * - R3
      - Each unit inverts the common mode, so the Gm3 and Gm4 loop is positive for it. A one-node
        CMFB bench reads a good margin while the ladder has a right-half-plane pole.
@@ -169,6 +173,70 @@ run in the project today.
        dropped (design notes, hold time). The cmfb bench goes to the transient operating point
        at once.
      - The README's minutes of each bench and the CI log's time.
+   * - R19
+     - The boosters give 84% of the noise power, and their noise reaches I_D with the gain
+       (V_ov − vprog)/vprog. At ss_cold with −20% C the tuned vprog falls to 0.122 V and the
+       noise read 167.1 µV against the specification's 150 µV, while the noise row is judged at
+       nominal C only.
+     - serious
+     - Booster pair 160u/2u in 16 fingers, near weak inversion at 5 µA for twice the gm, mirror
+       6u/12u against flicker, compensation 0.5 pF for the same loop crossover near 10 MHz
+       (design notes, booster offset and DC gain, noise contributions).
+     - Row noise_cap_spread of the project (ac bench, both capacitor points, every corner):
+       @@R19@@.
+   * - R20
+     - Booster offsets reach the cutoff divided by vprog. At ss_cold six seeds gave a mean + 3σ
+       near 532 kHz, and seed 3's shift grew as vprog fell, so −20% C was expected near the
+       530 kHz limit.
+     - serious
+     - The booster change of R19 cuts the booster offset (design notes, booster offset and DC
+       gain). Replica chopping stays the fallback and is not built.
+     - Rows cutoff_3sigma (mean ± 3σ of the six seeds at every corner) and
+       cutoff_mismatch_low_cap (six seeds at ss_cold with −20% C): @@R20@@.
+   * - R21
+     - IM3 is set by node 2's peaking together with the unit's cubic term.
+     - serious
+     - None yet. The linearity work on the present boosters follows.
+     - Not covered yet. The stretch row im3 (model bench) prints the miss.
+   * - R22
+     - Every operating point of the cmfb bench comes from ngspice's transient fallback, and the
+       bench judged it without comparing it with the state that it expects.
+     - minor
+     - The bench prints vprog and the replica's error, vcm, the common mode of every node, the
+       current of every cmfb output and both bias lines against their expected values at each
+       capacitor point, and the start of its transient against that point. It writes no loop
+       gain and no release figure when one differs.
+     - Rows cmfb_stability, cm_release_high and cm_release_low at every corner, with the printed
+       comparison in every cmfb run.
+   * - R23
+     - The design notes had grown to 1,208 lines of run-by-run tables.
+     - minor
+     - Each design failure is a short note with its cause, fix and run. Only the tables that the
+       datasheet, README or review quote are kept.
+     - None needed.
+   * - R24
+     - pre fell on the clock edge that starts ph3, and in the vdda domain ph3 rose first, so
+       pre's and ph3's switches to the hold pair conducted together for about 2.4 ns. The hold
+       pair lost 29% of ΔV/2 and vprog peaked at 0.514 V (tt) and 0.745 V (ff_hot) after the
+       release, above the 0.40 V top of its span, with the clamp too slow to act.
+     - serious
+     - pre falls on the falling clock edge that ends the fourth ph2 after a ph1, half a clock
+       before ph3. The hold pair has no reset, so its four shares under pre bring it within 0.1%
+       of its level (design notes, start of the tuning loop). The clamp, behind the follower's
+       6.3 µs lag, pulls back a vtune at the rail but cannot stop a fast overshoot.
+     - Rows pre_gap (phases bench, every corner) and vprog_peak (top bench, every corner), and
+       the logic bench's gap check, which counts pre's fall as a phase edge: @@R24@@.
+   * - R25
+     - rst_n reset every flop of the phase logic with no synchroniser. A release inside the
+       recovery window with routing skew could start tick[0] one edge before tick[1], and
+       tune_ready rose within a microsecond and never cleared.
+     - serious
+     - A two-flop reset synchroniser inside the phase logic, asserted at once and released on
+       the second rising edge. rst_n is left untimed in the flow, since only the synchroniser
+       takes it.
+     - The logic bench releases rst_n at −100, −0.1, 0, +0.1 and +100 ns from a rising edge on
+       the RTL and the kit-cell netlist, and finds tune_ready exactly 128 edges after the
+       synchronised release (row logic_bench). Flow rows at the slow and fast corners.
    * - S1
      - A common-mode overload leaves node 2 at vdda and node 1 low. Gm3 is then weak, node 2's
        own source holds it high, and a CMFB with 20% of Io cannot pull it back. The filter stays
