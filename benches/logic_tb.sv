@@ -13,6 +13,7 @@ module logic_tb;
   localparam int  CycleClocks = 4;
   localparam int  ReadyClocks = 128;
   localparam int  SyncClocks  = 2;
+  localparam int  PreShares   = 4;
   localparam int  StartClocks = 8;
   localparam real SettleAt    = 118_000.0;   // ns after release
   localparam real SettleSpan  = 10_000.0;    // ns
@@ -240,7 +241,7 @@ module logic_tb;
 
     held = (rst_n !== 1'b1);
     if (!held) clocks++;
-    pre_expected   = held || ph2_after_ph1 < 2;
+    pre_expected   = held || ph2_after_ph1 < PreShares;
     ready_expected = !held && clocks >= SyncClocks + ReadyClocks;
 
     #(Period / 4.0);
@@ -252,7 +253,7 @@ module logic_tb;
     end
   end
 
-  // pre falls with the second ph2 after a ph1 and rises only with reset.
+  // pre falls with the fourth ph2 after a ph1 and rises only with reset.
   task automatic pre_fell();
     real at;
 
@@ -262,7 +263,7 @@ module logic_tb;
     #(Settle);
     if (phase !== 3'b000)
       fail("overlap", $sformatf("pre fell with phases %b high", phase));
-    if (ph2_after_ph1 != 2 || fall_at[1] != at)
+    if (ph2_after_ph1 != PreShares || fall_at[1] != at)
       fail("pre", $sformatf("pre fell %.3f ns after ph2, %0d ph2 after a ph1",
                             at - fall_at[1], ph2_after_ph1));
   endtask

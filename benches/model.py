@@ -61,16 +61,14 @@ vgnr    gnr   vcmc  dc {{-dhalf}} ac 0
 
 * ---- Master, with vtune and node X forced ---------------------------------------
 * X is held at vcm through its flattened name, so the source's current is the
-* replica's error against Ib1. The open timing and hold-reset nodes get 1 GOhm
-* to vcm for their DC level.
+* replica's error against Ib1. The open timing nodes get 1 GOhm to vcm for
+* their DC level.
 xtune   vdda  0     vcm   vbn   vbp   vtune0 low  high  low   high  low   high
 +       low   high  gpr   gnr   dpr   dnr   vtune vprog tune_master
 vtn     vtune 0     dc {vtune}
 vx      xtune.x vcmc 0
 rta     xtune.ta  vcmc 1g
 rtb     xtune.tb  vcmc 1g
-rhrp    xtune.hrp vcmc 1g
-rhrn    xtune.hrn vcmc 1g
 ict     0     xtune.ta dc 0 ac 0
 ici     0     xtune.cz dc 0 ac 0
 

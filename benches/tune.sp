@@ -14,7 +14,7 @@ xbias   vdda  0     iref  vbn   vbp   vcm   vtune0      bias
 * The timing of lpf_phases with rst_n released at 3 us: a 4-period cycle of the
 * 2 MHz clock from 4.25 us, ph3 in the first half of step 0, ph1 over step 1
 * (500 ns between the 50% points), ph2 from the middle of step 2 to the middle
-* of step 3. pre falls at 8.25 us, after the second ph2. Every phase reaches
+* of step 3. pre falls at 12.25 us, after the fourth ph2. Every phase reaches
 * its net through 1 kOhm.
 vph3    s3    0     pulse(0 {vdd} 4.25u 2n 2n 248n 2u)
 vph3b   s3b   0     pulse({vdd} 0 4.25u 2n 2n 248n 2u)
@@ -22,8 +22,8 @@ vph1    s1    0     pulse(0 {vdd} 4.75u 2n 2n 498n 2u)
 vph1b   s1b   0     pulse({vdd} 0 4.75u 2n 2n 498n 2u)
 vph2    s2    0     pulse(0 {vdd} 5.5u  2n 2n 498n 2u)
 vph2b   s2b   0     pulse({vdd} 0 5.5u  2n 2n 498n 2u)
-vpre    sp    0     pwl(0 0 1u {vdd} 8.25u {vdd} 8.252u 0)
-vpreb   spb   0     pwl(0 0 8.25u 0 8.252u {vdd})
+vpre    sp    0     pwl(0 0 1u {vdd} 12.25u {vdd} 12.252u 0)
+vpreb   spb   0     pwl(0 0 12.25u 0 12.252u {vdd})
 rph3    s3    ph3   1k
 rph3b   s3b   ph3b  1k
 rph1    s1    ph1   1k

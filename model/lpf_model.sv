@@ -186,10 +186,7 @@ module lpf_model #(
     ph1 = 1'b0;
   end
 
-  always @(posedge ph3) begin
-    v_t = 0.0;
-    if (pre) v_h = 0.0;
-  end
+  always @(posedge ph3) v_t = 0.0;
 
   always @(posedge ph2) begin
     v_h = (c_t * v_t + c_h * v_h) / (c_t + c_h);

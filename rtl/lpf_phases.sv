@@ -19,7 +19,7 @@ module lpf_phases (
   //   step 2  ph2 from the falling edge
   //   step 3  ph2 until the falling edge
   localparam logic [6:0] TickReset = 7'd1;
-  localparam logic [6:0] PreEnd    = 7'd11;
+  localparam logic [6:0] PreEnd    = 7'd19;
 
   logic [1:0] reset_sync;
   logic       sync_rst_n;
@@ -84,9 +84,9 @@ module lpf_phases (
   assign ph3_logic = ph3_rise && !ph3_fall;
 
   // ---- Preset ------------------------------------------------------------------
-  // Released on the falling edge that ends the second ph2 after a ph1, half a
-  // clock before ph3 rises. A release on the rising edge would let the preset
-  // and ph3 switches of the hold capacitor conduct together.
+  // Released on the falling edge that ends the fourth ph2 after a ph1, half a
+  // clock before ph3 rises, when four shares have brought the hold pair within
+  // 0.1% of its level. A release on a rising edge would meet a phase edge.
   always_ff @(negedge clk or negedge sync_rst_n)
     if (!sync_rst_n)         pre_logic <= 1'b1;
     else if (tick == PreEnd) pre_logic <= 1'b0;

@@ -53,15 +53,13 @@ xctb10  tb    vss   cap_cmim w=20u l=20u
 xctb11  tb    vss   cap_cmim w=20u l=20u
 
 * ---- Hold capacitor pair ------------------------------------------------------
-* The hold pair is small against C_T, so one share brings it within 16% and
-* each later share cuts the rest by the same factor. During pre it is reset to
-* vcm in ph3 only, which leaves it one share from the target when pre ends.
+* The hold pair is small against C_T, so each share leaves 17% of its error.
+* It has no reset. The four shares under pre bring it within 0.1% of its level
+* from any start, so the loop is released with the replica already at its
+* drive. A reset to vcm under pre would leave it one share away, and the
+* current error at the release drove vprog past the top of its span.
 xshp    ta    gpr   ph2   ph2b  vdda  vss   tgate
 xshn    tb    gnr   ph2   ph2b  vdda  vss   tgate
-xhrp1   gpr   hrp   pre   preb  vdda  vss   tgate
-xhrp2   hrp   vcm   ph3   ph3b  vdda  vss   tgate
-xhrn1   gnr   hrn   pre   preb  vdda  vss   tgate
-xhrn2   hrn   vcm   ph3   ph3b  vdda  vss   tgate
 
 xchp1   gpr   vss   cap_cmim w=20u l=20u
 xchp2   gpr   vss   cap_cmim w=20u l=20u
@@ -162,8 +160,6 @@ cw_in2    in2    vss   3f                                         $ source drain
 cw_ip2    ip2    vss   3f
 cw_ta     ta     vss   10f                                        $ eleven capacitors and three switches
 cw_tb     tb     vss   10f
-cw_hrp    hrp    vss   2f                                         $ two switches
-cw_hrn    hrn    vss   2f
 cw_rp     rp     vss   5f                                         $ replica output, mirror gates
 cw_cm1    cm1    vss   2f                                         $ one drain, one source
 cw_cm2    cm2    vss   2f
