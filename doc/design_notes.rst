@@ -424,3 +424,49 @@ runs on by 10 µs at most three times, and a run that still moves then prints no
 must be deleted after the loop, or every point of the .ac and .noise ends in an ngspice error. The
 clean-clone `.ci/run` at commit bb7e4c7 ended SIGNOFF PASS in 46 minutes, with every ac run held at
 68.75 µs (drifts −0.079% to +0.079%) and ss_cold seed 3 at 520.5 kHz.
+
+1.32 Booster noise at low capacitance
+-------------------------------------
+
+The noise row is judged at nominal C, and with cap_cmim 20% low at ss_cold the tuned vprog falls to
+0.122 V, where a booster's input noise reaches the triode device's current with a gain near 6. The
+ac bench read 167.3 µV there against the specification's 150 µV (ss_cold, cap_carea 1.2e-15,
+extracted array, clean-clone run at commit bb7e4c7). The booster pair is now 160u/2u in 16 fingers,
+near weak inversion at its 5 µA, for twice the gm, and the mirror 6u/12u against flicker. The
+compensation capacitor grew to 0.5 pF, which keeps the booster loop's crossover near 10 MHz
+(gm_loop_stability 55.2° at tt, gm bench, schematic). The same ac run then read 103.8 µV at 507.2
+kHz, and six seeds there 501.3 to 511.6 kHz (mean + 3σ 517.4 kHz).
+
+1.33 Start of the tuning loop
+-----------------------------
+
+pre fell on the rising clock edge that starts ph3, and the vdda level shifter's rising output is
+the faster one, so the preset's and ph3's switches in series to the hold pair conducted together
+for about 2.4 ns. The hold pair lost 29% of ΔV/2, and vprog peaked at 0.514 V (tt) and 0.745 V
+(ff_hot) after the release, above the 0.40 V top of the span that gm_triode and gm_headroom check
+(top bench records, clean-clone run at commit b9a3ec2). The vprog clamp sits behind the follower's
+lag of 6.3 µs, so it pulls a vtune back from the rail but cannot stop an overshoot of a few
+microseconds.
+
+pre was first moved to the falling edge that ends the second ph2, half a clock before ph3
+(pre_gap 246 ns at every corner, phases bench). vprog still peaked at 0.285 V (tt) and 0.478 V
+(ff_hot), because the hold pair was reset to vcm in every ph3 under pre and so was one share (17%)
+short of its level at the release. The integrator ran vtune up by about 1 V before the lagged
+vprog caught up. The hold pair now has no reset, and pre falls after the fourth ph2, when the
+shares have brought it within 0.1% of its level from any start. vprog then peaks at 0.219 V (tt)
+and 0.295 V (ff_hot) and the loop settles within 8 µs of the release (top bench, extracted array,
+with the present boosters).
+
+1.34 Reset synchroniser
+-----------------------
+
+rst_n cleared every flop of the phase logic and was released with no synchroniser. A release inside
+the flops' recovery window with routing skew can start tick[0] one edge before tick[1], so that
+tune_ready rises within a microsecond of the release and never clears. A two-flop synchroniser,
+cleared by rst_n at once, now releases every other flop just after the second rising edge, and
+tune_ready rises on the 128th edge after that release. The logic bench releases rst_n at −100,
+−0.1, 0, +0.1 and +100 ns from a rising edge on the RTL and on the kit-cell netlist. At zero delay
+a coincident release is taken by the same edge on the RTL and by the next one on the netlist, and
+both read exactly 128 edges to tune_ready. rst_n is left untimed in the flow, whose routed design
+then reads 148.706 ns of setup slack at the slow corner and 0.123 ns of hold slack at the fast one
+(`make flow`).
