@@ -141,29 +141,37 @@ limit, and both decks run through.
 
 A booster's input offset is an error of V_DS in its triode device, which in the replica reaches the
 tuned current with the factor (V_ov − vprog)/vprog and sets the cutoff (design review, R12). The
-booster pair is now 40u/4u in four fingers and its mirror 4u/8u, for about 0.58 mV σ against about 2
-mV before, in every unit and the replica alike. The compensation capacitor was doubled to 0.3 pF,
-because the larger devices put the mirror's pole-zero pair near the booster loop's crossover (48.7°
-at tt with a 4u/16u mirror and 0.15 pF). Ib2 is four fingers of 2u/32u, and every copy of the local
-reference is built of the same finger. The gain was near 9.4 dB, 20·log 3 less the finite-G/go loss,
-so Gm1's six triode devices are 10.7 µm wide with their main sources at 64.2 µm, which gives 9.93 dB
-at 100 kHz (top bench, tt, schematic). Without the scaled main sources node 1 sat 52 mV below vcm.
+booster pair was first widened to 40u/4u in four fingers with a 4u/8u mirror, for about 0.58 mV σ
+against about 2 mV before, and the compensation capacitor was doubled to 0.3 pF, because the larger
+devices put the mirror's pole-zero pair near the booster loop's crossover (48.7° at tt with a 4u/16u
+mirror and 0.15 pF). The pair is now 160u/2u in 16 fingers at 5 µA each (gm/I_D of 18.6 V⁻¹ at
+tt), with a 6u/12u mirror and 0.5 pF, in every unit and the replica alike. Ib2 is four fingers of
+2u/32u, and every copy of the local reference is built of the same finger. The gain was near 9.4 dB,
+20·log 3 less the finite-G/go loss, so Gm1's six triode devices are 10.7 µm wide with their main
+sources at 64.2 µm, which gives 9.93 dB at 100 kHz (top bench, tt, schematic). Without the scaled
+main sources node 1 sat 52 mV below vcm.
 
 The hand budget of the replica's input-referred offset is given below, at tt with vcm 1.60 V, vprog
-0.205 V and ΔV 0.518 V.
+0.205 V and ΔV 0.518 V. The booster row takes the kit's sg13_hv mismatch parameters, delvto_mm
+(4.5 mV·µm for PMOS, 7 mV·µm for NMOS) and factuo_mm (0.4%·µm and 0.5%·µm), both over √(WL),
+and dw_mm and dl_mm (3 nm each). The pair's gm is 95.8 µS and the mirror's 22.2 µS at 5.15 µA,
+read at the held operating point of the ac bench (tt, extracted array) in Gm1 and on side p of the
+replica, which agree within 0.01%. Side n of the replica is out of regulation at that point, where
+both of its gates sit at vcm, so it is not used. Of the 0.47 mV of one booster, the pair's threshold
+gives 0.36 mV, the mirror's threshold 0.27 mV and the pair's length spread 0.11 mV.
 
-==============================================================  ===============================  =====================
-Source                                                          Devices                          Input-referred σ (mV)
-==============================================================  ===============================  =====================
-Boosters (0.58 mV each, factor 4.75 on side p, 2.15 on side n)  2 × 40u/4u PMOS, 2 × 4u/8u NMOS  3.0
-Triode pair threshold                                           2 × 10u/4u                       1.57
-Triode pair current factor                                      2 × 10u/4u                       0.8
-Side mirror                                                     2 × 160u/3u PMOS                 1.3
-Ib1/Ib2 ratio                                                   48 and 4 fingers of 2u/32u       0.8
-Total (root sum of squares)                                                                      3.8
-==============================================================  ===============================  =====================
+==============================================================  =================================  =====================
+Source                                                          Devices                            Input-referred σ (mV)
+==============================================================  =================================  =====================
+Boosters (0.47 mV each, factor 4.75 on side p, 2.15 on side n)  2 × 160u/2u PMOS, 2 × 6u/12u NMOS  2.43
+Triode pair threshold                                           2 × 10u/4u                         1.57
+Triode pair current factor                                      2 × 10u/4u                         0.8
+Side mirror                                                     2 × 160u/3u PMOS                   1.3
+Ib1/Ib2 ratio                                                   48 and 4 fingers of 2u/32u         0.8
+Total (root sum of squares)                                                                        3.36
+==============================================================  =================================  =====================
 
-The cutoff error is v_os/ΔV, so 3.8 mV is 0.73% at one σ and 2.2% at 3σ, against 2.9 mV (1.7%) in
+The cutoff error is v_os/ΔV, so 3.36 mV is 0.65% at one σ and 1.9% at 3σ, against 2.9 mV (1.7%) in
 the plan's budget. The boosters still dominate, because the raised vcm lifts the side-p factor.
 
 1.14 vprog clamp from the rail
@@ -206,25 +214,42 @@ remaining differences are of the size of vtune's cycle-to-cycle wander, not a sl
 ------------------------
 
 A first hand run of the ac deck at tt, with the boosters as they were before note 1.13, gave 181 µV
-over 1 kHz to 500 kHz against the limit of 150 µV, 95% of it from the boosters. On the present
-design, the ac bench's tt deck (extracted array, vtune held at 0.934135 V in the held state of
-note 1.23) with `noise v(outp,outn) vin lin 2000 1k 500k 1` gives device figures that add in power
-to 101.4 µV, against 101.3 µV from the integrated spectrum. Their shares of the noise power are
-given below. The bias block, the common-mode blocks and the tuning master add less than 0.01%.
+over 1 kHz to 500 kHz against the limit of 150 µV, 95% of it from the boosters. With the present
+boosters the ac bench reads 67.68 µV at tt (cap_carea 1.5e-15) and 103.77 µV at ss_cold with −20% C
+(cap_carea 1.2e-15), both with the extracted array. Each of the two decks was rerun without its
+transient, from its held state alone (vtune held at 0.934175 V and 0.912819 V), which reached the
+bench's operating point to the digits it prints, with `noise v(outp,outn) vin lin 2000 1k 500k 1`.
+Each device's output spectrum, divided by the filter's gain and integrated over the band, gives
+device figures that add in power to 67.68 µV and 103.77 µV, the same as the bench's integrated
+spectrum to 0.01%. Their shares of the noise power are given below by kind of device.
 
-=======================  =======  ==========  =======
-Device                   Share    Unit        Share
-=======================  =======  ==========  =======
-Booster pairs            52.7%    Gm3         20.5%
-Booster mirrors          31.1%    Gm1, each   12.2%
-Triode devices           8.4%     Gm4         10.5%
-Main sources             5.4%     Gm2         10.2%
-Trim sources             2.4%     Gm5, Gm6    6.9% each
-                                  Array       8.4%
-=======================  =======  ==========  =======
+===============  =====  ===============
+Device           tt     ss_cold, −20% C
+===============  =====  ===============
+Booster pairs    50.3%  63.1%
+Booster mirrors  13.5%  15.2%
+Triode devices   18.8%  12.5%
+Main sources     12.0%  6.4%
+Trim sources     5.3%   2.9%
+===============  =====  ===============
 
-The PSP model's split into flicker and channel noise does not add up to its device totals, so no
-split by kind is given.
+The shares by unit are given below.
+
+=========  =====  ===============
+Unit       tt     ss_cold, −20% C
+=========  =====  ===============
+Gm1, each  10.7%  11.5%
+Gm2        9.1%   9.8%
+Gm3        18.3%  20.2%
+Gm4        9.4%   10.0%
+Gm5        6.1%   6.5%
+Gm6        6.1%   6.5%
+Array      18.9%  12.5%
+=========  =====  ===============
+
+The booster tails, the cascodes, the array's wiring, the bias block, the common-mode blocks and the
+tuning master add less than 0.05% together. The PSP model's channel noise gives 69% at tt and 72% at
+ss_cold, its induced gate noise 16% and 18%, and its flicker noise 14% and 9%.
 
 1.18 Late reset release
 -----------------------
