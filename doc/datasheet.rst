@@ -23,7 +23,7 @@ The main features are listed below.
 - Third-order 0.5 dB Chebyshev lowpass with its ripple edge near 428 kHz and −3 dB at 500 kHz
 - 10 dB of gain, set by a Gm1 of three unit transconductors
 - THD of −49.9 dB or better at 1.13 Vpp differential output and 100 kHz
-- Automatic tuning from a 2 MHz clock and a 10 µA reference, with tune_ready asserted 128 clock
+- Automatic tuning from a 2 MHz clock and a 10 µA reference, with tune_ready asserted 130 clock
   periods after reset release
 - vdda from 3.0 V to 3.6 V, vddd from 1.08 V to 1.32 V, −40 °C to 125 °C
 - 1.85 mA from all supplies at the typical corner
@@ -93,7 +93,7 @@ The pins of lpf_top are listed in the table below.
        for .ac and .noise
    * - tune_ready
      - output
-     - Asserted at vddd level 128 clock periods after reset release (63.75 µs in the top bench at
+     - Asserted at vddd level 130 clock periods after reset release (64.75 µs in the top bench at
        tt), and stays high
 
 3. Electrical characteristics

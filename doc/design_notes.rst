@@ -181,9 +181,9 @@ The clamp mirror was 4 times its diode, not the 16 of its comment, and gave 13.3
 amplifier's 30 µA (design review, R13). It is now 16 fingers (53 µA), and its threshold vcl was
 raised from 0.5 V to 0.57 V, because at 0.5 V the stronger mirror loaded vtune at ff_hot with +20% C
 and cut ota_gain to 49.9 dB. `make clamp` holds vtune at the rail until 2 µs and lets the amplifier
-drive it at its full output (schematic). vprog read 0.872, 0.714 and 0.987 V at 4 µs at tt, ss_cold
-and ff_hot, and 0.2057, 0.1647 and 0.2781 V at 99 µs, within 1 mV of the ota bench's tuned 0.2051,
-0.1643 and 0.2772 V.
+drive it at its full output (schematic). With the present boosters vprog read 0.877, 0.714 and
+0.998 V at 4 µs at tt, ss_cold and ff_hot, and 0.2065, 0.1656 and 0.2788 V at 99 µs, within 1 mV
+of the ota bench's tuned 0.2059, 0.1652 and 0.2778 V.
 
 1.15 Block benches at the tuned point
 -------------------------------------

@@ -121,8 +121,9 @@ run in the project today.
        and the gain move by several percent a sigma. Ib2 is one device.
      - serious
      - Booster pair 40u/4u and mirror 4u/8u (about 0.58 mV σ), Ib2 of four fingers, Gm1 widened
-       by 7% with its main sources, which centres the gain near 10 dB. The hand budget gives
-       3.8 mV σ for the replica against the plan's 2.9 mV (design notes, booster offset).
+       by 7% with its main sources, which centres the gain near 10 dB. The pair is now 160u/2u
+       and the mirror 6u/12u (R19), and the hand budget gives 0.47 mV σ a booster and 3.36 mV
+       for the replica against the plan's 2.9 mV (design notes, booster offset and DC gain).
      - Rows cutoff_mismatch and gain at every corner, six seeds each. The hand budget is in the
        design notes.
    * - R13
