@@ -54,6 +54,7 @@ xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
 * As in the top bench.
 set xtrtol=7
 option reltol=3e-4 rshunt=1e12
+option klu
 
 * Long enough for a release at 60 us. The rows of the top bench are read at
 * the same times after the release as there.

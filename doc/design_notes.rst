@@ -255,10 +255,13 @@ ss_cold, its induced gate noise 16% and 18%, and its flicker noise 14% and 9%.
 -----------------------
 
 `make presets` runs the preset bench with rst_n released with the supply ramp (1 µs), at 20 µs and
-at 60 µs (design review, R2), at tt on the schematic. tune_ready rose 63.75 µs after every release,
-and every run tuned to vtune 0.93531 V. vprog reached 3.16 V during the supply ramp in all three,
-before pre is asserted, and with rst_n released with the ramp vtune itself reached 3.21 V (1.51 V
-and 1.50 V in the other two). The runs at ss_cold and ff_hot have not been made.
+at 60 µs (design review, R2), at tt on the schematic. On the present boosters and phase logic the
+run at 60 µs stopped with "timestep too small" at 74.26 µs (node iref). The bench had kept ngspice's
+default solver, and with KLU, as in the top bench, it runs through. tune_ready rose 64.75 µs after
+every release, and the runs tuned to vtune 0.93211, 0.93216 and 0.93216 V (the first two before the
+change of solver). vprog reached 3.14 V during the supply ramp in all three, before pre is
+asserted, and vtune peaked at 1.069, 1.065 and 1.064 V. The runs at ss_cold and ff_hot have not
+been made.
 
 1.19 Second transient operating point reads zero
 ------------------------------------------------
