@@ -425,8 +425,9 @@ see as a falling edge, as at power-up. The bench then reads 0 failures and 0 unk
 the planted fault `ready_early` 4 failures of the ready check. The stock ORFS flow first stopped
 with PDN-0185 on a 55 µm core, because the platform's TopMetal2 stripes did not fit, so the core is
 95 µm wide. With the clock uncertainty of 0.5 ns applied to hold as well, hold repair put delay
-gates into the registers' feedback paths, so it applies to setup alone. The routed design has no
-violation, 148.708 ns of setup slack at the slow corner and 0.176 ns of hold slack at the fast one.
+gates into the registers' feedback paths, so it applies to setup alone. The routed design had no
+violation, 148.708 ns of setup slack at the slow corner and 0.176 ns of hold slack at the fast one,
+before the reset synchroniser of note 1.34.
 
 1.30 Run time of the sign-off, second pass
 ------------------------------------------
