@@ -332,36 +332,55 @@ each ac run took about 9.3 minutes and the whole `.ci/run` 50 minutes.
 `make crossings` runs the ota, gm, cmfb, phases and ac benches at the six crossings of
 `benches/sweeps.toml` (schematic array). ss_cold_high is ss at −40 °C and 3.6 V with wcs passives,
 ff_hot_low ff at 125 °C and 3.0 V with bcs passives, and the other four tt, ss or ff transistors at
-the nominal supplies with the passive corner named. The ac column of ff_wcs holds after tune_ready
-and the others at 40 µs. The figures of the ac bench are at the corner's own capacitors, and the
-block rows are the worst of their three capacitor points, as given below.
+the nominal supplies with the passive corner named. Every ac run holds vtune one tuning cycle after
+tune_ready (69.75 µs). The figures of the ac bench are at the corner's own capacitors, and the block
+rows are the worst of their three capacitor points, as given below. cm_release is the worse of
+cm_release_high and cm_release_low, which read the same at every crossing.
 
 =======================  ============  ==========  ======  ======  ======  ======
 Row                      ss_cold_high  ff_hot_low  tt_wcs  tt_bcs  ss_bcs  ff_wcs
 =======================  ============  ==========  ======  ======  ======  ======
-cutoff (kHz)             511.1         506.5       508.4   509.5   513.6   505.2
+cutoff (kHz)             510.8         505.7       508.8   509.2   513.2   503.9
 gain (dB)                10.05         10.10       10.05   10.10   10.10   10.07
-attenuation (dB)         34.70         34.80       34.75   34.73   34.54   34.89
-noise (µV)               116.8         80.3        99.6    103.3   115.3   77.5
-ota_gain (dB)            61.73         62.03       63.72   61.93   60.52   64.48
-ota_stability (°)        −180          53.8        57.5    53.7    52.2    58.7
-cmfb_stability (°)       59.4          56.1        58.5    55.9    56.7    57.8
+attenuation (dB)         34.53         34.75       34.59   34.61   34.40   34.85
+noise (µV)               73.5          59.2        66.4    69.1    73.7    56.9
+ota_gain (dB)            65.63         62.04       63.66   61.87   60.43   64.44
+ota_stability (°)        withheld      48.0        51.3    47.4    45.3    53.4
+cmfb_stability (°)       57.3          54.9        56.6    54.3    54.9    56.3
 cm_release (mV)          31.3          8.3         32.8    8.7     5.5     35.1
-gm_loop_stability (°)    61.7          55.4        59.3    58.1    60.3    56.6
-gm_headroom (mV)         459.8         149.2       319.4   340.4   316.3   265.4
-gm_triode (mV)           502.2         147.7       430.1   264.4   319.8   331.9
+gm_loop_stability (°)    55.9          54.4        55.6    54.7    55.1    55.1
+gm_headroom (mV)         417.0         74.4        261.4   282.4   273.5   190.7
+gm_triode (mV)           502.2         147.8       430.1   264.5   319.9   332.0
 ph1_window (ns)          499.87        499.84      499.86  499.86  499.84  499.87
 phase_gap (ns)           247.7         245.6       247.0   247.0   247.0   246.4
+pre_gap (ns)             247.6         245.5       246.9   246.9   247.1   246.3
 =======================  ============  ==========  ======  ======  ======  ======
 
-At ss_cold_high the ota bench finds no tuned point at −20% C and reads −180°, although the circuit
-tunes there: the ac bench with cap_carea at 1.2e-15 settles to vprog 0.1217 V and reads 510.2 kHz.
-The bench's secant search is right (vtune 0.9083 V, vprog 0.1213 V, X at vcm). The working point
-that follows, with both helpers released, fails Newton, and ngspice's 10 µs transient fallback
-leaves the loop slewing (X at 0.445 V, vcm at 1.808 V). Nodesets on cz, vcmf and vprog, a 300 µs
-fallback and a fallback with 1 µs steps were tried, none was kept, and the row stays open. The same
-ac run reads 171.9 µV of noise with −20% C, above 150 µV, because the low vprog raises the booster
-noise faster than kT/C, and that case is also open.
+The noise reads 26% to 37% below the old figures at every crossing, and the preset is released 245.5
+ns to 247.6 ns ahead of ph3. gm_headroom misses at ff_hot_low with 74.4 mV against 100 mV, where the
+old boosters left 149.2 mV. The gm bench prints the least margin over the span without naming its
+device. At the middle of the span with no swing the least margin is the booster's sense device, with
+201.4 mV. At the other five crossings ota_stability is set by the tuning loop at −20% C, and at
+ss_bcs it is 0.3° above the row's 45°.
+
+At ss_cold_high every working point of the ota bench converged only by ngspice's transient fallback.
+The point agrees with the expected state at the corner's own C and at +20% (X 0.88 mV and 1.80 mV
+from vcm). At −20% C it does not. X sits 308.5 mV above vcm with vtune at 2.261 V and vprog at 0.338
+V, while the ac bench with cap_carea at 1.2e-15 tunes to vtune 0.9092 V and vprog 0.1219 V and reads
+511.1 kHz. The operating points of the integrator's local loop also came from the fallback at all
+three points, and there the loop reads about −98 dB at 10 kHz and rises with frequency, as a loop
+whose amplifier has no gain. The bench prints no state for those points. They are solved with vprog
+grounded through 1 F, which the 10 µs fallback cannot charge. That is the likely cause, and it has
+not been checked. The figures of the −20% point and of the integrator's loop are withheld, so
+ota_stability has no figure at ss_cold_high and signoff reports the row as missed there. The old
+runs read −180° at −20% C alone. Now the integrator's loop fails at every capacitor point, and the
+worst reading is the tuning loop at −20% C. The tuning loop at the own C and at +20% reads 59.5° and
+62.2°, but one of the two sweeps behind each figure started from a fallback point whose state is not
+printed. ota_gain at ss_cold_high is the worse of the own and +20% points, since the −20% point is
+withheld.
+
+The same ac run at ss_cold_high with −20% C reads 105.4 µV of noise, below the 150 µV of the
+specification, where the old design read 171.9 µV.
 
 1.28 Real-number model
 ----------------------
