@@ -118,10 +118,10 @@ vprbf   fl    fg    dc 0 ac 0
 iprbf   0     fl    dc 0 ac 0
 
 * cvac grounds vprog for the integrator's local loop alone and is open otherwise.
-xfol    vdda  fg    vprog 0     sg13_hv_nmos w=20u  l=1u
-xfsk    vprog vfb   0     0     sg13_hv_nmos w=20u  l=1u
-xfsd    vfb   vfb   0     0     sg13_hv_nmos w=20u  l=1u
-xfss    vfb   vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u
+xfol    vdda  fg    vprog 0     sg13_hv_nmos w=40u  l=1u  ng=2
+xfsk    vprog vfb   0     0     sg13_hv_nmos w=40u  l=1u  ng=2
+xfsd    vfb   vfb   0     0     sg13_hv_nmos w=40u  l=1u  ng=2
+xfss    vfb   vbp   vdda  vdda  sg13_hv_pmos w=12u  l=2u  ng=2
 cvac    vprog 0     1e-18
 
 * ---- vprog clamp --------------------------------------------------------------

@@ -133,10 +133,10 @@ xcl8    lz    vss   cap_cmim w=20u l=20u
 xcl9    lz    vss   cap_cmim w=20u l=20u
 xcl10   lz    vss   cap_cmim w=20u l=20u
 
-xfol    vdda  fg    vprog vss   sg13_hv_nmos w=20u  l=1u           $ same as the vtune0 diode in bias
-xfsk    vprog vfb   vss   vss   sg13_hv_nmos w=20u  l=1u           $ low V_DSsat, vprog can be 0.11 V
-xfsd    vfb   vfb   vss   vss   sg13_hv_nmos w=20u  l=1u
-xfss    vfb   vbp   vdda  vdda  sg13_hv_pmos w=6u   l=2u           $ one PMOS unit, 10 uA
+xfol    vdda  fg    vprog vss   sg13_hv_nmos w=40u  l=1u  ng=2     $ two vtune0 diodes of bias, 20 uA against the booster gates on vprog
+xfsk    vprog vfb   vss   vss   sg13_hv_nmos w=40u  l=1u  ng=2     $ low V_DSsat, vprog can be 0.11 V
+xfsd    vfb   vfb   vss   vss   sg13_hv_nmos w=40u  l=1u  ng=2
+xfss    vfb   vbp   vdda  vdda  sg13_hv_pmos w=12u  l=2u  ng=2     $ two PMOS units, 20 uA
 
 * ---- vprog clamp --------------------------------------------------------------
 * Past vcl (0.57 V) the pair steers its tail into a mirror that pulls vtune down
