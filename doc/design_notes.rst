@@ -518,3 +518,18 @@ a coincident release is taken by the same edge on the RTL and by the next one on
 both read exactly 128 edges to tune_ready. rst_n is left untimed in the flow, whose routed design
 then reads 148.706 ns of setup slack at the slow corner and 0.123 ns of hold slack at the fast one
 (`make flow`).
+
+1.35 Booster pair against headroom
+----------------------------------
+
+The 160u/2u booster pair cost the tuning loop about 6° of phase margin at −20% C (ota_stability
+49.8°, 49.1° and 47.1° at tt, ss_cold and ff_hot, ota bench, schematic, against 56.0°, 56.3° and
+52.6° with the 40u/4u pair), and 45.3° at the ss_bcs crossing. Every booster's reference gate hangs
+on vprog, and the follower that drives it now runs at 20 µA in two fingers of the vtune0 diode's
+size, which gives 55.95° at tt, 52.86° at ff_hot and 52.59° at ss_bcs.
+
+The wider pair's lower V_SG also costs its sense device headroom, and gm_headroom at the ff_hot_low
+crossing reads 74.4 mV against the row's 100 mV, where the 40u/4u pair left 149.2 mV (gm bench,
+schematic, `make crossings`). A pair of 80u/4u read 124.7 mV there, but it needed 0.73 pF to keep
+the booster loop at 55.6° (ff_hot), and with the stronger follower the tuning loop still read
+44.1° at ss_bcs, so it was not kept. The miss stays open.
