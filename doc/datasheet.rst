@@ -26,7 +26,7 @@ The main features are listed below.
 - Automatic tuning from a 2 MHz clock and a 10 µA reference, with tune_ready asserted 130 clock
   periods after reset release
 - vdda from 3.0 V to 3.6 V, vddd from 1.08 V to 1.32 V, −40 °C to 125 °C
-- 1.85 mA from all supplies at the typical corner
+- 1.87 mA from all supplies at the typical corner
 - Triode input devices of all units in one drawn common-centroid array (gm_array), 5,298.7 µm²
 
 2. Block diagram and pins
@@ -100,7 +100,7 @@ The pins of lpf_top are listed in the table below.
 =============================
 
 The figures below come from the last whole sign-off run on a clean clone (`signoff run
-signoff/lpf.toml` in `.ci/run`, at commit bb7e4c7), and every limit is the specification's unless
+signoff/lpf.toml` in `.ci/run`, at commit 73b25e4), and every limit is the specification's unless
 a row says that it is the design's own. Transistor figures are simulated with
 the drawn gm_array extracted with wiring R and C and every other block as its schematic netlist,
 which the tables call "schematic with extracted array". The phase logic runs as XSPICE gates of
@@ -158,21 +158,21 @@ The characteristics of the filter are listed in the table below.
      - Bench, netlist
    * - −3 dB cutoff (kHz)
      - 470 to 530
-     - 506.8
-     - 509.4
-     - 504.8
+     - 506.0
+     - 507.5
+     - 504.4
      - ac, schematic with extracted array
    * - −3 dB cutoff, six mismatch seeds (kHz)
      - 470 to 530
-     - 501.2 to 513.5
-     - 501.6 to 520.5
-     - 500.2 to 508.6
+     - 500.4 to 508.6
+     - 501.7 to 514.4
+     - 499.0 to 505.2
      - ac, schematic with extracted array
    * - −3 dB cutoff, cap_cmim −20% and +20% (kHz)
      - 470 to 530
-     - 505.2 to 507.6
-     - 507.0 to 509.1
-     - 504.3 to 505.6
+     - 505.6 to 506.7
+     - 507.5 to 507.6
+     - 503.9 to 505.1
      - ac, schematic with extracted array
    * - Gain at 1 kHz (dB)
      - 9 to 11
@@ -182,27 +182,27 @@ The characteristics of the filter are listed in the table below.
      - ac, schematic with extracted array
    * - Attenuation at 1.5 MHz against the gain at 1 kHz (dB)
      - ≥ 26
+     - 34.74
+     - 34.62
      - 34.83
-     - 34.69
-     - 34.91
      - ac, schematic with extracted array
    * - Input-referred noise, 1 kHz to 500 kHz, estimate from .noise with vtune held (µV rms)
      - ≤ 150
-     - 101.2
-     - 113.2
-     - 81.7
+     - 67.7
+     - 72.2
+     - 59.7
      - ac, schematic with extracted array
    * - Gain at 100 kHz, tuned from supply-up (dB)
      - 9 to 11
-     - 9.94
-     - 9.92
+     - 9.93
+     - 9.91
      - 9.95
      - top, schematic with extracted array
    * - THD at 100 kHz, harmonics 2 to 10 (dB)
      - ≤ −40
-     - −51.03
-     - −49.92
-     - −50.65
+     - −50.91
+     - −49.91
+     - −50.55
      - top, schematic with extracted array
    * - Output level of the THD row (Vpp differential)
      - ≥ 1
@@ -212,40 +212,40 @@ The characteristics of the filter are listed in the table below.
      - top, schematic with extracted array
    * - vtune at 100 µs against 120 µs after supply-up (%)
      - ≤ 1
-     - 0.060
-     - 0.013
-     - 0.033
+     - 0.031
+     - 0.017
+     - 0.020
      - top, schematic with extracted array
    * - Supply current, all supplies and iref, tuned (mA)
      - ≤ 2.4
-     - 1.85
+     - 1.87
      - not a row
      - not a row
      - top, schematic with extracted array
    * - −3 dB cutoff of the model against the transistors (%)
      - ≤ 3
-     - 0.135
-     - 0.315
-     - 0.006
+     - 0.180
+     - 0.370
+     - 0.041
      - model, model against schematic with extracted array
    * - IM3, tones at 300 kHz and 400 kHz, 1 Vpp combined output (dBc), stretch
      - ≤ −55
-     - −40.8
-     - −38.5
-     - −41.6
+     - −40.9
+     - −38.6
+     - −41.7
      - model, model
    * - −3 dB cutoff within ±3%, six mismatch seeds (kHz), stretch
      - 485 to 515
-     - 501.2 to 513.5
-     - 501.6 to 520.5 (missed at seed 3)
-     - 500.2 to 508.6
+     - 500.4 to 508.6
+     - 501.7 to 514.4
+     - 499.0 to 505.2
      - ac, schematic with extracted array
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and the clocked
 tuning master is held still for it. The source resistors are noiseless in that run, so the figure
-is the filter's own. The noise row is held at each corner's own capacitance only. In the ac runs
-behind Figure 1 the estimate with cap_cmim at −20% read 135.1 µV at tt, 167.3 µV at ss_cold and
-96.6 µV at ff_hot, and with +20% 78.7 µV, 101.4 µV and 52.3 µV. The estimate is highest where
+is the filter's own. The noise is also judged at cap_cmim −20% and +20% (row noise_cap_spread). In the
+ac runs behind Figure 1 the estimate with cap_cmim at −20% read 87.9 µV at tt, 103.7 µV at ss_cold
+and 68.9 µV at ff_hot, and with +20% 54.3 µV, 65.2 µV and 41.8 µV. The estimate is highest where
 the tuned vprog is lowest (0.122 V at ss_cold with −20% C).
 
 The loops and blocks inside the filter are characterised by the rows below. The ota, gm and cmfb
@@ -265,26 +265,26 @@ benches find their corner's tuned vprog themselves and give the worst of three c
    * - Gain of the tuning amplifier ota_fc (dB)
      - ≥ 60
      - 62.5
-     - 62.6
+     - 62.5
      - 62.2
      - ota, schematic with extracted array
    * - Phase margin of ota_fc in the tuning loop (°)
      - ≥ 45
      - 56.0
-     - 56.3
-     - 52.6
+     - 55.3
+     - 52.9
      - ota, schematic with extracted array
    * - Phase margin of the regulated cascode (°)
      - ≥ 45
-     - 58.7
-     - 61.6
-     - 55.4
+     - 55.2
+     - 56.0
+     - 54.2
      - gm, schematic
    * - Saturation margin of boosters, cascodes and sources (mV)
      - ≥ 100 (own row)
-     - 330
-     - 318
-     - 289
+     - 272
+     - 276
+     - 214
      - gm, schematic
    * - Triode margin of the input devices (mV)
      - ≥ 100 (own row)
@@ -294,13 +294,13 @@ benches find their corner's tuned vprog themselves and give the worst of three c
      - gm, schematic
    * - Phase margin of the CMFB, worst node (°)
      - ≥ 45
-     - 57.4
-     - 59.7
-     - 56.2
+     - 55.7
+     - 57.6
+     - 55.0
      - cmfb, schematic with extracted array
    * - Common-mode error 20 µs after release from the rails (mV)
      - ≤ 50 (own row)
-     - 18.9
+     - 19.0
      - 26.9
      - 9.9
      - cmfb, schematic with extracted array
@@ -324,9 +324,9 @@ benches find their corner's tuned vprog themselves and give the worst of three c
      - gm_array, extracted layout
    * - −3 dB cutoff of the real-number model, tuned by its own master (kHz)
      - 470 to 530 (own row)
-     - 504.8
-     - 506.5
-     - 503.5
+     - 504.0
+     - 505.3
+     - 502.9
      - model, model
    * - Least G/go of a Gm1 unit and a plain unit at the master's balance point
      - ≥ 200 (own row)

@@ -181,9 +181,9 @@ The clamp mirror was 4 times its diode, not the 16 of its comment, and gave 13.3
 amplifier's 30 µA (design review, R13). It is now 16 fingers (53 µA), and its threshold vcl was
 raised from 0.5 V to 0.57 V, because at 0.5 V the stronger mirror loaded vtune at ff_hot with +20% C
 and cut ota_gain to 49.9 dB. `make clamp` holds vtune at the rail until 2 µs and lets the amplifier
-drive it at its full output (schematic). With the present boosters vprog read 0.877, 0.714 and
-0.998 V at 4 µs at tt, ss_cold and ff_hot, and 0.2065, 0.1656 and 0.2788 V at 99 µs, within 1 mV
-of the ota bench's tuned 0.2059, 0.1652 and 0.2778 V.
+drive it at its full output (schematic). With the present boosters and the 20 µA follower vprog
+read 0.874, 0.714 and 0.990 V at 4 µs at tt, ss_cold and ff_hot, and 0.2065, 0.1656 and 0.2788 V
+at 99 µs, within 1 mV of the ota bench's tuned 0.2059, 0.1652 and 0.2778 V.
 
 1.15 Block benches at the tuned point
 -------------------------------------
@@ -255,13 +255,12 @@ ss_cold, its induced gate noise 16% and 18%, and its flicker noise 14% and 9%.
 -----------------------
 
 `make presets` runs the preset bench with rst_n released with the supply ramp (1 µs), at 20 µs and
-at 60 µs (design review, R2), at tt on the schematic. On the present boosters and phase logic the
-run at 60 µs stopped with "timestep too small" at 74.26 µs (node iref). The bench had kept ngspice's
-default solver, and with KLU, as in the top bench, it runs through. tune_ready rose 64.75 µs after
-every release, and the runs tuned to vtune 0.93211, 0.93216 and 0.93216 V (the first two before the
-change of solver). vprog reached 3.14 V during the supply ramp in all three, before pre is
-asserted, and vtune peaked at 1.069, 1.065 and 1.064 V. The runs at ss_cold and ff_hot have not
-been made.
+at 60 µs (design review, R2), at tt on the schematic. Before the follower's current was doubled,
+the run at 60 µs stopped with "timestep too small" at 74.26 µs (node iref). The bench had kept
+ngspice's default solver, and with KLU, as in the top bench, it runs through. On the present design
+tune_ready rose 64.75 µs after every release, and the runs tuned to vtune 0.93209, 0.93214 and
+0.93214 V. vprog reached 3.13 V during the supply ramp in all three, before pre is asserted, and
+vtune peaked at 1.074, 1.063 and 1.063 V. The runs at ss_cold and ff_hot have not been made.
 
 1.19 Second transient operating point reads zero
 ------------------------------------------------

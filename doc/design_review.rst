@@ -184,7 +184,7 @@ run in the project today.
        6u/12u against flicker, compensation 0.5 pF for the same loop crossover near 10 MHz
        (design notes, booster offset and DC gain, noise contributions).
      - Row noise_cap_spread of the project (ac bench, both capacitor points, every corner):
-       @@R19@@.
+       at most 103.7 µV, at ss_cold with −20% C (clean-clone run at commit 73b25e4, extracted array).
    * - R20
      - Booster offsets reach the cutoff divided by vprog. At ss_cold six seeds gave a mean + 3σ
        near 532 kHz, and seed 3's shift grew as vprog fell, so −20% C was expected near the
@@ -193,7 +193,7 @@ run in the project today.
      - The booster change of R19 cuts the booster offset (design notes, booster offset and DC
        gain). Replica chopping stays the fallback and is not built.
      - Rows cutoff_3sigma (mean ± 3σ of the six seeds at every corner) and
-       cutoff_mismatch_low_cap (six seeds at ss_cold with −20% C): @@R20@@.
+       cutoff_mismatch_low_cap (six seeds at ss_cold with −20% C): 493.9 to 519.5 kHz at ss_cold as mean ± 3σ, and 499.8 to 513.4 kHz over the six seeds with −20% C. The stretch row cutoff_tight_mismatch is met, 514.4 kHz at worst (clean-clone run at commit 73b25e4).
    * - R21
      - IM3 is set by node 2's peaking together with the unit's cubic term.
      - serious
@@ -226,7 +226,7 @@ run in the project today.
        of its level (design notes, start of the tuning loop). The clamp, behind the follower's
        6.3 µs lag, pulls back a vtune at the rail but cannot stop a fast overshoot.
      - Rows pre_gap (phases bench, every corner) and vprog_peak (top bench, every corner), and
-       the logic bench's gap check, which counts pre's fall as a phase edge: @@R24@@.
+       the logic bench's gap check, which counts pre's fall as a phase edge: pre_gap at least 246.3 ns, and vprog at most 0.219, 0.234 and 0.294 V at tt, ss_cold and ff_hot (clean-clone run at commit 73b25e4).
    * - R25
      - rst_n reset every flop of the phase logic with no synchroniser. A release inside the
        recovery window with routing skew could start tick[0] one edge before tick[1], and

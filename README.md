@@ -31,48 +31,53 @@ The signal path is at the bottom and the tuning master above it.
 
 ## 2. Results
 
-The table below gives the figures of a whole `.ci/run` on a clean clone at commit bb7e4c7
+The table below gives the figures of a whole `.ci/run` on a clean clone at commit 73b25e4
 (`signoff run signoff/lpf.toml`, which ended SIGNOFF PASS), with the drawn array extracted with wiring R and C in every bench that holds it
 and the other blocks as schematic netlists. The ac rows give each corner's nominal run, and the
 mismatch and capacitor rows the span over their six seeds or their two capacitor points.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| cutoff | 470 to 530 kHz | 506.8 kHz | 509.4 kHz | 504.8 kHz | ac | met |
-| cutoff_mismatch, six seeds | 470 to 530 kHz | 501.2 to 513.5 kHz | 501.6 to 520.5 kHz | 500.2 to 508.6 kHz | ac | met |
-| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 505.2 to 507.6 kHz | 507.0 to 509.1 kHz | 504.3 to 505.6 kHz | ac | met |
+| cutoff | 470 to 530 kHz | 506.0 kHz | 507.5 kHz | 504.4 kHz | ac | met |
+| cutoff_mismatch, six seeds | 470 to 530 kHz | 500.4 to 508.6 kHz | 501.7 to 514.4 kHz | 499.0 to 505.2 kHz | ac | met |
+| cutoff_3sigma, mean ± 3σ of the six seeds (own row) | 470 to 530 kHz | 496.8 to 513.1 kHz | 493.9 to 519.5 kHz | 496.7 to 510.1 kHz | ac | met |
+| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 505.6 to 506.7 kHz | 507.5 to 507.6 kHz | 503.9 to 505.1 kHz | ac | met |
+| cutoff_mismatch_low_cap, six seeds at −20% C (own row) | 470 to 530 kHz |  | 499.8 to 513.4 kHz |  | ac | met |
 | gain | 9 to 11 dB | 10.08 dB | 10.03 dB | 10.11 dB | ac | met |
-| attenuation at 1.5 MHz | ≥ 26 dB | 34.83 dB | 34.69 dB | 34.91 dB | ac | met |
-| noise, estimate from .noise with vtune held | ≤ 150 µV | 101.2 µV | 113.2 µV | 81.7 µV | ac | met |
-| function, pass gain at 100 kHz | 9 to 11 dB | 9.94 dB | 9.92 dB | 9.95 dB | top | met |
-| thd | ≤ −40 dB | −51.03 dB | −49.92 dB | −50.65 dB | top | met |
+| attenuation at 1.5 MHz | ≥ 26 dB | 34.74 dB | 34.62 dB | 34.83 dB | ac | met |
+| noise, estimate from .noise with vtune held | ≤ 150 µV | 67.7 µV | 72.2 µV | 59.7 µV | ac | met |
+| noise_cap_spread, −20% and +20% C (own row) | ≤ 150 µV | 54.3 to 87.9 µV | 65.2 to 103.7 µV | 41.8 to 68.9 µV | ac | met |
+| function, pass gain at 100 kHz | 9 to 11 dB | 9.93 dB | 9.91 dB | 9.95 dB | top | met |
+| thd | ≤ −40 dB | −50.91 dB | −49.91 dB | −50.55 dB | top | met |
 | thd_output_level | ≥ 1 Vpp | 1.130 Vpp | 1.127 Vpp | 1.132 Vpp | top | met |
-| vtune_settling | ≤ 1% | 0.060% | 0.013% | 0.033% | top | met |
-| supply_current | ≤ 2.4 mA | 1.85 mA | | | top | met |
-| ota_gain, worst of three capacitor points | ≥ 60 dB | 62.5 dB | 62.6 dB | 62.2 dB | ota | met |
-| ota_stability | ≥ 45° | 56.0° | 56.3° | 52.6° | ota | met |
-| gm_loop_stability | ≥ 45° | 58.7° | 61.6° | 55.4° | gm | met |
-| gm_headroom (own row) | ≥ 100 mV | 330 mV | 318 mV | 289 mV | gm | met |
+| vtune_settling | ≤ 1% | 0.031% | 0.017% | 0.020% | top | met |
+| supply_current | ≤ 2.4 mA | 1.87 mA |  |  | top | met |
+| vprog_peak, after the preset's release (own row) | ≤ 0.40 V | 0.219 V | 0.234 V | 0.294 V | top | met |
+| ota_gain, worst of three capacitor points | ≥ 60 dB | 62.5 dB | 62.5 dB | 62.2 dB | ota | met |
+| ota_stability | ≥ 45° | 56.0° | 55.3° | 52.9° | ota | met |
+| gm_loop_stability | ≥ 45° | 55.2° | 56.0° | 54.2° | gm | met |
+| gm_headroom (own row) | ≥ 100 mV | 272 mV | 276 mV | 214 mV | gm | met |
 | gm_triode (own row) | ≥ 100 mV | 348 mV | 484 mV | 161 mV | gm | met |
-| cmfb_stability | ≥ 45° | 57.4° | 59.7° | 56.2° | cmfb | met |
-| cm_release_high and low (own rows) | ≤ 50 mV | 18.9 mV | 26.9 mV | 9.9 mV | cmfb | met |
+| cmfb_stability | ≥ 45° | 55.7° | 57.6° | 55.0° | cmfb | met |
+| cm_release_high and low (own rows) | ≤ 50 mV | 19.0 mV | 26.9 mV | 9.9 mV | cmfb | met |
 | ph1_window (own row) | 499 to 501 ns | 499.9 ns | 499.8 ns | 499.9 ns | phases | met |
 | phase_gap (own row) | ≥ 20 ns | 247.0 ns | 247.0 ns | 246.4 ns | phases | met |
-| model_agreement, model against transistors | ≤ 3% | 0.135% | 0.315% | 0.006% | model | met |
-| model_cutoff (own row) | 470 to 530 kHz | 504.8 kHz | 506.5 kHz | 503.5 kHz | model | met |
-| unit_gain_ratio (own row) | ≥ 200 | 467 | 308 | 672 | model | met |
-| logic_bench, failures | 0 | 0 | | | logic | met |
-| logic_reset, outputs unknown after reset | 0 | 0 | | | logic | met |
-| flow_routing, violations | 0 | 0 | | | flow | met |
-| flow_setup_slack, slow corner | ≥ 0 ns | 148.708 ns | | | flow | met |
-| flow_hold_slack, fast corner | ≥ 0 ns | 0.176 ns | | | flow | met |
+| pre_gap, pre falling to the next ph3 (own row) | ≥ 20 ns | 246.9 ns | 247.1 ns | 246.3 ns | phases | met |
+| model_agreement, model against transistors | ≤ 3% | 0.180% | 0.370% | 0.041% | model | met |
+| model_cutoff (own row) | 470 to 530 kHz | 504.0 kHz | 505.3 kHz | 502.9 kHz | model | met |
+| unit_gain_ratio (own row) | ≥ 200 | 470 | 310 | 676 | model | met |
+| logic_bench, failures | 0 | 0 |  |  | logic | met |
+| logic_reset, outputs unknown after reset | 0 | 0 |  |  | logic | met |
+| flow_routing, violations | 0 | 0 |  |  | flow | met |
+| flow_setup_slack, slow corner | ≥ 0 ns | 148.706 ns |  |  | flow | met |
+| flow_hold_slack, fast corner | ≥ 0 ns | 0.123 ns |  |  | flow | met |
 | array_match (gm_array) | ≤ 0.5% | 0.239% | 0.222% | 0.243% | gm_array | met |
-| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 501.2 to 513.5 kHz | 501.6 to 520.5 kHz | 500.2 to 508.6 kHz | ac | missed at ss_cold seed 3 |
-| im3, model (stretch) | ≤ −55 dBc | −40.8 dBc | −38.5 dBc | −41.6 dBc | model | missed |
+| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 500.4 to 508.6 kHz | 501.7 to 514.4 kHz | 499.0 to 505.2 kHz | ac | met |
+| im3, model (stretch) | ≤ −55 dBc | −40.9 dBc | −38.6 dBc | −41.7 dBc | model | missed |
 
 The array's own configuration passes DRC and LVS, with an area of 5,298.7 µm² (111.7 µm by about 47
 µm), and catches its planted layout fault by LVS. The planted booster fault is caught by
-gm_loop_stability (−180° at every corner, on a copy), a wrong finger count in the sink half of the
+gm_loop_stability (on a copy), a wrong finger count in the sink half of the
 tuning master's Ib2 by model_cutoff, and tune_ready a clock early by logic_bench. The ac bench holds
 vtune one tuning cycle after tune_ready, or up to three 10 µs windows later while vtune still moves
 by more than 0.1% over 10 µs, and its .ac and .noise run at that held, powered point with the logic
@@ -81,8 +86,10 @@ operating point, hold time). The real-number model's cutoff lies within 0.4% of 
 every corner (design notes, real-number model). The phase logic's self-checking bench and its reset
 test run in Icarus on the RTL and on the kit-cell netlist, and the stock ORFS flow routes it with
 positive slack at the slow and fast corners (design notes, phase logic bench). `make crossings` has
-run at all six crossings. ota_stability at ss_cold_high is missed there and stays open, and the ac
-rows at ff_wcs are met once the hold follows tune_ready (design notes, crossing corners).
+run at all six crossings on the present boosters. ota_stability at ss_cold_high has no figure
+there, because the ota bench's point at −20% C is not the expected one, and gm_headroom at
+ff_hot_low reads 74.4 mV against 100 mV. Both stay open (design notes, crossing corners, booster
+pair against headroom).
 
 ## 3. Commands
 
@@ -145,13 +152,14 @@ The runs below are outside CI, and their results are in the design notes.
 | `make presets` | rst_n released with the supply ramp, at 20 µs and at 60 µs, at tt |
 | `make crossings` | ota, gm, cmfb, phases and one ac run at the crossing corners of `benches/sweeps.toml` |
 
-In the clean-clone run above, one run took 6.6 to 8.2 minutes for the ac bench (27 runs, each held
-at 68.75 µs), 13.6 to 13.9 for the top bench, 7.9 to 8.6 for the phases bench, 5.9 to 6.4 for the
-cmfb bench, 2.2 to 3.7 for the ota bench and a few seconds for the gm bench, with eight runs at a
-time on 8 cores. The specification's rows took 42 minutes, the planted faults 3 minutes, and the
-whole `.ci/run` 46 minutes, within its hour but above the aim of 30; decks that did the same work
-took 35 minutes in the run before, so the machine's speed moves it by about a quarter. The ac runs,
-which simulate 69.5 µs of the whole IP each, make most of it (design notes, hold time). The whole-IP
+In the clean-clone run above, one run took 7.9 to 10.4 minutes for the ac bench (33 runs, each held
+at 69.75 µs), 13.0 to 13.7 for the top bench, 9.5 to 10.4 for the phases bench, 5.5 to 7.4 for the
+cmfb bench, 2.5 to 5.6 for the ota bench and a few seconds for the gm bench, with eight runs at a
+time on 8 cores. The specification's rows took 56 minutes, the planted faults 4 minutes, and the
+whole `.ci/run` 61.8 minutes, above the aim of 30 and the 45 minutes set for this design, with other
+runs on the machine for about its first and last ten minutes. The rows' runs need about 400
+core-minutes, 290 of them in the ac runs, so the item stays on the pending list. The ac runs,
+which simulate about 70 µs of the whole IP each, make most of it (design notes, hold time). The whole-IP
 runs take their transient at reltol 3e-4 with the KLU solver (design notes, step control and run
 time of the sign-off).
 
