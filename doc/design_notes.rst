@@ -482,7 +482,8 @@ extracted array, clean-clone run at commit bb7e4c7). The booster pair is now 160
 near weak inversion at its 5 µA, for twice the gm, and the mirror 6u/12u against flicker. The
 compensation capacitor grew to 0.5 pF, which keeps the booster loop's crossover near 10 MHz
 (gm_loop_stability 55.2° at tt, gm bench, schematic). The same ac run then read 103.8 µV at 507.2
-kHz, and six seeds there 501.3 to 511.6 kHz (mean + 3σ 517.4 kHz).
+kHz, and six seeds there 501.3 to 511.6 kHz (mean + 3σ 517.4 kHz), before the follower change of
+note 1.35. The clean-clone run at commit 73b25e4 reads 103.7 µV and 499.8 to 513.4 kHz there.
 
 1.33 Start of the tuning loop
 -----------------------------
@@ -502,7 +503,8 @@ short of its level at the release. The integrator ran vtune up by about 1 V befo
 vprog caught up. The hold pair now has no reset, and pre falls after the fourth ph2, when the
 shares have brought it within 0.1% of its level from any start. vprog then peaks at 0.219 V (tt)
 and 0.295 V (ff_hot) and the loop settles within 8 µs of the release (top bench, extracted array,
-with the present boosters).
+with the present boosters). The clean-clone run at commit 73b25e4, with the 20 µA follower, reads
+0.219, 0.234 and 0.294 V at tt, ss_cold and ff_hot.
 
 1.34 Reset synchroniser
 -----------------------
