@@ -534,3 +534,14 @@ crossing reads 74.4 mV against the row's 100 mV, where the 40u/4u pair left 149.
 schematic, `make crossings`). A pair of 80u/4u read 124.7 mV there, but it needed 0.73 pF to keep
 the booster loop at 55.6° (ff_hot), and with the stronger follower the tuning loop still read
 44.1° at ss_bcs, so it was not kept. The miss stays open.
+
+1.36 Run time of the sign-off, third pass
+-----------------------------------------
+
+The clean-clone `.ci/run` at commit 73b25e4 ended SIGNOFF PASS for both configurations in 61.8
+minutes on 8 cores, against 36.8 minutes at commit b9a3ec2. The six ac runs at ss_cold with −20% C
+add about 55 core-minutes, every ac run took 8 to 10 minutes against 6.6 to 8.2 before, and other
+runs shared the machine for about the first and last ten minutes. The rows' runs need about 400
+core-minutes, so even a full packing of 8 cores takes about 50 minutes, and the six low-C runs came
+last, with one of them alone for 8 minutes. No fix is made yet. The ac bench's run time is the
+lever, and the item stays on the pending list.
