@@ -16,7 +16,7 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_IHP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TOP_RUN     := build/signoff/lpf.sim.top/spec/top/tt
 
-.PHONY: all spice netlist xspice deps test top model logic flow datasheet layout layout-plot settle crossings presets clean
+.PHONY: all spice netlist xspice deps test top model logic flow datasheet layout layout-plot settle crossings presets line-load clean
 
 all: netlist xspice
 
@@ -115,6 +115,10 @@ clamp: all
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim benches/clamp.toml clamp --corner $$corner || exit 1; \
 	done
+
+# ---- Filter's load on the shared lines, for the ac bench's tuning side --------
+line-load: all
+	$(SIGNOFF) sim benches/sweeps.toml line_load --corner tt
 
 # ---- Crossing corners and late reset release, outside CI ----------------------
 CROSSINGS := ss_cold_high ff_hot_low tt_wcs tt_bcs ss_bcs ff_wcs

@@ -49,15 +49,16 @@ xlogic  clk rst_n ph1_start ph1_end ph2_logic ph3_logic pre_logic tune_ready
 * ---- Step control ------------------------------------------------------------
 * ngspice cuts trtol from 7 to 1 for the whole circuit once XSPICE gates are
 * present, which tripled the run time, so trtol goes back to its default.
-* reltol is 3e-4 for the whole transient, as in the ac bench: at 1e-3 the tt
-* run stopped with "timestep too small" at power-up, and ac runs stopped at
-* clock edges after 25 us (design notes, step control and run time). At
-* ss_cold a few nodes have almost no conductance, and their tiny pivots made
-* ten times the fill-in. A 1 TOhm shunt on every node keeps the pivots and the
-* fill-in as at tt. The KLU solver factors this matrix in about a third of the
-* time of ngspice's default solver.
+* reltol is 1e-4 for the whole transient. At 1e-3 the tt run stopped with
+* "timestep too small" at power-up, and at 3e-4 one tt run in about eight
+* stopped at a clock edge where ph3 and ph1_end switch together (design
+* notes, step control and run time). At ss_cold a few nodes have almost no
+* conductance, and their tiny pivots made ten times the fill-in. A 1 TOhm
+* shunt on every node keeps the pivots and the fill-in as at tt. The KLU
+* solver factors this matrix in about a third of the time of ngspice's
+* default solver.
 set xtrtol=7
-option reltol=3e-4 rshunt=1e12
+option reltol=1e-4 rshunt=1e12
 option klu
 
 save v(outp) v(outn) v(inp) v(inn) v(vtune) v(tune_ready) v(xcore.ph1) v(vdda)

@@ -545,3 +545,45 @@ runs shared the machine for about the first and last ten minutes. The rows' runs
 core-minutes, so even a full packing of 8 cores takes about 50 minutes, and the six low-C runs came
 last, with one of them alone for 8 minutes. No fix is made yet. The ac bench's run time is the
 lever, and the item stays on the pending list.
+
+1.37 Top bench stop at the ph3 edge
+-----------------------------------
+
+The CI run at commit f68845a stopped the top bench at tt with "timestep too small" at 99.26 µs
+(trouble node iref), and a local run of the same commit stopped at 75.26 µs, while the clean-clone
+run at 73b25e4 had run through. Magic names the extracted array's net pieces differently in each
+extraction, and that alone changes the step sequence. Both stops came 5.5 ns after a rising clock
+edge on which ph3 rises and ph1_end falls, with the cross-coupled pairs of both level shifters
+flipping together. iref is only the first free node that ngspice tests, so it names no device. The
+stopping deck ran through with any one of reltol 1e-4, trapezoidal integration, trtol 5 or abstol
+1e-11, but not with itl4 50, and six copies with ciref changed by up to 0.3% ran through at reltol
+3e-4. So the stop is a rare event of the step sequence, about one tt run in eight. The top bench now
+runs at reltol 1e-4, which the kit's notes advise and signoff sets for every other deck. The
+stopping deck and six copies with ciref changed by up to 0.2% ran through at tt, and each corner's
+run (top bench, schematic of the blocks, extracted array) took 19 to 20 minutes with up to five runs
+on the machine, against 13 to 14 minutes at 3e-4 in a CI run. THD moved by at most 0.15 dB (−49.77
+against −49.91 dB at ss_cold), and every row of the bench stays met.
+
+1.38 Tuning transient of the ac bench
+-------------------------------------
+
+Every ac run paid for a whole-IP tuning transient of 70 µs, and the filter held about 40% of its
+device evaluations, although the filter draws no DC current from vprog, vcm, vbn or vbp and so does
+not set the loop's balance point. The ac bench (benches/ac.py) now runs the tuning transient on the
+tuning side alone: bias, tuning master, phase drivers, the phase logic as XSPICE gates and the drawn
+array with the replica, with the filter's capacitance on each shared line lumped (6.5 pF on vprog,
+4.6 pF on vbp, 1.8 pF on vcm and 0.28 pF on vbn, line_load bench at tt). The whole filter is then
+solved by Newton with vtune set so that vprog equals the tuned average of the last tuning cycle,
+because the follower's mismatch draw in the second deck differs from the first. Each sample's
+replica, OTA and follower draws therefore come from the tuning deck and its units' draws from the
+filter deck, which are independent draws of the same distributions. A fallback to ngspice's
+transient operating point fails the run. The guard withholds the figures when vprog misses the
+tuned value by more than 1 mV, vcm by more than 20 mV, or a node's common mode or differential
+voltage sits more than 50 mV from vcm or from balance.
+
+At tt the split bench tuned to vprog 0.206473 V and read fc 505.48 kHz, where the whole-IP deck on
+the same build read 0.206664 V and 505.99 kHz, 0.1% apart. Without the lumped loads, or with twice
+the vprog load, the tuned vprog moved by at most 0.035 mV, so the loads do not explain it. The
+difference is of the size that the step limit alone made in the whole-IP deck (note 1.24). The
+tuning deck took 264 to 284 s and the whole-IP deck 528 s, each with three to five runs on the
+machine, and the filter deck takes about 40 s.

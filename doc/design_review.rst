@@ -100,10 +100,11 @@ run in the project today.
      - serious
      - Every supply and the reset have a dc value. For the held point the logic's outputs are
        low, ph1_end, ph2 and ph3 are pulled high so that the ph1 latch and the switched
-       capacitors have a defined state, and vtune is held at its average over the last tuning
-       cycle of the transient. The bench prints vprog, vcm, the node common modes and i(vdda)
-       against the transient and prints no figure when they differ or vtune still moves
-       (design notes, held operating point, held operating point at ff_hot, hold time).
+       capacitors have a defined state, and vtune is set so that vprog is its average over the
+       last tuning cycle of the tuning transient. The bench prints vprog and vcm against that
+       point and the node common modes and differential voltages against vcm, and prints no
+       figure when they differ or vtune still moves (design notes, held operating point, held
+       operating point at ff_hot, hold time, tuning transient of the ac bench).
      - Rows cutoff, cutoff_mismatch, cutoff_cap_spread, gain, attenuation and noise at all three
        corners, with the printed comparison in every ac run.
    * - R11

@@ -78,11 +78,12 @@ mismatch and capacitor rows the span over their six seeds or their two capacitor
 The array's own configuration passes DRC and LVS, with an area of 5,298.7 µm² (111.7 µm by about 47
 µm), and catches its planted layout fault by LVS. The planted booster fault is caught by
 gm_loop_stability (on a copy), a wrong finger count in the sink half of the
-tuning master's Ib2 by model_cutoff, and tune_ready a clock early by logic_bench. The ac bench holds
-vtune one tuning cycle after tune_ready, or up to three 10 µs windows later while vtune still moves
-by more than 0.1% over 10 µs, and its .ac and .noise run at that held, powered point with the logic
-in a defined state; every run prints its operating point beside the transient's (design notes, held
-operating point, hold time). The real-number model's cutoff lies within 0.4% of the transistors' at
+tuning master's Ib2 by model_cutoff, and tune_ready a clock early by logic_bench. The ac bench tunes
+the tuning side alone from supply-up, with the filter's load on the shared lines lumped, takes vprog
+one tuning cycle after tune_ready, or up to three 10 µs windows later while vtune still moves by
+more than 0.1% over 10 µs, and solves the whole filter at that vprog for its .ac and .noise, with
+the logic in a defined state. Every run prints its operating point beside the tuned point (design
+notes, held operating point, hold time, tuning transient of the ac bench). The real-number model's cutoff lies within 0.4% of the transistors' at
 every corner (design notes, real-number model). The phase logic's self-checking bench and its reset
 test run in Icarus on the RTL and on the kit-cell netlist, and the stock ORFS flow routes it with
 positive slack at the slow and fast corners (design notes, phase logic bench). `make crossings` has
