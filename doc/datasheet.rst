@@ -22,7 +22,7 @@ The main features are listed below.
 
 - Third-order 0.5 dB Chebyshev lowpass with its ripple edge near 428 kHz and −3 dB at 500 kHz
 - 10 dB of gain, set by a Gm1 of three unit transconductors
-- THD of −49.9 dB or better at 1.13 Vpp differential output and 100 kHz
+- THD of −49.8 dB or better at 1.13 Vpp differential output and 100 kHz
 - Automatic tuning from a 2 MHz clock and a 10 µA reference, with tune_ready asserted 130 clock
   periods after reset release
 - vdda from 3.0 V to 3.6 V, vddd from 1.08 V to 1.32 V, −40 °C to 125 °C
@@ -100,7 +100,7 @@ The pins of lpf_top are listed in the table below.
 =============================
 
 The figures below come from the last whole sign-off run on a clean clone (`signoff run
-signoff/lpf.toml` in `.ci/run`, at commit 73b25e4), and every limit is the specification's unless
+signoff/lpf.toml` in `.ci/run`, at commit 0238585), and every limit is the specification's unless
 a row says that it is the design's own. Transistor figures are simulated with
 the drawn gm_array extracted with wiring R and C and every other block as its schematic netlist,
 which the tables call "schematic with extracted array". The phase logic runs as XSPICE gates of
@@ -159,21 +159,21 @@ The characteristics of the filter are listed in the table below.
      - Bench, netlist
    * - −3 dB cutoff (kHz)
      - 470 to 530
-     - 506.0
-     - 507.5
-     - 504.4
+     - 505.3
+     - 507.2
+     - 504.2
      - ac, schematic with extracted array
    * - −3 dB cutoff, six mismatch seeds (kHz)
      - 470 to 530
-     - 500.4 to 508.6
-     - 501.7 to 514.4
-     - 499.0 to 505.2
+     - 500.8 to 511.8
+     - 502.5 to 517.1
+     - 500.5 to 508.3
      - ac, schematic with extracted array
    * - −3 dB cutoff, cap_cmim −20% and +20% (kHz)
      - 470 to 530
-     - 505.6 to 506.7
-     - 507.5 to 507.6
-     - 503.9 to 505.1
+     - 504.9 to 505.8
+     - 506.4 to 507.3
+     - 503.6 to 504.8
      - ac, schematic with extracted array
    * - Gain at 1 kHz (dB)
      - 9 to 11
@@ -183,14 +183,14 @@ The characteristics of the filter are listed in the table below.
      - ac, schematic with extracted array
    * - Attenuation at 1.5 MHz against the gain at 1 kHz (dB)
      - ≥ 26
-     - 34.74
-     - 34.62
-     - 34.83
+     - 34.78
+     - 34.64
+     - 34.84
      - ac, schematic with extracted array
    * - Input-referred noise, 1 kHz to 500 kHz, estimate from .noise with vtune held (µV rms)
      - ≤ 150
-     - 67.7
-     - 72.2
+     - 67.8
+     - 72.3
      - 59.7
      - ac, schematic with extracted array
    * - Gain at 100 kHz, tuned from supply-up (dB)
@@ -202,20 +202,20 @@ The characteristics of the filter are listed in the table below.
    * - THD at 100 kHz, harmonics 2 to 10 (dB)
      - ≤ −40
      - −50.91
-     - −49.91
+     - −49.86
      - −50.55
      - top, schematic with extracted array
    * - Output level of the THD row (Vpp differential)
      - ≥ 1
-     - 1.130
+     - 1.129
      - 1.127
      - 1.132
      - top, schematic with extracted array
    * - vtune at 100 µs against 120 µs after supply-up (%)
      - ≤ 1
-     - 0.031
-     - 0.017
-     - 0.020
+     - 0.085
+     - 0.097
+     - 0.085
      - top, schematic with extracted array
    * - Supply current, all supplies and iref, tuned (mA)
      - ≤ 2.4
@@ -237,16 +237,16 @@ The characteristics of the filter are listed in the table below.
      - model, model
    * - −3 dB cutoff within ±3%, six mismatch seeds (kHz), stretch
      - 485 to 515
-     - 500.4 to 508.6
-     - 501.7 to 514.4
-     - 499.0 to 505.2
+     - 500.8 to 511.8
+     - 502.5 to 517.1
+     - 500.5 to 508.3
      - ac, schematic with extracted array
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and the clocked
 tuning master is held still for it. The source resistors are noiseless in that run, so the figure
 is the filter's own. The noise is also judged at cap_cmim −20% and +20% (row noise_cap_spread). In the
-ac runs behind Figure 1 the estimate with cap_cmim at −20% read 87.9 µV at tt, 103.7 µV at ss_cold
-and 68.9 µV at ff_hot, and with +20% 54.3 µV, 65.2 µV and 41.8 µV. The estimate is highest where
+ac runs behind Figure 1 the estimate with cap_cmim at −20% read 88.1 µV at tt, 104.0 µV at ss_cold
+and 69.0 µV at ff_hot, and with +20% 54.4 µV, 65.3 µV and 41.8 µV. The estimate is highest where
 the tuned vprog is lowest (0.122 V at ss_cold with −20% C).
 
 The loops and blocks inside the filter are characterised by the rows below. The ota, gm and cmfb
@@ -331,9 +331,9 @@ benches find their corner's tuned vprog themselves and give the worst of three c
      - model, model
    * - Least G/go of a Gm1 unit and a plain unit at the master's balance point
      - ≥ 200 (own row)
-     - 467
-     - 308
-     - 672
+     - 470
+     - 310
+     - 676
      - model, schematic
 
 The phase logic and its flow are judged by the rows below, each at one corner. The logic bench and
@@ -386,7 +386,8 @@ is missing.
 
    Figure 1. Differential gain from the input pins to the output pins, ac bench at tt, ss_cold and
    ff_hot, each at its own cap_cmim (solid), at −20% (dashed) and at +20% (dotted), schematic with
-   extracted array, vtune held one tuning cycle after tune_ready or later while it still moves.
+   extracted array, whole filter at the vprog that its tuning side reaches one tuning cycle after
+   tune_ready, or later while vtune still moves.
 
 .. figure:: datasheet_thd.png
 
@@ -460,17 +461,18 @@ sign-off until it is closed.
        84.25 µs, ff_hot at 15.75 µs). The phases bench runs the cells as transistors with their
        drivers at every corner.
    * - ota_stability at the ss_cold_high crossing
-     - At −20% C the ota bench's search finds the lock point (vtune 0.908 V, vprog 0.121 V), but
-       its released working point does not converge and ngspice's transient fallback leaves the
-       loop slewing, so the bench reads −180°. The whole IP tunes there (ac bench, vprog
-       0.1217 V, cutoff 510.2 kHz). Three changes to the bench were tried and none was kept.
+     - Every working point of the ota bench there comes from ngspice's transient fallback, and at
+       −20% C it is not the expected state (X 308.5 mV above vcm, vprog 0.338 V against the
+       0.122 V that the ac bench tunes to), so the bench withholds the figure. The whole IP
+       tunes there (ac bench, −20% C, vprog 0.1219 V, 511.1 kHz).
+   * - gm_headroom at the ff_hot_low crossing
+     - The gm bench reads 74.4 mV against 100 mV at ff, 125 °C and 3.0 V with the 160u/2u
+       booster pair (`make crossings`). One other pair was tried and not kept, because it cost
+       the tuning loop its phase margin at ss_bcs.
    * - IM3 at 300 kHz and 400 kHz (stretch)
      - The model reads about −41 dBc against −55 dBc (Table 3). It comes from the cubic term of
        the units, and the model's HD3 at 100 kHz reads about 2 dB worse than the top bench's
        transistors. The stretch row gates nothing.
    * - Cutoff within ±3% with mismatch (stretch)
-     - Seed 3 at ss_cold gives 520.5 kHz, inside the binding ±6% but outside ±3%. The stretch
-       row gates nothing.
-   * - Noise with cap_cmim at −20%
-     - The estimate at ss_cold with −20% C is above the limit of the noise row, which is held
-       at each corner's own capacitance only (section 3).
+     - Sample 4 at ss_cold gives 517.1 kHz, inside the binding ±6% but outside ±3% (Table 3).
+       The stretch row gates nothing.

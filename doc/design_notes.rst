@@ -562,7 +562,8 @@ runs at reltol 1e-4, which the kit's notes advise and signoff sets for every oth
 stopping deck and six copies with ciref changed by up to 0.2% ran through at tt, and each corner's
 run (top bench, schematic of the blocks, extracted array) took 19 to 20 minutes with up to five runs
 on the machine, against 13 to 14 minutes at 3e-4 in a CI run. THD moved by at most 0.15 dB (−49.77
-against −49.91 dB at ss_cold), and every row of the bench stays met.
+against −49.91 dB at ss_cold), and vtune_settling reads 0.085% to 0.097% against 0.017% to 0.031%
+(limit 1%, clean-clone run at commit 0238585), so every row of the bench stays met.
 
 1.38 Tuning transient of the ac bench
 -------------------------------------
@@ -587,3 +588,17 @@ the vprog load, the tuned vprog moved by at most 0.035 mV, so the loads do not e
 difference is of the size that the step limit alone made in the whole-IP deck (note 1.24). The
 tuning deck took 264 to 284 s and the whole-IP deck 528 s, each with three to five runs on the
 machine, and the filter deck takes about 40 s.
+
+The new draws are other chips of the same distribution. In the clean-clone run at commit 0238585
+the six seeds at ss_cold read 502.5 to 517.1 kHz (mean ± 3σ 494.7 to 524.8 kHz), against 501.7 to
+514.4 kHz before, so the stretch row cutoff_tight_mismatch (±3%) now misses at sample 4 while the
+binding rows keep their margin. It stays on the pending list.
+
+1.39 Run time of the sign-off, fourth pass
+------------------------------------------
+
+With the split ac bench and the top bench at reltol 1e-4, the clean-clone `.ci/run` at commit
+0238585 ended SIGNOFF PASS for both configurations in 41.4 minutes on 8 cores, the specification's
+rows in 37.3 minutes. An ac run took 3.8 to 7.3 minutes (177 core-minutes for 33 runs, against 290)
+and a top run 15.2 to 16.1 minutes. The top runs start once the 27 ac runs of the locked rows are
+under way, about 14 minutes in, so they set the end.

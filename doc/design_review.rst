@@ -116,7 +116,8 @@ run in the project today.
        output bridges have 1 ns edges and the ac steps are held to 10 ns.
      - Rows function, thd and vtune_settling (top bench, every corner). The stops of the ac and
        top decks at power-up and at ph1_start edges went with a reltol of 3e-4 over the first
-       25 µs (design notes, step control).
+       25 µs (design notes, step control). A later top run stopped at a ph3 edge, and the top
+       bench now runs at reltol 1e-4 (design notes, top bench stop at the ph3 edge).
    * - R12
      - Booster offsets of about 4 mV set the replica's current and every unit's G, so the cutoff
        and the gain move by several percent a sigma. Ib2 is one device.
@@ -185,7 +186,7 @@ run in the project today.
        6u/12u against flicker, compensation 0.5 pF for the same loop crossover near 10 MHz
        (design notes, booster offset and DC gain, noise contributions).
      - Row noise_cap_spread of the project (ac bench, both capacitor points, every corner):
-       at most 103.7 µV, at ss_cold with −20% C (clean-clone run at commit 73b25e4, extracted array).
+       at most 104.0 µV, at ss_cold with −20% C (clean-clone run at commit 0238585, extracted array).
    * - R20
      - Booster offsets reach the cutoff divided by vprog. At ss_cold six seeds gave a mean + 3σ
        near 532 kHz, and seed 3's shift grew as vprog fell, so −20% C was expected near the
@@ -194,7 +195,7 @@ run in the project today.
      - The booster change of R19 cuts the booster offset (design notes, booster offset and DC
        gain). Replica chopping stays the fallback and is not built.
      - Rows cutoff_3sigma (mean ± 3σ of the six seeds at every corner) and
-       cutoff_mismatch_low_cap (six seeds at ss_cold with −20% C): 493.9 to 519.5 kHz at ss_cold as mean ± 3σ, and 499.8 to 513.4 kHz over the six seeds with −20% C. The stretch row cutoff_tight_mismatch is met, 514.4 kHz at worst (clean-clone run at commit 73b25e4).
+       cutoff_mismatch_low_cap (six seeds at ss_cold with −20% C): 494.7 to 524.8 kHz at ss_cold as mean ± 3σ, and 503.5 to 514.2 kHz over the six seeds with −20% C (clean-clone run at commit 0238585). The stretch row cutoff_tight_mismatch misses there, 517.1 kHz at sample 4, since the ac bench draws each sample's replica and units in two decks (design notes, tuning transient of the ac bench).
    * - R21
      - IM3 is set by node 2's peaking together with the unit's cubic term.
      - serious
@@ -227,7 +228,7 @@ run in the project today.
        of its level (design notes, start of the tuning loop). The clamp, behind the follower's
        6.3 µs lag, pulls back a vtune at the rail but cannot stop a fast overshoot.
      - Rows pre_gap (phases bench, every corner) and vprog_peak (top bench, every corner), and
-       the logic bench's gap check, which counts pre's fall as a phase edge: pre_gap at least 246.3 ns, and vprog at most 0.219, 0.234 and 0.294 V at tt, ss_cold and ff_hot (clean-clone run at commit 73b25e4).
+       the logic bench's gap check, which counts pre's fall as a phase edge: pre_gap at least 246.3 ns, and vprog at most 0.219, 0.234 and 0.294 V at tt, ss_cold and ff_hot (clean-clone run at commit 0238585).
    * - R25
      - rst_n reset every flop of the phase logic with no synchroniser. A release inside the
        recovery window with routing skew could start tick[0] one edge before tick[1], and

@@ -31,26 +31,26 @@ The signal path is at the bottom and the tuning master above it.
 
 ## 2. Results
 
-The table below gives the figures of a whole `.ci/run` on a clean clone at commit 73b25e4
+The table below gives the figures of a whole `.ci/run` on a clean clone at commit 0238585
 (`signoff run signoff/lpf.toml`, which ended SIGNOFF PASS), with the drawn array extracted with wiring R and C in every bench that holds it
 and the other blocks as schematic netlists. The ac rows give each corner's nominal run, and the
 mismatch and capacitor rows the span over their six seeds or their two capacitor points.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| cutoff | 470 to 530 kHz | 506.0 kHz | 507.5 kHz | 504.4 kHz | ac | met |
-| cutoff_mismatch, six seeds | 470 to 530 kHz | 500.4 to 508.6 kHz | 501.7 to 514.4 kHz | 499.0 to 505.2 kHz | ac | met |
-| cutoff_3sigma, mean ± 3σ of the six seeds (own row) | 470 to 530 kHz | 496.8 to 513.1 kHz | 493.9 to 519.5 kHz | 496.7 to 510.1 kHz | ac | met |
-| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 505.6 to 506.7 kHz | 507.5 to 507.6 kHz | 503.9 to 505.1 kHz | ac | met |
-| cutoff_mismatch_low_cap, six seeds at −20% C (own row) | 470 to 530 kHz |  | 499.8 to 513.4 kHz |  | ac | met |
+| cutoff | 470 to 530 kHz | 505.3 kHz | 507.2 kHz | 504.2 kHz | ac | met |
+| cutoff_mismatch, six seeds | 470 to 530 kHz | 500.8 to 511.8 kHz | 502.5 to 517.1 kHz | 500.5 to 508.3 kHz | ac | met |
+| cutoff_3sigma, mean ± 3σ of the six seeds (own row) | 470 to 530 kHz | 495.4 to 518.7 kHz | 494.7 to 524.8 kHz | 497.0 to 513.6 kHz | ac | met |
+| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 504.9 to 505.8 kHz | 506.4 to 507.3 kHz | 503.6 to 504.8 kHz | ac | met |
+| cutoff_mismatch_low_cap, six seeds at −20% C (own row) | 470 to 530 kHz |  | 503.5 to 514.2 kHz |  | ac | met |
 | gain | 9 to 11 dB | 10.08 dB | 10.03 dB | 10.11 dB | ac | met |
-| attenuation at 1.5 MHz | ≥ 26 dB | 34.74 dB | 34.62 dB | 34.83 dB | ac | met |
-| noise, estimate from .noise with vtune held | ≤ 150 µV | 67.7 µV | 72.2 µV | 59.7 µV | ac | met |
-| noise_cap_spread, −20% and +20% C (own row) | ≤ 150 µV | 54.3 to 87.9 µV | 65.2 to 103.7 µV | 41.8 to 68.9 µV | ac | met |
+| attenuation at 1.5 MHz | ≥ 26 dB | 34.78 dB | 34.64 dB | 34.84 dB | ac | met |
+| noise, estimate from .noise with vtune held | ≤ 150 µV | 67.8 µV | 72.3 µV | 59.7 µV | ac | met |
+| noise_cap_spread, −20% and +20% C (own row) | ≤ 150 µV | 54.4 to 88.1 µV | 65.3 to 104.0 µV | 41.8 to 69.0 µV | ac | met |
 | function, pass gain at 100 kHz | 9 to 11 dB | 9.93 dB | 9.91 dB | 9.95 dB | top | met |
-| thd | ≤ −40 dB | −50.91 dB | −49.91 dB | −50.55 dB | top | met |
-| thd_output_level | ≥ 1 Vpp | 1.130 Vpp | 1.127 Vpp | 1.132 Vpp | top | met |
-| vtune_settling | ≤ 1% | 0.031% | 0.017% | 0.020% | top | met |
+| thd | ≤ −40 dB | −50.91 dB | −49.86 dB | −50.55 dB | top | met |
+| thd_output_level | ≥ 1 Vpp | 1.129 Vpp | 1.127 Vpp | 1.132 Vpp | top | met |
+| vtune_settling | ≤ 1% | 0.085% | 0.097% | 0.085% | top | met |
 | supply_current | ≤ 2.4 mA | 1.87 mA |  |  | top | met |
 | vprog_peak, after the preset's release (own row) | ≤ 0.40 V | 0.219 V | 0.234 V | 0.294 V | top | met |
 | ota_gain, worst of three capacitor points | ≥ 60 dB | 62.5 dB | 62.5 dB | 62.2 dB | ota | met |
@@ -72,7 +72,7 @@ mismatch and capacitor rows the span over their six seeds or their two capacitor
 | flow_setup_slack, slow corner | ≥ 0 ns | 148.706 ns |  |  | flow | met |
 | flow_hold_slack, fast corner | ≥ 0 ns | 0.123 ns |  |  | flow | met |
 | array_match (gm_array) | ≤ 0.5% | 0.239% | 0.222% | 0.243% | gm_array | met |
-| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 500.4 to 508.6 kHz | 501.7 to 514.4 kHz | 499.0 to 505.2 kHz | ac | met |
+| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 500.8 to 511.8 kHz | 502.5 to 517.1 kHz | 500.5 to 508.3 kHz | ac | missed |
 | im3, model (stretch) | ≤ −55 dBc | −40.9 dBc | −38.6 dBc | −41.7 dBc | model | missed |
 
 The array's own configuration passes DRC and LVS, with an area of 5,298.7 µm² (111.7 µm by about 47
@@ -152,17 +152,18 @@ The runs below are outside CI, and their results are in the design notes.
 | `make clamp` | vtune started at the rail at each corner |
 | `make presets` | rst_n released with the supply ramp, at 20 µs and at 60 µs, at tt |
 | `make crossings` | ota, gm, cmfb, phases and one ac run at the crossing corners of `benches/sweeps.toml` |
+| `make line-load` | the filter's capacitance on vprog, vbp, vcm and vbn at tt, lumped in the ac bench's tuning transient |
 
-In the clean-clone run above, one run took 7.9 to 10.4 minutes for the ac bench (33 runs, each held
-at 69.75 µs), 13.0 to 13.7 for the top bench, 9.5 to 10.4 for the phases bench, 5.5 to 7.4 for the
-cmfb bench, 2.5 to 5.6 for the ota bench and a few seconds for the gm bench, with eight runs at a
-time on 8 cores. The specification's rows took 56 minutes, the planted faults 4 minutes, and the
-whole `.ci/run` 61.8 minutes, above the aim of 30 and the 45 minutes set for this design, with other
-runs on the machine for about its first and last ten minutes. The rows' runs need about 400
-core-minutes, 290 of them in the ac runs, so the item stays on the pending list. The ac runs,
-which simulate about 70 µs of the whole IP each, make most of it (design notes, hold time). The whole-IP
-runs take their transient at reltol 3e-4 with the KLU solver (design notes, step control and run
-time of the sign-off).
+In the clean-clone run above, one run took 3.8 to 7.3 minutes for the ac bench (33 runs, each a
+tuning transient of the tuning side to 69.75 µs and the whole filter at its tuned point), 15.2 to
+16.1 for the top bench, 6.9 to 7.9 for the phases bench, 5.0 to 6.6 for the cmfb bench, 2.0 to 5.3
+for the ota bench, 1.4 to 2.8 for the model bench, under a minute for the logic and flow benches and
+a few seconds for the gm bench, with eight runs at a time on 8 cores. The specification's rows took
+37.3 minutes, the planted faults 3 minutes, and the whole `.ci/run` 41.4 minutes, within the 45
+minutes set for this design and above the aim of 30. Three ac runs started by hand shared the
+machine for about its first ten minutes. The top bench's three runs, which start once the 27 ac runs of
+the locked rows are under way, set the end (design notes, top bench stop at the ph3 edge, run time
+of the sign-off, fourth pass).
 
 ## 4. Contents
 
@@ -174,7 +175,7 @@ The files of the IP are listed below.
 | spice/lpf_phases.spice | kit-cell netlist of the phase logic, generated by `make spice` |
 | rtl/lpf_phases.sv | phase logic |
 | model/lpf_model.sv | real-number model of the filter and its tuning master |
-| benches/ | ngspice decks, the loop-gain reader, the spectrum script, the cutoff finder, the model bench and its testbench, and the configuration of the runs outside CI |
+| benches/ | ngspice decks, the ac bench's driver, the loop-gain reader, the spectrum script, the cutoff finder, the model bench and its testbench, and the configuration of the runs outside CI |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the scripts, their inputs and the planted faults |
 | scripts/ | netlist generators of the phase logic and the plot scripts |
