@@ -601,8 +601,9 @@ With the split ac bench and the top bench at reltol 1e-4, the clean-clone `.ci/r
 0238585 ended SIGNOFF PASS for both configurations in 41.4 minutes on 8 cores, the specification's
 rows in 37.3 minutes. An ac run took 3.8 to 7.3 minutes (177 core-minutes for 33 runs, against 290)
 and a top run 15.2 to 16.1 minutes. The top runs start once the 27 ac runs of the locked rows are
-under way, about 14 minutes in, so they set the end. A second clean-clone run at commit 641f7bc,
-which changes only documents, took 45.7 minutes with nothing else on the machine. Its ac runs took
-162 core-minutes, but its top runs took 20.7 to 20.9 minutes, its phases runs 10.2 to 11.2 and its
-cmfb runs 7.7 to 9.1, about a third longer than in the first run, so the machine's own speed
-decides which side of 45 minutes a run lands on.
+under way, about 14 minutes in, so they set the end. Clean-clone runs at commits 641f7bc and
+f600973, which change only documents, took 45.7 and 47.7 minutes with nothing else on the machine.
+Their ac runs took 162 and 187 core-minutes, but their top runs took 20.2 to 20.9 minutes, their
+phases runs 9.8 to 11.2 and their cmfb runs 5.7 to 9.1, about a third longer than in the first run.
+The run time is therefore 41 to 48 minutes on this machine, and the top bench is the lever for the
+next pass.

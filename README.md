@@ -161,9 +161,10 @@ for the ota bench, 1.4 to 2.8 for the model bench, under a minute for the logic 
 a few seconds for the gm bench, with eight runs at a time on 8 cores. The specification's rows took
 37.3 minutes, the planted faults 3 minutes, and the whole `.ci/run` 41.4 minutes, within the 45
 minutes set for this design and above the aim of 30. Three ac runs started by hand shared the
-machine for about its first ten minutes. A second clean-clone run, at commit 641f7bc with nothing
-else on the machine, took 45.7 minutes (rows 40.5, faults 4.6), because every bench but ac ran
-about a third slower there (top 20.7 to 20.9 minutes), so that item stays on the pending list. The
+machine for about its first ten minutes. Two later clean-clone runs, at commits 641f7bc and f600973
+with nothing else on the machine, took 45.7 and 47.7 minutes (rows 40.5 and 42.8), because every
+bench but ac ran about a third slower there (top 20.2 to 20.9 minutes), so that item stays on the
+pending list. The
 top bench's three runs, which start once the 27 ac runs of the locked rows are under way, set the
 end (design notes, top bench stop at the ph3 edge, run time of the sign-off, fourth pass).
 
