@@ -17,21 +17,18 @@ The filter holds about 40% of the transient's device evaluations, and every
 sample and capacitor point of the cutoff rows pays for a tuning transient.
 """
 
-import math
 import os
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spice_run import FAILURES as SPICE_FAILURES, BenchError, need, run_ngspice  # noqa: E402
 
 NGSPICE_LIMIT_S = 1200
 VPROG_MATCH_MV = 0.05
 VPROG_STEPS = 6
 
-FAILURES = ("Error", "error:", "Simulation interrupted", "no simulations run",
-            "Timestep too small", "simulation(s) aborted", "Transient op started")
-
-
-class BenchError(Exception):
-    pass
+FAILURES = SPICE_FAILURES + ("Timestep too small", "simulation(s) aborted",
+                             "Transient op started")
 
 
 # ---- Decks ----------------------------------------------------------------------
@@ -310,46 +307,6 @@ echo "filter_done = 1"
 """
 
 
-# ---- Running ----------------------------------------------------------------------
-
-def run_ngspice(deck_path, folder):
-    log_path = deck_path[:-3] + ".log"
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=NGSPICE_LIMIT_S)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{deck_path}: ngspice ran past {NGSPICE_LIMIT_S} s")
-    with open(log_path) as log:
-        text = log.read()
-    if result.returncode != 0:
-        raise BenchError(f"{deck_path}: ngspice exited with {result.returncode}, see {log_path}")
-    for line in text.splitlines():
-        for marker in FAILURES:
-            if marker in line and "OSDI" not in line:
-                raise BenchError(f"{log_path}: {line.strip()}")
-    return text, parse_figures(text, log_path)
-
-
-def parse_figures(text, source):
-    figures = {}
-    for line in text.splitlines():
-        name, sep, value = line.partition(" = ")
-        if not sep or " " in name.strip() or not name.strip():
-            continue
-        try:
-            figures[name.strip()] = float(value.split()[0])
-        except (ValueError, IndexError):
-            raise BenchError(f"{source}: unparsed value: {line.strip()}")
-    return figures
-
-
-def need(figures, names, source):
-    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
-    if missing:
-        raise BenchError(f"{source}: no value for {', '.join(missing)}")
-
-
 # ---- Main -----------------------------------------------------------------------
 
 def run(root, folder, header, netlist):
@@ -359,7 +316,7 @@ def run(root, folder, header, netlist):
     deck = os.path.join(folder, "ac_tune.sp")
     with open(deck, "w") as handle:
         handle.write(TUNE_DECK.format(**settings))
-    text, tuned = run_ngspice(deck, folder)
+    text, tuned = run_ngspice(deck, folder, NGSPICE_LIMIT_S, FAILURES)
     need(tuned, ["t_hold_us", "vtune_tuned_v", "vprog_tuned_v", "vcm_tuned_v",
                  "vtune_drift_mv", "vtune_drift_pct", "cap_carea_ff", "tuning_done"], deck)
     figures = {name: tuned[name] for name in
@@ -377,7 +334,7 @@ def run(root, folder, header, netlist):
                                         vcm=repr(tuned["vcm_tuned_v"]),
                                         match_v=VPROG_MATCH_MV / 1000, steps=VPROG_STEPS,
                                         **settings))
-    text, held = run_ngspice(deck, folder)
+    text, held = run_ngspice(deck, folder, NGSPICE_LIMIT_S, FAILURES)
     need(held, ["filter_done", "vprog_op_err_mv", "vcm_op_err_mv", "vtune_v"], deck)
     lines = text.splitlines()
     for index, line in enumerate(lines):

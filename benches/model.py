@@ -19,8 +19,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import cutoff  # noqa: E402
-import fft     # noqa: E402
+import cutoff     # noqa: E402
+import fft        # noqa: E402
+import spice_run  # noqa: E402
+from spice_run import BenchError, need, parse_figures  # noqa: E402
 
 T1 = 500e-9
 TONES = (300e3, 400e3)
@@ -31,10 +33,6 @@ STEP_V = 0.01
 F_PROBE = 500e3
 NGSPICE_LIMIT_S = 600
 ICARUS_LIMIT_S = 600
-
-
-class BenchError(Exception):
-    pass
 
 
 # ---- Decks ----------------------------------------------------------------------
@@ -331,41 +329,7 @@ echo "filter_done = 1"
 # ---- Running ----------------------------------------------------------------------
 
 def run_ngspice(deck_path, folder):
-    log_path = deck_path[:-3] + ".log"
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=NGSPICE_LIMIT_S)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{deck_path}: ngspice ran past {NGSPICE_LIMIT_S} s")
-    with open(log_path) as log:
-        text = log.read()
-    if result.returncode != 0:
-        raise BenchError(f"{deck_path}: ngspice exited with {result.returncode}, see {log_path}")
-    for marker in ("Error", "error:", "Simulation interrupted", "no simulations run"):
-        for line in text.splitlines():
-            if marker in line and "OSDI" not in line:
-                raise BenchError(f"{log_path}: {line.strip()}")
-    return parse_figures(text, log_path)
-
-
-def parse_figures(text, source):
-    figures = {}
-    for line in text.splitlines():
-        name, sep, value = line.partition(" = ")
-        if not sep or " " in name.strip():
-            continue
-        try:
-            figures[name.strip()] = float(value.split()[0])
-        except (ValueError, IndexError):
-            raise BenchError(f"{source}: unparsed value: {line.strip()}")
-    return figures
-
-
-def need(figures, names, source):
-    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
-    if missing:
-        raise BenchError(f"{source}: no value for {', '.join(missing)}")
+    return spice_run.run_ngspice(deck_path, folder, NGSPICE_LIMIT_S)[1]
 
 
 def read_columns(path, columns):
