@@ -573,7 +573,7 @@ device evaluations, although the filter draws no DC current from vprog, vcm, vbn
 not set the loop's balance point. The ac bench (benches/ac.py) now runs the tuning transient on the
 tuning side alone: bias, tuning master, phase drivers, the phase logic as XSPICE gates and the drawn
 array with the replica, with the filter's capacitance on each shared line lumped (6.5 pF on vprog,
-4.6 pF on vbp, 1.8 pF on vcm and 0.28 pF on vbn, line_load bench at tt). The whole filter is then
+4.6 pF on vbp, 1.8 pF on vcm and 0.28 pF on vbn, line_load bench at tt on the schematic). The whole filter is then
 solved by Newton with vtune set so that vprog equals the tuned average of the last tuning cycle,
 because the follower's mismatch draw in the second deck differs from the first. Each sample's
 replica, OTA and follower draws therefore come from the tuning deck and its units' draws from the
@@ -583,7 +583,8 @@ tuned value by more than 1 mV, vcm by more than 20 mV, or a node's common mode o
 voltage sits more than 50 mV from vcm or from balance.
 
 At tt the split bench tuned to vprog 0.206473 V and read fc 505.48 kHz, where the whole-IP deck on
-the same build read 0.206664 V and 505.99 kHz, 0.1% apart. Without the lumped loads, or with twice
+the same build read 0.206664 V and 505.99 kHz, 0.1% apart (local runs at commit 0238585's
+sources, schematic with extracted array). Without the lumped loads, or with twice
 the vprog load, the tuned vprog moved by at most 0.035 mV, so the loads do not explain it. The
 difference is of the size that the step limit alone made in the whole-IP deck (note 1.24). The
 tuning deck took 264 to 284 s and the whole-IP deck 528 s, each with three to five runs on the
