@@ -11,7 +11,8 @@ with a lumped capacitor instead. The filter draws no DC current from vprog,
 vcm, vbn or vbp, so its absence moves the loop's balance point by nothing but
 the ripple that it would couple back. The whole filter is then solved at that
 point, with vtune held so that vprog is exactly the tuned one, and .ac and
-.noise run there.
+.noise run there. The hold comes once the loop has settled, before
+tune_ready, and a run whose vtune still moves goes on in 10 us steps.
 
 The filter holds about 40% of the transient's device evaluations, and every
 sample and capacitor point of the cutoff rows pays for a tuning transient.
@@ -24,6 +25,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spice_run import FAILURES as SPICE_FAILURES, BenchError, need, run_ngspice  # noqa: E402
 
 NGSPICE_LIMIT_S = 1200
+# The hold, 15 tuning cycles (30 us) ahead of the cycle that follows
+# tune_ready: the loop has settled by then, and the drift guard runs on while
+# it has not (design notes, hold time of the ac bench).
+HOLD_US = 39.75
 VPROG_MATCH_MV = 0.05
 VPROG_STEPS = 6
 
@@ -120,25 +125,23 @@ set xtrtol=7
 option reltol=3e-4 rshunt=1e12
 option klu
 
-save v(vtune) v(tune_ready) v(carea) v(vprog) v(vcm)
-* tune_ready rises 128 clocks after the synchronised reset release, at
-* 67.75 us, and the hold is one tuning cycle later. Before tune_ready vtune
-* still moves by up to about 0.1% over 10 us, and in some runs it still moves
-* that much after it. The transient therefore pauses at 70.5 us, and while
-* vtune moved by more than 0.1% over the 10 us before the hold it runs on by
-* 10 us, at most three times (to 100.5 us).
-stop when time > 70.5u
-tran 10n 100.5u 0 10n
+save v(vtune) v(carea) v(vprog) v(vcm)
+* The loop settles within about 25 us of supply-up at every corner, and from
+* then on vtune wanders by up to about 0.1% over 10 us. The hold is at
+* {hold_us} us, on the phase of the 2 us tuning cycle where tune_ready rises
+* 14 cycles later, and while vtune moved by more than 0.1% over the 10 us
+* before the hold the transient runs on by 10 us, at most three times.
+stop when time > {pause_us}u
+tran 10n {end_us}u 0 10n
 
 * ---- Tuned point -------------------------------------------------------------
 * Averages over the last tuning cycle (2 us) before the hold, so that the
 * ripple of vtune and vprog does not enter the held point. The drift compares
 * that cycle with the one 10 us earlier.
-meas tran t_ready when v(tune_ready)=0.6 rise=1
 let extra = 0
 let again = 1
 while again
-  let t_hold = t_ready + 2u + 10u * extra
+  let t_hold = {hold_us}u + 10u * extra
   let t_cycle = t_hold - 2u
   let t_back = t_hold - 12u
   let t_back_end = t_hold - 10u
@@ -148,7 +151,7 @@ while again
   let again = (abs(drift_pct) gt 0.1) and (extra lt 3)
   if again
     let extra = extra + 1
-    let t_stop = 70.5u + 10u * extra
+    let t_stop = {pause_us}u + 10u * extra
     delete all
     stop when time > $&t_stop
     resume
@@ -312,10 +315,11 @@ echo "filter_done = 1"
 def run(root, folder, header, netlist):
     settings = {"header": header, "netlist": netlist, "root": root,
                 "sources": SOURCES.format()}
+    timing = {"hold_us": HOLD_US, "pause_us": HOLD_US + 0.75, "end_us": HOLD_US + 30.75}
 
     deck = os.path.join(folder, "ac_tune.sp")
     with open(deck, "w") as handle:
-        handle.write(TUNE_DECK.format(**settings))
+        handle.write(TUNE_DECK.format(**settings, **timing))
     text, tuned = run_ngspice(deck, folder, NGSPICE_LIMIT_S, FAILURES)
     need(tuned, ["t_hold_us", "vtune_tuned_v", "vprog_tuned_v", "vcm_tuned_v",
                  "vtune_drift_mv", "vtune_drift_pct", "cap_carea_ff", "tuning_done"], deck)

@@ -138,8 +138,8 @@ its synthesised netlist in the ac and top benches. The corners are given in the 
 At every corner iref is 10 µA and clk is 2 MHz, the input is driven from 1 kΩ per side with its
 common mode at vcm, and each output is loaded with 1 pF. Gains are taken between the input and
 output pins. The ac bench tunes the tuning side from supply-up, with the filter's load on the shared
-lines lumped, and takes vprog one tuning cycle after tune_ready (or up to three 10 µs windows later,
-while vtune still moves by more than 0.1% over 10 µs). It then solves the whole filter at that vprog
+lines lumped, and takes vprog 39.75 µs after supply-up, once the loop has settled (or up to three 10 µs
+windows later, while vtune still moves by more than 0.1% over 10 µs). It then solves the whole filter at that vprog
 and runs its .ac and .noise at that powered point. The top bench runs the whole IP from supply-up with the loop
 closed and a 100 kHz tone of 0.36 Vpp differential at the source. The ac rows give each corner's
 nominal run, the mismatch rows the span over six fixed seeds, and the capacitor rows the span over

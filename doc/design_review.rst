@@ -59,8 +59,9 @@ run in the project today.
      - vprog = vtune − V_GS, so a vtune error is about seven times larger in fc. A loop that just
        meets 1% at 100 µs is 1.9% off in fc at the hold.
      - serious
-     - The ac bench holds vtune 10 µs after tune_ready and prints the drift of vtune over the
-       last 10 µs before the hold.
+     - The ac bench holds vtune at 39.75 µs, once the loop has settled, and prints the drift of
+       vtune over the 10 µs before the hold. A run that moved by more than 0.1% runs on by 10 µs,
+       and one that still moves after three such steps prints no figure.
      - Rows cutoff, cutoff_mismatch and cutoff_cap_spread, with the printed drift of every ac
        run.
    * - R5

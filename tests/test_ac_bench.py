@@ -11,8 +11,7 @@ SCRIPT = os.path.join(ROOT, "benches", "ac.py")
 
 TUNED = """\
 doAnalyses: pause requested
-t_ready             =  6.775e-05
-t_hold_us = 69.75
+t_hold_us = 39.75
 vtune_tuned_v = 0.931
 vprog_tuned_v = 0.2079
 vcm_tuned_v = 1.8131
@@ -85,7 +84,7 @@ def test_figures_of_both_decks(tmp_path):
     assert figures["gain_db"] == 10.04
     assert figures["noise_uvrms"] == 67.7
     assert figures["vprog_tuned_v"] == 0.2079
-    assert figures["t_hold_us"] == 69.75
+    assert figures["t_hold_us"] == 39.75
     assert "fc" not in figures
     assert "operating point against the tuned point" in result.stdout
 
@@ -97,6 +96,16 @@ def test_tuned_point_reaches_the_filter_deck(tmp_path):
     assert "vhold   hold   0  dc 0.931\n" in deck
     assert "let vprog_target = 0.2079\n" in deck
     assert "vcm_op - 1.8131" in deck
+
+
+def test_tuning_deck_holds_on_the_tuning_cycle(tmp_path):
+    fake_ngspice(tmp_path, TUNED, HELD)
+    run(tmp_path)
+    deck = (tmp_path / "ac_tune.sp").read_text()
+    assert "stop when time > 40.5u\n" in deck
+    assert "tran 10n 70.5u 0 10n\n" in deck
+    assert "let t_hold = 39.75u + 10u * extra\n" in deck
+    assert "let t_stop = 40.5u + 10u * extra\n" in deck
 
 
 def test_drift_withholds_the_filter(tmp_path):

@@ -80,8 +80,8 @@ The array's own configuration passes DRC and LVS, with an area of 5,298.7 µm² 
 gm_loop_stability (on a copy), a wrong finger count in the sink half of the
 tuning master's Ib2 by model_cutoff, and tune_ready a clock early by logic_bench. The ac bench tunes
 the tuning side alone from supply-up, with the filter's load on the shared lines lumped, takes vprog
-one tuning cycle after tune_ready, or up to three 10 µs windows later while vtune still moves by
-more than 0.1% over 10 µs, and solves the whole filter at that vprog for its .ac and .noise, with
+39.75 µs after supply-up, once the loop has settled, or up to three 10 µs windows later while vtune
+still moves by more than 0.1% over 10 µs, and solves the whole filter at that vprog for its .ac and .noise, with
 the logic in a defined state. Every run prints its operating point beside the tuned point (design
 notes, held operating point, hold time, tuning transient of the ac bench). The real-number model's cutoff lies within 0.4% of the transistors' at
 every corner (design notes, real-number model). The phase logic's self-checking bench and its reset
