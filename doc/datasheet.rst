@@ -100,7 +100,7 @@ The pins of lpf_top are listed in the table below.
 =============================
 
 The figures below come from the last whole sign-off run on a clean clone (`signoff run
-signoff/lpf.toml` in `.ci/run`, at commit 0238585), and every limit is the specification's unless
+signoff/lpf.toml` in `.ci/run`, at commit 24002bf), and every limit is the specification's unless
 a row says that it is the design's own. Transistor figures are simulated with
 the drawn gm_array extracted with wiring R and C and every other block as its schematic netlist,
 which the tables call "schematic with extracted array". The phase logic runs as XSPICE gates of
@@ -159,21 +159,21 @@ The characteristics of the filter are listed in the table below.
      - Bench, netlist
    * - −3 dB cutoff (kHz)
      - 470 to 530
-     - 505.3
-     - 507.2
-     - 504.2
+     - 505.2
+     - 507.0
+     - 503.9
      - ac, schematic with extracted array
    * - −3 dB cutoff, six mismatch seeds (kHz)
      - 470 to 530
-     - 500.8 to 511.8
-     - 502.5 to 517.1
-     - 500.5 to 508.3
+     - 500.9 to 511.5
+     - 501.9 to 517.0
+     - 500.2 to 508.2
      - ac, schematic with extracted array
    * - −3 dB cutoff, cap_cmim −20% and +20% (kHz)
      - 470 to 530
-     - 504.9 to 505.8
-     - 506.4 to 507.3
-     - 503.6 to 504.8
+     - 504.8 to 505.7
+     - 506.3 to 507.1
+     - 503.5 to 504.5
      - ac, schematic with extracted array
    * - Gain at 1 kHz (dB)
      - 9 to 11
@@ -184,14 +184,14 @@ The characteristics of the filter are listed in the table below.
    * - Attenuation at 1.5 MHz against the gain at 1 kHz (dB)
      - ≥ 26
      - 34.78
-     - 34.64
-     - 34.84
+     - 34.65
+     - 34.86
      - ac, schematic with extracted array
    * - Input-referred noise, 1 kHz to 500 kHz, estimate from .noise with vtune held (µV rms)
      - ≤ 150
-     - 67.8
+     - 67.9
      - 72.3
-     - 59.7
+     - 59.8
      - ac, schematic with extracted array
    * - Gain at 100 kHz, tuned from supply-up (dB)
      - 9 to 11
@@ -237,9 +237,9 @@ The characteristics of the filter are listed in the table below.
      - model, model
    * - −3 dB cutoff within ±3%, six mismatch seeds (kHz), stretch
      - 485 to 515
-     - 500.8 to 511.8
-     - 502.5 to 517.1
-     - 500.5 to 508.3
+     - 500.9 to 511.5
+     - 501.9 to 517.0
+     - 500.2 to 508.2
      - ac, schematic with extracted array
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and the clocked
@@ -386,8 +386,8 @@ is missing.
 
    Figure 1. Differential gain from the input pins to the output pins, ac bench at tt, ss_cold and
    ff_hot, each at its own cap_cmim (solid), at −20% (dashed) and at +20% (dotted), schematic with
-   extracted array, whole filter at the vprog that its tuning side reaches one tuning cycle after
-   tune_ready, or later while vtune still moves.
+   extracted array, whole filter at the vprog that its tuning side reaches 39.75 µs after
+   supply-up, or later while vtune still moves.
 
 .. figure:: datasheet_thd.png
 
@@ -474,5 +474,5 @@ sign-off until it is closed.
        the units, and the model's HD3 at 100 kHz reads about 2 dB worse than the top bench's
        transistors. The stretch row gates nothing.
    * - Cutoff within ±3% with mismatch (stretch)
-     - Sample 4 at ss_cold gives 517.1 kHz, inside the binding ±6% but outside ±3% (Table 3).
+     - Sample 4 at ss_cold gives 517.0 kHz, inside the binding ±6% but outside ±3% (Table 3).
        The stretch row gates nothing.

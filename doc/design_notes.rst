@@ -608,3 +608,20 @@ Their ac runs took 162 and 187 core-minutes, but their top runs took 20.2 to 20.
 phases runs 9.8 to 11.2 and their cmfb runs 5.7 to 9.1, about a third longer than in the first run.
 The run time is therefore 41 to 48 minutes on this machine, and the top bench is the lever for the
 next pass.
+
+1.40 Hold time of the ac bench, second pass
+-------------------------------------------
+
+The 33 ac runs held more than half of the sign-off's core-minutes, and the top runs start only once
+the 27 ac runs of the locked rows are under way. In the top runs of the clean-clone run at commit
+f600973 the loop had settled about 25 µs after supply-up at every corner, and from there to 120 µs
+vtune wandered by up to about 0.1% over 10 µs with no trend. Note 1.26 had moved the hold back to
+tune_ready because a run that still moved at 40 µs failed the drift guard. Since note 1.31 such a
+run goes on by 10 µs instead, so the hold is now at 39.75 µs, on the same phase of the tuning cycle
+as before. The 33 ac decks of the f600973 run, rerun locally with the new hold on the same
+netlists, read cutoffs −0.14% to +0.15% from the old ones (mean −0.03%), the size of the loop's own
+wander, and one run (ff_hot, +20% C) went on to 49.75 µs. The tuning deck took 150 s on average
+against about 290 s. The clean-clone `.ci/run` at commit 24002bf then ended SIGNOFF PASS for both
+configurations in 29.0 minutes on 8 cores (rows 24.9 minutes, planted faults 3.4 minutes), with ac
+runs of 2.2 to 3.4 minutes and top runs of 14 minutes. There one ac run went on to 49.75 µs, and
+the drifts at the hold read −0.084% to +0.079%.

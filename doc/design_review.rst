@@ -187,7 +187,7 @@ run in the project today.
        6u/12u against flicker, compensation 0.5 pF for the same loop crossover near 10 MHz
        (design notes, booster offset and DC gain, noise contributions).
      - Row noise_cap_spread of the project (ac bench, both capacitor points, every corner):
-       at most 104.0 µV, at ss_cold with −20% C (clean-clone run at commit 0238585, extracted array).
+       at most 104.0 µV, at ss_cold with −20% C (clean-clone run at commit 24002bf, extracted array).
    * - R20
      - Booster offsets reach the cutoff divided by vprog. At ss_cold six seeds gave a mean + 3σ
        near 532 kHz, and seed 3's shift grew as vprog fell, so −20% C was expected near the
@@ -196,7 +196,7 @@ run in the project today.
      - The booster change of R19 cuts the booster offset (design notes, booster offset and DC
        gain). Replica chopping stays the fallback and is not built.
      - Rows cutoff_3sigma (mean ± 3σ of the six seeds at every corner) and
-       cutoff_mismatch_low_cap (six seeds at ss_cold with −20% C): 494.7 to 524.8 kHz at ss_cold as mean ± 3σ, and 503.5 to 514.2 kHz over the six seeds with −20% C (clean-clone run at commit 0238585). The stretch row cutoff_tight_mismatch misses there, 517.1 kHz at sample 4, since the ac bench draws each sample's replica and units in two decks (design notes, tuning transient of the ac bench).
+       cutoff_mismatch_low_cap (six seeds at ss_cold with −20% C): 494.0 to 525.3 kHz at ss_cold as mean ± 3σ, and 502.7 to 514.1 kHz over the six seeds with −20% C (clean-clone run at commit 24002bf). The stretch row cutoff_tight_mismatch misses there, 517.0 kHz at sample 4, since the ac bench draws each sample's replica and units in two decks (design notes, tuning transient of the ac bench).
    * - R21
      - IM3 is set by node 2's peaking together with the unit's cubic term.
      - serious
@@ -229,7 +229,7 @@ run in the project today.
        of its level (design notes, start of the tuning loop). The clamp, behind the follower's
        6.3 µs lag, pulls back a vtune at the rail but cannot stop a fast overshoot.
      - Rows pre_gap (phases bench, every corner) and vprog_peak (top bench, every corner), and
-       the logic bench's gap check, which counts pre's fall as a phase edge: pre_gap at least 246.3 ns, and vprog at most 0.219, 0.234 and 0.294 V at tt, ss_cold and ff_hot (clean-clone run at commit 0238585).
+       the logic bench's gap check, which counts pre's fall as a phase edge: pre_gap at least 246.3 ns, and vprog at most 0.219, 0.234 and 0.294 V at tt, ss_cold and ff_hot (clean-clone run at commit 24002bf).
    * - R25
      - rst_n reset every flop of the phase logic with no synchroniser. A release inside the
        recovery window with routing skew could start tick[0] one edge before tick[1], and

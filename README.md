@@ -31,21 +31,21 @@ The signal path is at the bottom and the tuning master above it.
 
 ## 2. Results
 
-The table below gives the figures of a whole `.ci/run` on a clean clone at commit 0238585
+The table below gives the figures of a whole `.ci/run` on a clean clone at commit 24002bf
 (`signoff run signoff/lpf.toml`, which ended SIGNOFF PASS), with the drawn array extracted with wiring R and C in every bench that holds it
 and the other blocks as schematic netlists. The ac rows give each corner's nominal run, and the
 mismatch and capacitor rows the span over their six seeds or their two capacitor points.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| cutoff | 470 to 530 kHz | 505.3 kHz | 507.2 kHz | 504.2 kHz | ac | met |
-| cutoff_mismatch, six seeds | 470 to 530 kHz | 500.8 to 511.8 kHz | 502.5 to 517.1 kHz | 500.5 to 508.3 kHz | ac | met |
-| cutoff_3sigma, mean ± 3σ of the six seeds (own row) | 470 to 530 kHz | 495.4 to 518.7 kHz | 494.7 to 524.8 kHz | 497.0 to 513.6 kHz | ac | met |
-| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 504.9 to 505.8 kHz | 506.4 to 507.3 kHz | 503.6 to 504.8 kHz | ac | met |
-| cutoff_mismatch_low_cap, six seeds at −20% C (own row) | 470 to 530 kHz |  | 503.5 to 514.2 kHz |  | ac | met |
+| cutoff | 470 to 530 kHz | 505.2 kHz | 507.0 kHz | 503.9 kHz | ac | met |
+| cutoff_mismatch, six seeds | 470 to 530 kHz | 500.9 to 511.5 kHz | 501.9 to 517.0 kHz | 500.2 to 508.2 kHz | ac | met |
+| cutoff_3sigma, mean ± 3σ of the six seeds (own row) | 470 to 530 kHz | 495.6 to 518.0 kHz | 494.0 to 525.3 kHz | 496.6 to 513.5 kHz | ac | met |
+| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 504.8 to 505.7 kHz | 506.3 to 507.1 kHz | 503.5 to 504.5 kHz | ac | met |
+| cutoff_mismatch_low_cap, six seeds at −20% C (own row) | 470 to 530 kHz |  | 502.7 to 514.1 kHz |  | ac | met |
 | gain | 9 to 11 dB | 10.08 dB | 10.03 dB | 10.11 dB | ac | met |
-| attenuation at 1.5 MHz | ≥ 26 dB | 34.78 dB | 34.64 dB | 34.84 dB | ac | met |
-| noise, estimate from .noise with vtune held | ≤ 150 µV | 67.8 µV | 72.3 µV | 59.7 µV | ac | met |
+| attenuation at 1.5 MHz | ≥ 26 dB | 34.78 dB | 34.65 dB | 34.86 dB | ac | met |
+| noise, estimate from .noise with vtune held | ≤ 150 µV | 67.9 µV | 72.3 µV | 59.8 µV | ac | met |
 | noise_cap_spread, −20% and +20% C (own row) | ≤ 150 µV | 54.4 to 88.1 µV | 65.3 to 104.0 µV | 41.8 to 69.0 µV | ac | met |
 | function, pass gain at 100 kHz | 9 to 11 dB | 9.93 dB | 9.91 dB | 9.95 dB | top | met |
 | thd | ≤ −40 dB | −50.91 dB | −49.86 dB | −50.55 dB | top | met |
@@ -72,7 +72,7 @@ mismatch and capacitor rows the span over their six seeds or their two capacitor
 | flow_setup_slack, slow corner | ≥ 0 ns | 148.706 ns |  |  | flow | met |
 | flow_hold_slack, fast corner | ≥ 0 ns | 0.123 ns |  |  | flow | met |
 | array_match (gm_array) | ≤ 0.5% | 0.239% | 0.222% | 0.243% | gm_array | met |
-| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 500.8 to 511.8 kHz | 502.5 to 517.1 kHz | 500.5 to 508.3 kHz | ac | missed |
+| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 500.9 to 511.5 kHz | 501.9 to 517.0 kHz | 500.2 to 508.2 kHz | ac | missed |
 | im3, model (stretch) | ≤ −55 dBc | −40.9 dBc | −38.6 dBc | −41.7 dBc | model | missed |
 
 The array's own configuration passes DRC and LVS, with an area of 5,298.7 µm² (111.7 µm by about 47
@@ -154,19 +154,16 @@ The runs below are outside CI, and their results are in the design notes.
 | `make crossings` | ota, gm, cmfb, phases and one ac run at the crossing corners of `benches/sweeps.toml` |
 | `make line-load` | the filter's capacitance on vprog, vbp, vcm and vbn at tt, lumped in the ac bench's tuning transient |
 
-In the clean-clone run above, one run took 3.8 to 7.3 minutes for the ac bench (33 runs, each a
-tuning transient of the tuning side to 69.75 µs and the whole filter at its tuned point), 15.2 to
-16.1 for the top bench, 6.9 to 7.9 for the phases bench, 5.0 to 6.6 for the cmfb bench, 2.0 to 5.3
-for the ota bench, 1.4 to 2.8 for the model bench, under a minute for the logic and flow benches and
+In the clean-clone run above, one run took 2.2 to 3.4 minutes for the ac bench (33 runs, each a
+tuning transient of the tuning side to 39.75 µs and the whole filter at its tuned point), 13.9 to
+14.0 for the top bench, 7.3 to 8.3 for the phases bench, 4.1 to 5.4 for the cmfb bench, 1.7 to 4.1
+for the ota bench, 1.5 to 2.8 for the model bench, under a minute for the logic and flow benches and
 a few seconds for the gm bench, with eight runs at a time on 8 cores. The specification's rows took
-37.3 minutes, the planted faults 3 minutes, and the whole `.ci/run` 41.4 minutes, within the 45
-minutes set for this design and above the aim of 30. Three ac runs started by hand shared the
-machine for about its first ten minutes. Two later clean-clone runs, at commits 641f7bc and f600973
-with nothing else on the machine, took 45.7 and 47.7 minutes (rows 40.5 and 42.8), because every
-bench but ac ran about a third slower there (top 20.2 to 20.9 minutes), so that item stays on the
-pending list. The
-top bench's three runs, which start once the 27 ac runs of the locked rows are under way, set the
-end (design notes, top bench stop at the ph3 edge, run time of the sign-off, fourth pass).
+24.9 minutes, the planted faults 3.4 minutes, and the whole `.ci/run` 29.0 minutes, within the 45
+minutes set for this design and the aim of 30 minutes. The top bench's three runs start once the 27 ac
+runs of the locked rows are under way, 8.4 minutes in, and end at 22.6 minutes, and the six ac runs
+of the project's own low-C row, which start last, end the rows (design notes, hold time of the ac
+bench, second pass). Earlier clean-clone runs with the hold at 69.75 µs took 41.4 to 47.7 minutes.
 
 ## 4. Contents
 
