@@ -29,6 +29,9 @@ NGSPICE_LIMIT_S = 1200
 # tune_ready: the loop has settled by then, and the drift guard runs on while
 # it has not (design notes, hold time of the ac bench).
 HOLD_US = 39.75
+PAUSE_US = HOLD_US + 0.75
+STEP_US = 10
+STEPS = 3
 VPROG_MATCH_MV = 0.05
 VPROG_STEPS = 6
 
@@ -141,17 +144,17 @@ tran 10n {end_us}u 0 10n
 let extra = 0
 let again = 1
 while again
-  let t_hold = {hold_us}u + 10u * extra
+  let t_hold = {hold_us}u + {step_us}u * extra
   let t_cycle = t_hold - 2u
   let t_back = t_hold - 12u
   let t_back_end = t_hold - 10u
   meas tran vtune_hold  avg v(vtune) from=$&t_cycle to=$&t_hold
   meas tran vtune_back  avg v(vtune) from=$&t_back to=$&t_back_end
   let drift_pct = 100 * (vtune_hold - vtune_back) / vtune_hold
-  let again = (abs(drift_pct) gt 0.1) and (extra lt 3)
+  let again = (abs(drift_pct) gt 0.1) and (extra lt {steps})
   if again
     let extra = extra + 1
-    let t_stop = {pause_us}u + 10u * extra
+    let t_stop = {pause_us}u + {step_us}u * extra
     delete all
     stop when time > $&t_stop
     resume
@@ -315,7 +318,8 @@ echo "filter_done = 1"
 def run(root, folder, header, netlist):
     settings = {"header": header, "netlist": netlist, "root": root,
                 "sources": SOURCES.format()}
-    timing = {"hold_us": HOLD_US, "pause_us": HOLD_US + 0.75, "end_us": HOLD_US + 30.75}
+    timing = {"hold_us": HOLD_US, "pause_us": PAUSE_US, "step_us": STEP_US, "steps": STEPS,
+              "end_us": PAUSE_US + STEPS * STEP_US}
 
     deck = os.path.join(folder, "ac_tune.sp")
     with open(deck, "w") as handle:

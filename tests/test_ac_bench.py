@@ -74,6 +74,12 @@ def run(folder, environment=None):
     return result, figures
 
 
+def written_deck(folder, name):
+    fake_ngspice(folder, TUNED, HELD)
+    run(folder)
+    return (folder / name).read_text()
+
+
 # ---- Known answers ----------------------------------------------------------
 
 def test_figures_of_both_decks(tmp_path):
@@ -90,18 +96,14 @@ def test_figures_of_both_decks(tmp_path):
 
 
 def test_tuned_point_reaches_the_filter_deck(tmp_path):
-    fake_ngspice(tmp_path, TUNED, HELD)
-    run(tmp_path)
-    deck = (tmp_path / "ac_filter.sp").read_text()
+    deck = written_deck(tmp_path, "ac_filter.sp")
     assert "vhold   hold   0  dc 0.931\n" in deck
     assert "let vprog_target = 0.2079\n" in deck
     assert "vcm_op - 1.8131" in deck
 
 
 def test_tuning_deck_holds_on_the_tuning_cycle(tmp_path):
-    fake_ngspice(tmp_path, TUNED, HELD)
-    run(tmp_path)
-    deck = (tmp_path / "ac_tune.sp").read_text()
+    deck = written_deck(tmp_path, "ac_tune.sp")
     assert "stop when time > 40.5u\n" in deck
     assert "tran 10n 70.5u 0 10n\n" in deck
     assert "let t_hold = 39.75u + 10u * extra\n" in deck
