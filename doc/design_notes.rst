@@ -612,8 +612,9 @@ next pass.
 1.40 Hold time of the ac bench, second pass
 -------------------------------------------
 
-The 33 ac runs held more than half of the sign-off's core-minutes, and the top runs start only once
-the 27 ac runs of the locked rows are under way. In the top runs of the clean-clone run at commit
+The CI run at commit 1a59b2b ended SIGNOFF PASS in 51.5 minutes, against the 45 set for this
+design. The 33 ac runs held more than half of the sign-off's core-minutes, and the top runs start
+only once the 27 ac runs of the locked rows are under way. In the top runs of the clean-clone run at commit
 f600973 the loop had settled about 25 µs after supply-up at every corner, and from there to 120 µs
 vtune wandered by up to about 0.1% over 10 µs with no trend. Note 1.26 had moved the hold back to
 tune_ready because a run that still moved at 40 µs failed the drift guard. Since note 1.31 such a
@@ -624,4 +625,6 @@ wander, and one run (ff_hot, +20% C) went on to 49.75 µs. The tuning deck took 
 against about 290 s. The clean-clone `.ci/run` at commit 24002bf then ended SIGNOFF PASS for both
 configurations in 29.0 minutes on 8 cores (rows 24.9 minutes, planted faults 3.4 minutes), with ac
 runs of 2.2 to 3.4 minutes and top runs of 14 minutes. There one ac run went on to 49.75 µs, and
-the drifts at the hold read −0.084% to +0.079%.
+the drifts at the hold read −0.084% to +0.079%. KLU was also tried in the two filter decks and not
+kept: ngspice runs no .noise with it, and the model bench's operating point at ss_cold failed to
+converge with it (local runs on the same netlists).

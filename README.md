@@ -163,7 +163,8 @@ a few seconds for the gm bench, with eight runs at a time on 8 cores. The specif
 minutes set for this design and the aim of 30 minutes. The top bench's three runs start once the 27 ac
 runs of the locked rows are under way, 8.4 minutes in, and end at 22.6 minutes, and the six ac runs
 of the project's own low-C row, which start last, end the rows (design notes, hold time of the ac
-bench, second pass). Earlier clean-clone runs with the hold at 69.75 µs took 41.4 to 47.7 minutes.
+bench, second pass). Earlier clean-clone runs with the hold at 69.75 µs, at commits 0238585, 641f7bc and f600973, took
+41.4, 45.7 and 47.7 minutes.
 
 ## 4. Contents
 
