@@ -627,4 +627,6 @@ configurations in 29.0 minutes on 8 cores (rows 24.9 minutes, planted faults 3.4
 runs of 2.2 to 3.4 minutes and top runs of 14 minutes. There one ac run went on to 49.75 µs, and
 the drifts at the hold read −0.084% to +0.079%. KLU was also tried in the two filter decks and not
 kept: ngspice runs no .noise with it, and the model bench's operating point at ss_cold failed to
-converge with it (local runs on the same netlists).
+converge with it (local runs on the same netlists). A clean-clone `.ci/run` at commit c0bfa96,
+whose decks are the same, ended SIGNOFF PASS in 30.7 minutes, and its cutoffs lay within −0.10% to
++0.17% and its THD within 0.15 dB of the 24002bf run's, from the array's new extraction.
