@@ -102,18 +102,19 @@ cw_preb    preb    0   30f
 * The filter's positions have their gates at vcm and their drains open.
 evcm    vcmc  0  vcm  0  1
 xarray  vcmc  vcmc  dp1a  dn1a  vcmc  vcmc  dp1b  dn1b  vcmc  vcmc  dp1c  dn1c
-+       vcmc  vcmc  dp2   dn2   vcmc  vcmc  dp3   dn3   vcmc  vcmc  dp4   dn4
-+       vcmc  vcmc  dp5   dn5   vcmc  vcmc  dp6   dn6   gpr   gnr   dpr   dnr   0
++       vcmc  vcmc  dp2   dn2   vcmc  vcmc  dp3   dn3   vcmc  vcmc  dp4a  dn4a
++       vcmc  vcmc  dp4b  dn4b  vcmc  vcmc  dp5a  dn5a  vcmc  vcmc  dp5b  dn5b
++       vcmc  vcmc  dp6   dn6   gpr   gnr   dpr   dnr   0
 +       gm_array
 
 * ---- Filter's load on the shared lines ----------------------------------------
 * The filter's capacitance on each line at 1 MHz, from the line_load bench at
-* tt (`make line-load`). vprog carries the 17 booster inputs and vbp the CMFB
+* tt (`make line-load`). vprog carries the 21 booster inputs and vbp the CMFB
 * offset sources and booster tails.
-cf_vprog   vprog  0     6.5p
-cf_vbp     vbp    vdda  4.6p
+cf_vprog   vprog  0     8.0p
+cf_vbp     vbp    vdda  5.8p
 cf_vcm     vcm    0     1.8p
-cf_vbn     vbn    0     0.28p
+cf_vbn     vbn    0     0.35p
 
 .control
 * ---- Step control ------------------------------------------------------------

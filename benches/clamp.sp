@@ -44,8 +44,9 @@ xtune   vdda  0     vcm   vbn   vbp   vtune0 ph1 ph1b ph2 ph2b ph3 ph3b pre preb
 
 * ---- Triode array, as in the ota bench ---------------------------------------
 xarray  vcm   vcm   dp1a  dn1a  vcm   vcm   dp1b  dn1b  vcm   vcm   dp1c  dn1c
-+       vcm   vcm   dp2   dn2   vcm   vcm   dp3   dn3   vcm   vcm   dp4   dn4
-+       vcm   vcm   dp5   dn5   vcm   vcm   dp6   dn6   gpr   gnr   dpr   dnr   0
++       vcm   vcm   dp2   dn2   vcm   vcm   dp3   dn3   vcm   vcm   dp4a  dn4a
++       vcm   vcm   dp4b  dn4b  vcm   vcm   dp5a  dn5a  vcm   vcm   dp5b  dn5b
++       vcm   vcm   dp6   dn6   gpr   gnr   dpr   dnr   0
 +       gm_array
 cw_dp1a dp1a  0     20f
 cw_dn1a dn1a  0     20f
@@ -57,10 +58,14 @@ cw_dp2  dp2   0     20f
 cw_dn2  dn2   0     20f
 cw_dp3  dp3   0     20f
 cw_dn3  dn3   0     20f
-cw_dp4  dp4   0     20f
-cw_dn4  dn4   0     20f
-cw_dp5  dp5   0     20f
-cw_dn5  dn5   0     20f
+cw_dp4a dp4a  0     20f
+cw_dn4a dn4a  0     20f
+cw_dp4b dp4b  0     20f
+cw_dn4b dn4b  0     20f
+cw_dp5a dp5a  0     20f
+cw_dn5a dn5a  0     20f
+cw_dp5b dp5b  0     20f
+cw_dn5b dn5b  0     20f
 cw_dp6  dp6   0     20f
 cw_dn6  dn6   0     20f
 cw_dpr  dpr   0     20f
@@ -76,8 +81,10 @@ xgm1b   vdda  0     dp1b  dn1b  hold  hold  vprog vbpff vbpff vbn   vbp   gm_uni
 xgm1c   vdda  0     dp1c  dn1c  hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
 xgm2    vdda  0     dp2   dn2   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
 xgm3    vdda  0     dp3   dn3   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
-xgm4    vdda  0     dp4   dn4   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
-xgm5    vdda  0     dp5   dn5   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm4a   vdda  0     dp4a  dn4a  hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm4b   vdda  0     dp4b  dn4b  hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm5a   vdda  0     dp5a  dn5a  hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm5b   vdda  0     dp5b  dn5b  hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
 xgm6    vdda  0     dp6   dn6   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
 
 * ---- Start at the rail -----------------------------------------------------------

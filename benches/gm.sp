@@ -71,14 +71,18 @@ xcmff   vdda  0     vcm   vprog vbpff vbp   cmff
 xcmfb   vdda  0     outp  outn  vcm   vcmfb vbn   vbp   cmfb units=1
 
 * ---- Output load like node 2 --------------------------------------------------
-* Two unit gates a side and the node's capacitors. The inductors hold the
+* Four unit gates a side and the node's capacitors. The inductors hold the
 * outputs at DC, where a free node would run to a rail, and leave them open
 * above a few hertz.
 xldp1   0     outp  0     0     sg13_hv_nmos w=10u l=4u ng=2
 xldp2   0     outp  0     0     sg13_hv_nmos w=10u l=4u ng=2
+xldp3   0     outp  0     0     sg13_hv_nmos w=10u l=4u ng=2
+xldp4   0     outp  0     0     sg13_hv_nmos w=10u l=4u ng=2
 xldn1   0     outn  0     0     sg13_hv_nmos w=10u l=4u ng=2
 xldn2   0     outn  0     0     sg13_hv_nmos w=10u l=4u ng=2
-cfloat  outp  outn  8p
+xldn3   0     outn  0     0     sg13_hv_nmos w=10u l=4u ng=2
+xldn4   0     outn  0     0     sg13_hv_nmos w=10u l=4u ng=2
+cfloat  outp  outn  15.3p
 cgndp   outp  0     1.5p
 cgndn   outn  0     1.5p
 vholdp  holdp vcmc  0

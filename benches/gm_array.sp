@@ -4,7 +4,7 @@ gm_array bench: replica-to-unit current match of the drawn array
 * ==============================================================================
 
 * Every drain is held at vprog by its own source, so the current of each device
-* is read there. The figure is the worst difference of the sixteen unit devices
+* is read there. The figure is the worst difference of the twenty unit devices
 * from the replica pair's mean, over the gate span of the filter nodes.
 
 * ---- Gates and drains ---------------------------------------------------------
@@ -19,10 +19,14 @@ vdp2    dp2   0     0.2
 vdn2    dn2   0     0.2
 vdp3    dp3   0     0.2
 vdn3    dn3   0     0.2
-vdp4    dp4   0     0.2
-vdn4    dn4   0     0.2
-vdp5    dp5   0     0.2
-vdn5    dn5   0     0.2
+vdp4a   dp4a  0     0.2
+vdn4a   dn4a  0     0.2
+vdp4b   dp4b  0     0.2
+vdn4b   dn4b  0     0.2
+vdp5a   dp5a  0     0.2
+vdn5a   dn5a  0     0.2
+vdp5b   dp5b  0     0.2
+vdn5b   dn5b  0     0.2
 vdp6    dp6   0     0.2
 vdn6    dn6   0     0.2
 vdpr    dpr   0     0.2
@@ -30,8 +34,9 @@ vdnr    dnr   0     0.2
 
 * ---- Array --------------------------------------------------------------------
 xarray  gate  gate  dp1a  dn1a  gate  gate  dp1b  dn1b  gate  gate  dp1c  dn1c
-+       gate  gate  dp2   dn2   gate  gate  dp3   dn3   gate  gate  dp4   dn4
-+       gate  gate  dp5   dn5   gate  gate  dp6   dn6   gate  gate  dpr   dnr   0
++       gate  gate  dp2   dn2   gate  gate  dp3   dn3   gate  gate  dp4a  dn4a
++       gate  gate  dp4b  dn4b  gate  gate  dp5a  dn5a  gate  gate  dp5b  dn5b
++       gate  gate  dp6   dn6   gate  gate  dpr   dnr   0
 +       gm_array
 
 .control
@@ -52,7 +57,7 @@ foreach device p1a n1a p1b n1b p1c n1c
     let worst = error
   end
 end
-foreach device p2 n2 p3 n3 p4 n4 p5 n5 p6 n6
+foreach device p2 n2 p3 n3 p4a n4a p4b n4b p5a n5a p5b n5b p6 n6
   let error = vecmax(abs(vd{$device}#branch / replica - 1))
   if error > worst
     let worst = error

@@ -79,8 +79,9 @@ egn1    gn1   vcmc  vind  0     -0.5
 egp2    gp2   vcmc  vind  0     0.5
 egn2    gn2   vcmc  vind  0     -0.5
 xtest   gp1   gn1   d1p   d1n   vcmc  vcmc  u1bp  u1bn  vcmc  vcmc  u1cp  u1cn
-+       gp2   gn2   d2p   d2n   vcmc  vcmc  u3p   u3n   vcmc  vcmc  u4p   u4n
-+       vcmc  vcmc  u5p   u5n   vcmc  vcmc  u6p   u6n   {rep_gates} urp   urn   0
++       gp2   gn2   d2p   d2n   vcmc  vcmc  u3p   u3n   vcmc  vcmc  u4ap  u4an
++       vcmc  vcmc  u4bp  u4bn  vcmc  vcmc  u5ap  u5an  vcmc  vcmc  u5bp  u5bn
++       vcmc  vcmc  u6p   u6n   {rep_gates} urp   urn   0
 +       gm_array
 xtcmff  vdda  0     vcm   vprog vbpfft vbp   cmff
 xu1     vdda  0     d1p   d1n   o1p   o1n   vprog vbpfft vbpfft vbn   vbp   gm_unit wmain=64.2u

@@ -31,8 +31,9 @@ vcunit  cunit 0     dc 0 ac 1
 * The whole array, so the replica pair is the drawn one. The filter's gates sit
 * at vcm.
 xarray  vcm   vcm   dp1a  dn1a  vcm   vcm   dp1b  dn1b  vcm   vcm   dp1c  dn1c
-+       vcm   vcm   dp2   dn2   vcm   vcm   dp3   dn3   vcm   vcm   dp4   dn4
-+       vcm   vcm   dp5   dn5   vcm   vcm   dp6   dn6   gpr   gnr   dpr   dnr   0
++       vcm   vcm   dp2   dn2   vcm   vcm   dp3   dn3   vcm   vcm   dp4a  dn4a
++       vcm   vcm   dp4b  dn4b  vcm   vcm   dp5a  dn5a  vcm   vcm   dp5b  dn5b
++       vcm   vcm   dp6   dn6   gpr   gnr   dpr   dnr   0
 +       gm_array
 
 * ---- Filter units and cmff, the load of vprog ---------------------------------
@@ -45,8 +46,10 @@ xgm1b   vdda  0     dp1b  dn1b  hold  hold  vprog vbpff vbpff vbn   vbp   gm_uni
 xgm1c   vdda  0     dp1c  dn1c  hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
 xgm2    vdda  0     dp2   dn2   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
 xgm3    vdda  0     dp3   dn3   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
-xgm4    vdda  0     dp4   dn4   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
-xgm5    vdda  0     dp5   dn5   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm4a   vdda  0     dp4a  dn4a  hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm4b   vdda  0     dp4b  dn4b  hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm5a   vdda  0     dp5a  dn5a  hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
+xgm5b   vdda  0     dp5b  dn5b  hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
 xgm6    vdda  0     dp6   dn6   hold  hold  vprog vbpff vbpff vbn   vbp   gm_unit
 
 * ---- Local current reference --------------------------------------------------

@@ -15,8 +15,10 @@ DEVICE_W = {
     "p1c": 10.7,  "n1c": 10.7,
     "p2":  10.0,  "n2":  10.0,
     "p3":  10.0,  "n3":  10.0,
-    "p4":  10.0,  "n4":  10.0,
-    "p5":  10.0,  "n5":  10.0,
+    "p4a": 10.0,  "n4a": 10.0,
+    "p4b": 10.0,  "n4b": 10.0,
+    "p5a": 10.0,  "n5a": 10.0,
+    "p5b": 10.0,  "n5b": 10.0,
     "p6":  10.0,  "n6":  10.0,
     "pr":  10.0,  "nr":  10.0,
 }
@@ -26,8 +28,10 @@ DUMMY_W    = 5.0
 # ---- Placement ---------------------------------------------------------------
 # Upper row, left to right. The lower row is the same list reversed and turned
 # by 180 degrees, so the two fingers of every device share the array's centre.
-UPPER_ROW  = ["p4", "n4", "p2", "n2", "p6", "n6", "p1a", "n1a", "pr",
-              "nr", "p1b", "n1b", "p1c", "n1c", "p3", "n3", "p5", "n5"]
+# The two halves of Gm4, and of Gm5, take mirrored columns, so each of those
+# units fills the same four columns in both rows.
+UPPER_ROW  = ["p4a", "n4a", "p5a", "n5a", "p2", "n2", "p6", "n6", "p1a", "n1a", "pr",
+              "nr", "p1b", "n1b", "p1c", "n1c", "p3", "n3", "p5b", "n5b", "p4b", "n4b"]
 
 PITCH      = 5.40     # column pitch
 ROW_GAP    = 0.80     # active row to dummy row

@@ -26,12 +26,12 @@ module lpf_model #(
   // ---- Parameters --------------------------------------------------------------
   // Defaults are the model bench's figures at tt (blocks as schematics, the drawn
   // array extracted). A file named by +lpf_params=FILE overrides them.
-  real c1     = 23.60e-12;   // node capacitances, differential, at 500 kHz (F)
-  real c2     = 8.263e-12;
+  real c1     = 23.54e-12;   // node capacitances, differential, at 500 kHz (F)
+  real c2     = 16.37e-12;
   real c3     = 23.64e-12;
-  real go1    = 0.555e-6;    // node conductances less the terminating unit (S)
-  real go2    = 0.082e-6;
-  real go3    = 0.260e-6;
+  real go1    = 0.617e-6;    // node conductances less the terminating unit (S)
+  real go2    = 0.079e-6;
+  real go3    = 0.342e-6;
   real g3     = -1.346e-6;   // cubic term of a plain unit (A/V^3)
   real g3_1   = -1.449e-6;   // cubic term of a Gm1 unit
   real cff    = 0.209e-12;   // input-to-output feedthrough of a plain unit (F)
@@ -195,9 +195,10 @@ module lpf_model #(
 
   // ---- Ladder --------------------------------------------------------------------
   // A unit's current is G v + g3 v^3 less the feedthrough cff dv/dt of its
-  // input. c1 and c3 already hold the feedthrough of their terminating unit, so
-  // the node equations read M dv/dt = i(v) + b dvin/dt with
-  //   M = [c1 cff 0; -cff c2 0; 0 cff c3] and b = [3 cff_1; 0; 0].
+  // input. Gm4 and Gm5 are two units each. c1 and c3 already hold the
+  // feedthrough of their terminating unit, so the node equations read
+  // M dv/dt = i(v) + b dvin/dt with
+  //   M = [c1 2cff 0; -cff c2 0; 0 2cff c3] and b = [3 cff_1; 0; 0].
   // The states are the charges q = M v - b vin, which stay smooth across a step
   // of vin.
   real q1 = 0.0;
@@ -211,7 +212,7 @@ module lpf_model #(
 
   function automatic real current1(input real x1, input real x2, input real u);
     return -3.0 * unit_current(g1_now, g3_1, u) - unit_current(g_now, g3, x1)
-           + unit_current(g_now, g3, x2) - go1 * x1;
+           + 2.0 * unit_current(g_now, g3, x2) - go1 * x1;
   endfunction
 
   function automatic real current2(input real x1, input real x2);
@@ -219,7 +220,7 @@ module lpf_model #(
   endfunction
 
   function automatic real current3(input real x2, input real x3);
-    return unit_current(g_now, g3, x2) - unit_current(g_now, g3, x3) - go3 * x3;
+    return 2.0 * unit_current(g_now, g3, x2) - unit_current(g_now, g3, x3) - go3 * x3;
   endfunction
 
   task automatic node_voltages(input real x1, input real x2, input real x3, input real u,
@@ -227,10 +228,10 @@ module lpf_model #(
     real charge1;
     real det;
     charge1 = x1 + 3.0 * cff_1 * u;
-    det     = c1 * c2 + cff * cff;
-    y1 = (c2 * charge1 - cff * x2) / det;
+    det     = c1 * c2 + 2.0 * cff * cff;
+    y1 = (c2 * charge1 - 2.0 * cff * x2) / det;
     y2 = (cff * charge1 + c1 * x2) / det;
-    y3 = (x3 - cff * y2) / c3;
+    y3 = (x3 - 2.0 * cff * y2) / c3;
   endtask
 
   // ---- Time step -----------------------------------------------------------------

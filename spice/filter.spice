@@ -7,8 +7,9 @@
 
 * ---- Triode array -------------------------------------------------------------
 xarray  inp   inn   dp1a  dn1a  inp   inn   dp1b  dn1b  inp   inn   dp1c  dn1c
-+       n1p   n1n   dp2   dn2   n1p   n1n   dp3   dn3   n2p   n2n   dp4   dn4
-+       n2p   n2n   dp5   dn5   outp  outn  dp6   dn6   gpr   gnr   dpr   dnr   vss
++       n1p   n1n   dp2   dn2   n1p   n1n   dp3   dn3   n2p   n2n   dp4a  dn4a
++       n2p   n2n   dp4b  dn4b  n2p   n2n   dp5a  dn5a  n2p   n2n   dp5b  dn5b
++       outp  outn  dp6   dn6   gpr   gnr   dpr   dnr   vss
 +       gm_array
 
 * ---- Common-mode feedforward --------------------------------------------------
@@ -18,29 +19,34 @@ xcmff   vdda  vss   vcm   vprog vbpff vbp   cmff
 * Gm1's triode devices are 7% wider, for the gain, so their main sources are too.
 * Every unit inverts a side. Gm4 and Gm5 cross their outputs: Gm4 closes the
 * node 1 and node 2 loop with negative feedback, Gm5 puts outp in phase with inp.
+* Node 2 is scaled down by two to halve its swing: Gm4 and Gm5 are two units
+* each against one for Gm3, and C2 is doubled, which leaves the response as it was.
 xgm1a   vdda  vss   dp1a  dn1a  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u
 xgm1b   vdda  vss   dp1b  dn1b  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u
 xgm1c   vdda  vss   dp1c  dn1c  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u
 xgm2    vdda  vss   dp2   dn2   n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit
 xgm3    vdda  vss   dp3   dn3   n2p   n2n   vprog vbpff cmi2  vbn   vbp   gm_unit
-xgm4    vdda  vss   dp4   dn4   n1n   n1p   vprog vbpff cmi1  vbn   vbp   gm_unit
-xgm5    vdda  vss   dp5   dn5   outn  outp  vprog vbpff cmi3  vbn   vbp   gm_unit
+xgm4a   vdda  vss   dp4a  dn4a  n1n   n1p   vprog vbpff cmi1  vbn   vbp   gm_unit
+xgm4b   vdda  vss   dp4b  dn4b  n1n   n1p   vprog vbpff cmi1  vbn   vbp   gm_unit
+xgm5a   vdda  vss   dp5a  dn5a  outn  outp  vprog vbpff cmi3  vbn   vbp   gm_unit
+xgm5b   vdda  vss   dp5b  dn5b  outn  outp  vprog vbpff cmi3  vbn   vbp   gm_unit
 xgm6    vdda  vss   dp6   dn6   outp  outn  vprog vbpff cmi3  vbn   vbp   gm_unit
 
 * ---- Common-mode feedback -----------------------------------------------------
 * units matches the transconductors on each node, so g_cm and the range follow.
-xcmfb1  vdda  vss   n1p   n1n   vcm   cmo1  vbn   vbp   cmfb units=5
+xcmfb1  vdda  vss   n1p   n1n   vcm   cmo1  vbn   vbp   cmfb units=6
 xcmfb2  vdda  vss   n2p   n2n   vcm   cmo2  vbn   vbp   cmfb units=1
-xcmfb3  vdda  vss   outp  outn  vcm   cmo3  vbn   vbp   cmfb units=2
+xcmfb3  vdda  vss   outp  outn  vcm   cmo3  vbn   vbp   cmfb units=3
 
 * ---- Capacitors ---------------------------------------------------------------
-* Built of one unit, cap_cmim w=20u l=20u (0.603 pF), with one trim piece a
-* half where needed. Each floating capacitor is two equal halves in
-* anti-parallel. Differential values count half of every grounded capacitance.
+* Built of one unit, cap_cmim w=20u l=20u (0.603 pF), with one trim pair where
+* needed. Each floating capacitor is two equal halves in anti-parallel.
+* Differential values count half of every grounded capacitance.
 *
-* Node 1: C1 = 23.73 pF. Floating 2 x 18 units (21.72 pF), grounded 5 units a
-* side (1.51 pF), absorbed parasitics about 1.0 pF a side (0.50 pF): five unit
-* outputs, two unit gates, the cmfb pair and wiring.
+* Node 1: C1 = 23.73 pF. Floating 2 x 17 units and a trim pair (21.36 pF),
+* grounded 6 units a side, one a cmfb unit (1.81 pF), absorbed
+* parasitics about 1.12 pF a side (0.56 pF): six unit outputs, two unit gates,
+* the cmfb pair and wiring.
 xc1a1  n1p   n1n             cap_cmim     w=20u l=20u
 xc1a2  n1p   n1n             cap_cmim     w=20u l=20u
 xc1a3  n1p   n1n             cap_cmim     w=20u l=20u
@@ -58,7 +64,7 @@ xc1a14 n1p   n1n             cap_cmim     w=20u l=20u
 xc1a15 n1p   n1n             cap_cmim     w=20u l=20u
 xc1a16 n1p   n1n             cap_cmim     w=20u l=20u
 xc1a17 n1p   n1n             cap_cmim     w=20u l=20u
-xc1a18 n1p   n1n             cap_cmim     w=20u l=20u
+xc1at  n1p   n1n             cap_cmim     w=20u l=14.1u
 xc1b1  n1n   n1p             cap_cmim     w=20u l=20u
 xc1b2  n1n   n1p             cap_cmim     w=20u l=20u
 xc1b3  n1n   n1p             cap_cmim     w=20u l=20u
@@ -76,43 +82,58 @@ xc1b14 n1n   n1p             cap_cmim     w=20u l=20u
 xc1b15 n1n   n1p             cap_cmim     w=20u l=20u
 xc1b16 n1n   n1p             cap_cmim     w=20u l=20u
 xc1b17 n1n   n1p             cap_cmim     w=20u l=20u
-xc1b18 n1n   n1p             cap_cmim     w=20u l=20u
+xc1bt  n1n   n1p             cap_cmim     w=20u l=14.1u
 xcg1p1  n1p   vss             cap_cmim     w=20u l=20u
 xcg1p2  n1p   vss             cap_cmim     w=20u l=20u
 xcg1p3  n1p   vss             cap_cmim     w=20u l=20u
 xcg1p4  n1p   vss             cap_cmim     w=20u l=20u
 xcg1p5  n1p   vss             cap_cmim     w=20u l=20u
+xcg1p6  n1p   vss             cap_cmim     w=20u l=20u
 xcg1n1  n1n   vss             cap_cmim     w=20u l=20u
 xcg1n2  n1n   vss             cap_cmim     w=20u l=20u
 xcg1n3  n1n   vss             cap_cmim     w=20u l=20u
 xcg1n4  n1n   vss             cap_cmim     w=20u l=20u
 xcg1n5  n1n   vss             cap_cmim     w=20u l=20u
+xcg1n6  n1n   vss             cap_cmim     w=20u l=20u
 
-* Node 2: C2 = 8.15 pF. Floating 2 x 6 units (7.24 pF) and a 2.5 pF trim pair,
-* grounded 2 units a side (0.60 pF), absorbed parasitics about 0.5 pF a side
-* (0.25 pF): one unit output, two unit gates, the cmfb pair and wiring.
+* Node 2: C2 = 16.30 pF. Floating 2 x 12 units and a trim pair (15.27 pF),
+* grounded 2 units a side (0.60 pF), absorbed parasitics about 0.85 pF a side
+* (0.43 pF): one unit output, four unit gates, the cmfb pair and wiring.
 xc2a1  n2p   n2n             cap_cmim     w=20u l=20u
 xc2a2  n2p   n2n             cap_cmim     w=20u l=20u
 xc2a3  n2p   n2n             cap_cmim     w=20u l=20u
 xc2a4  n2p   n2n             cap_cmim     w=20u l=20u
 xc2a5  n2p   n2n             cap_cmim     w=20u l=20u
 xc2a6  n2p   n2n             cap_cmim     w=20u l=20u
-xc2at  n2p   n2n             cap_cmim     w=20u l=2.2u
+xc2a7  n2p   n2n             cap_cmim     w=20u l=20u
+xc2a8  n2p   n2n             cap_cmim     w=20u l=20u
+xc2a9  n2p   n2n             cap_cmim     w=20u l=20u
+xc2a10 n2p   n2n             cap_cmim     w=20u l=20u
+xc2a11 n2p   n2n             cap_cmim     w=20u l=20u
+xc2a12 n2p   n2n             cap_cmim     w=20u l=20u
+xc2at  n2p   n2n             cap_cmim     w=20u l=13.1u
 xc2b1  n2n   n2p             cap_cmim     w=20u l=20u
 xc2b2  n2n   n2p             cap_cmim     w=20u l=20u
 xc2b3  n2n   n2p             cap_cmim     w=20u l=20u
 xc2b4  n2n   n2p             cap_cmim     w=20u l=20u
 xc2b5  n2n   n2p             cap_cmim     w=20u l=20u
 xc2b6  n2n   n2p             cap_cmim     w=20u l=20u
-xc2bt  n2n   n2p             cap_cmim     w=20u l=2.2u
+xc2b7  n2n   n2p             cap_cmim     w=20u l=20u
+xc2b8  n2n   n2p             cap_cmim     w=20u l=20u
+xc2b9  n2n   n2p             cap_cmim     w=20u l=20u
+xc2b10 n2n   n2p             cap_cmim     w=20u l=20u
+xc2b11 n2n   n2p             cap_cmim     w=20u l=20u
+xc2b12 n2n   n2p             cap_cmim     w=20u l=20u
+xc2bt  n2n   n2p             cap_cmim     w=20u l=13.1u
 xcg2p1  n2p   vss             cap_cmim     w=20u l=20u
 xcg2p2  n2p   vss             cap_cmim     w=20u l=20u
 xcg2n1  n2n   vss             cap_cmim     w=20u l=20u
 xcg2n2  n2n   vss             cap_cmim     w=20u l=20u
 
-* Node 3: C3 = 23.73 pF. Floating 2 x 18 units and a trim pair (22.20 pF),
-* grounded 3 units a side (0.90 pF), absorbed parasitics about 1.25 pF a side
-* (0.63 pF): the next stage's 1 pF, two unit outputs, one unit gate and wiring.
+* Node 3: C3 = 23.73 pF. Floating 2 x 18 units and a trim pair (22.14 pF),
+* grounded 3 units a side (0.90 pF), absorbed parasitics about 1.37 pF a side
+* (0.69 pF): the next stage's 1 pF, three unit outputs, one unit gate, the cmfb
+* pair and wiring.
 xc3a1  outp  outn            cap_cmim     w=20u l=20u
 xc3a2  outp  outn            cap_cmim     w=20u l=20u
 xc3a3  outp  outn            cap_cmim     w=20u l=20u
@@ -131,7 +152,7 @@ xc3a15 outp  outn            cap_cmim     w=20u l=20u
 xc3a16 outp  outn            cap_cmim     w=20u l=20u
 xc3a17 outp  outn            cap_cmim     w=20u l=20u
 xc3a18 outp  outn            cap_cmim     w=20u l=20u
-xc3at  outp  outn            cap_cmim     w=20u l=8u
+xc3at  outp  outn            cap_cmim     w=20u l=7u
 xc3b1  outn  outp            cap_cmim     w=20u l=20u
 xc3b2  outn  outp            cap_cmim     w=20u l=20u
 xc3b3  outn  outp            cap_cmim     w=20u l=20u
@@ -150,7 +171,7 @@ xc3b15 outn  outp            cap_cmim     w=20u l=20u
 xc3b16 outn  outp            cap_cmim     w=20u l=20u
 xc3b17 outn  outp            cap_cmim     w=20u l=20u
 xc3b18 outn  outp            cap_cmim     w=20u l=20u
-xc3bt  outn  outp            cap_cmim     w=20u l=8u
+xc3bt  outn  outp            cap_cmim     w=20u l=7u
 xcg3p1  outp  vss             cap_cmim     w=20u l=20u
 xcg3p2  outp  vss             cap_cmim     w=20u l=20u
 xcg3p3  outp  vss             cap_cmim     w=20u l=20u
@@ -160,6 +181,6 @@ xcg3n3  outn  vss             cap_cmim     w=20u l=20u
 
 * ---- Estimated wiring ----------------------------------------------------------
 * The array's own nets come from its extraction.
-cw_vbpff vbpff vss   20f                                        $ cmff to the eight units across the array
+cw_vbpff vbpff vss   20f                                        $ cmff to the ten units across the array
 
 .ends filter

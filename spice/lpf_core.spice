@@ -34,9 +34,9 @@ cw_vcm     vcm     vss   30f
 cw_vprog   vprog   vss   50f
 cw_vtune0  vtune0  vss   10f
 cw_vtune   vtune   vss   10f
-cw_cmfb1   cmfb1   vss   10f                                    $ five units
+cw_cmfb1   cmfb1   vss   12f                                    $ six units
 cw_cmfb2   cmfb2   vss   5f
-cw_cmfb3   cmfb3   vss   5f
+cw_cmfb3   cmfb3   vss   6f                                     $ three units
 cw_ph1     ph1     vss   20f                                    $ four switch gates each
 cw_ph1b    ph1b    vss   20f
 cw_ph2     ph2     vss   20f
