@@ -16,7 +16,7 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_IHP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TOP_RUN     := build/signoff/lpf.sim.top/spec/top/tt
 
-.PHONY: all spice netlist xspice deps test top model logic flow datasheet layout layout-plot settle crossings presets line-load clean
+.PHONY: all spice netlist xspice deps test top model logic flow datasheet layout layout-plot settle crossings presets line-load im3 clean
 
 all: netlist xspice
 
@@ -132,6 +132,21 @@ crossings: all layout
 presets: all layout
 	$(SIGNOFF) sim -j 3 --out build/presets benches/sweeps.toml preset \
 	  --corner tt --at trelease=0,20u,60u
+
+# ---- Two-tone IM3 of the whole IP at the extreme corners, outside CI ----------
+# One 90 us run a corner, about fifteen minutes at tt on one core, one after the
+# other, each into its own folder.
+IM3_CORNERS := ss_cold ff_hot
+
+im3: all layout
+	for corner in $(IM3_CORNERS); do \
+	  $(SIGNOFF) sim --out build/im3/$$corner signoff/lpf.toml im3 \
+	    --corner $$corner --samples 0 || exit 1; \
+	done
+	for corner in $(IM3_CORNERS); do \
+	  echo "im3 $$corner:"; \
+	  grep -E '^(im3_dbc|tones_vpp) = ' build/im3/$$corner/spec/im3/$$corner/post.log || exit 1; \
+	done
 
 # ---- Housekeeping ------------------------------------------------------------
 clean:

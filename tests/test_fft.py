@@ -154,12 +154,15 @@ def write_two_tone(folder, time, output, name="model_two_tone.dat"):
             handle.write(f"{t:.12e} {out:.12e}\n")
 
 
-def two_tone_record(lower_dbc, upper_dbc, amplitude=0.25, span=100e-6, step=20e-9):
+def two_tone_record(lower_dbc, upper_dbc, amplitude=0.25, span=100e-6, step=20e-9, high_amplitude=None):
+    if high_amplitude is None:
+        high_amplitude = amplitude
     time = 70e-6 + np.arange(round(span / step) + 1) * step
-    lower = amplitude * 10 ** (lower_dbc / 20)
-    upper = amplitude * 10 ** (upper_dbc / 20)
+    reference = (amplitude + high_amplitude) / 2
+    lower = reference * 10 ** (lower_dbc / 20)
+    upper = reference * 10 ** (upper_dbc / 20)
     output = (amplitude * np.sin(2 * math.pi * LOW_TONE * time)
-              + amplitude * np.sin(2 * math.pi * HIGH_TONE * time + 0.4)
+              + high_amplitude * np.sin(2 * math.pi * HIGH_TONE * time + 0.4)
               + lower * np.sin(2 * math.pi * (2 * LOW_TONE - HIGH_TONE) * time + 1.0)
               + upper * np.sin(2 * math.pi * (2 * HIGH_TONE - LOW_TONE) * time - 0.7)
               + 2e-3)
@@ -205,6 +208,26 @@ def test_two_tone_factor_of_two(tmp_path):
     assert code == 0
     assert figures["im3_dbc"] == pytest.approx(-60, abs=0.02)
     assert figures["tones_vpp"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_two_tone_unequal_tones_in_bench_window(tmp_path):
+    # The im3 bench's record, 70 us to 90 us on a 10 ns step.
+    time, output = two_tone_record(-50, -62, amplitude=0.3, high_amplitude=0.1, span=20e-6, step=10e-9)
+    write_two_tone(tmp_path, time, output)
+    code, figures = run_tones(tmp_path)
+    assert code == 0
+    assert figures["im3_dbc"] == pytest.approx(-50, abs=0.02)
+    assert figures["im3_low_dbc"] == pytest.approx(-50, abs=0.02)
+    assert figures["im3_high_dbc"] == pytest.approx(-62, abs=0.02)
+    assert figures["tones_vpp"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_two_tone_four_column_record_fails(tmp_path):
+    time, output, stimulus = record()
+    write_record(tmp_path, output, stimulus, time, name="model_two_tone.dat")
+    code, figures = run_tones(tmp_path)
+    assert code != 0
+    assert not figures
 
 
 def test_two_tone_garbled_record_fails(tmp_path):
