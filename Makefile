@@ -16,7 +16,7 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_IHP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TOP_RUN     := build/signoff/lpf.sim.top/spec/top/tt
 
-.PHONY: all spice netlist xspice deps test top model logic flow datasheet layout layout-plot settle crossings presets line-load clean
+.PHONY: all spice netlist xspice deps test top model logic flow datasheet layout layout-plot settle crossings presets line-load distortion clean
 
 all: netlist xspice
 
@@ -132,6 +132,14 @@ crossings: all layout
 presets: all layout
 	$(SIGNOFF) sim -j 3 --out build/presets benches/sweeps.toml preset \
 	  --corner tt --at trelease=0,20u,60u
+
+# ---- Distortion budget of the ladder at tt, outside CI ------------------------
+# Each unit's share of HD3 and IM3, and the mechanisms of the leading unit, in
+# build/distortion/budget.txt. Three ngspice runs at a time, one thread each,
+# about five minutes at tt.
+distortion: deps all layout
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim --out build/distortion benches/distortion.toml distortion \
+	  --corner tt
 
 # ---- Housekeeping ------------------------------------------------------------
 clean:
