@@ -16,7 +16,7 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_IHP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TOP_RUN     := build/signoff/lpf.sim.top/spec/top/tt
 
-.PHONY: all spice netlist xspice deps test top model logic flow datasheet layout layout-plot settle crossings presets line-load im3 clean
+.PHONY: all spice netlist xspice deps test top model logic flow datasheet layout layout-plot settle crossings presets line-load im3 distortion clean
 
 all: netlist xspice
 
@@ -147,6 +147,14 @@ im3: all layout
 	  echo "im3 $$corner:"; \
 	  grep -E '^(im3_dbc|tones_vpp) = ' build/im3/$$corner/spec/im3/$$corner/post.log || exit 1; \
 	done
+
+# ---- Distortion budget of the ladder at tt, outside CI ------------------------
+# Each unit's share of HD3 and IM3, and the mechanisms of the leading unit, in
+# build/distortion/budget.txt. Three ngspice runs at a time, one thread each,
+# about five minutes at tt.
+distortion: deps all layout
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim --out build/distortion benches/distortion.toml distortion \
+	  --corner tt
 
 # ---- Housekeeping ------------------------------------------------------------
 clean:
