@@ -21,11 +21,15 @@ xcmff   vdda  vss   vcm   vprog vbpff vbp   cmff
 * node 1 and node 2 loop with negative feedback, Gm5 puts outp in phase with inp.
 * Node 2 is scaled down by two to halve its swing: Gm4 and Gm5 are two units
 * each against one for Gm3, and C2 is doubled, which leaves the response as it was.
+* That doubles the positive common-mode loop from node 1 through Gm3 and Gm4 back
+* to node 1, so Gm3 takes a third of its current from its CMFB part (trims of
+* two units, main sources of four fingers) and node 2 has a cmfb of two units.
 xgm1a   vdda  vss   dp1a  dn1a  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u
 xgm1b   vdda  vss   dp1b  dn1b  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u
 xgm1c   vdda  vss   dp1c  dn1c  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u
 xgm2    vdda  vss   dp2   dn2   n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit
 xgm3    vdda  vss   dp3   dn3   n2p   n2n   vprog vbpff cmi2  vbn   vbp   gm_unit
++       wmain=48u ngmain=4 wtrim=8u
 xgm4a   vdda  vss   dp4a  dn4a  n1n   n1p   vprog vbpff cmi1  vbn   vbp   gm_unit
 xgm4b   vdda  vss   dp4b  dn4b  n1n   n1p   vprog vbpff cmi1  vbn   vbp   gm_unit
 xgm5a   vdda  vss   dp5a  dn5a  outn  outp  vprog vbpff cmi3  vbn   vbp   gm_unit
@@ -33,9 +37,9 @@ xgm5b   vdda  vss   dp5b  dn5b  outn  outp  vprog vbpff cmi3  vbn   vbp   gm_uni
 xgm6    vdda  vss   dp6   dn6   outp  outn  vprog vbpff cmi3  vbn   vbp   gm_unit
 
 * ---- Common-mode feedback -----------------------------------------------------
-* units matches the transconductors on each node, so g_cm and the range follow.
+* units matches the CMFB parts on each node, so g_cm and the range follow.
 xcmfb1  vdda  vss   n1p   n1n   vcm   cmo1  vbn   vbp   cmfb units=6
-xcmfb2  vdda  vss   n2p   n2n   vcm   cmo2  vbn   vbp   cmfb units=1
+xcmfb2  vdda  vss   n2p   n2n   vcm   cmo2  vbn   vbp   cmfb units=2
 xcmfb3  vdda  vss   outp  outn  vcm   cmo3  vbn   vbp   cmfb units=3
 
 * ---- Capacitors ---------------------------------------------------------------
