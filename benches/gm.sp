@@ -51,18 +51,20 @@ cw_vcb  vcb   0     3f
 cw_vcn  vcn   0     3f
 
 * ---- Side p, with a Tian probe at the cascode gate --------------------------
-xbstp   vdda  0     dp    vprog vcb   vbp   regcas
+xdegp   spp   dp    0           rppd         w=1u  l=1.5u
+xbstp   vdda  0     spp   vprog vcb   vbp   regcas
 vprbp   vcb   vcg   dc 0 ac 0
 iprbp   0     vcb   dc 0 ac 0
-xcasp   outp  vcg   dp    0     sg13_hv_nmos w=40u l=1u  ng=4
+xcasp   outp  vcg   spp   0     sg13_hv_nmos w=40u l=1u  ng=4
 xmainp  outp  vbpff vdda  vdda  sg13_hv_pmos w=60u l=4u  ng=5
 xtrimp  outp  vcmfb vdda  vdda  sg13_hv_pmos w=4u  l=1.5u
 
 * ---- Side n, probed the same way ----------------------------------------------
-xbstn   vdda  0     dn    vprog vcn   vbp   regcas
+xdegn   spn   dn    0           rppd         w=1u  l=1.5u
+xbstn   vdda  0     spn   vprog vcn   vbp   regcas
 vprbn   vcn   vcgn  dc 0 ac 0
 iprbn   0     vcn   dc 0 ac 0
-xcasn   outn  vcgn  dn    0     sg13_hv_nmos w=40u l=1u  ng=4
+xcasn   outn  vcgn  spn   0     sg13_hv_nmos w=40u l=1u  ng=4
 xmainn  outn  vbpff vdda  vdda  sg13_hv_pmos w=60u l=4u  ng=5
 xtrimn  outn  vcmfb vdda  vdda  sg13_hv_pmos w=4u  l=1.5u
 
@@ -92,7 +94,7 @@ lholdn  holdn outn  1e9
 
 * ---- Starting point -----------------------------------------------------------
 * The regulated drain at vprog and the cascode gates one V_GS above it
-.nodeset v(dp)=0.2 v(dn)=0.2 v(vcb)=1.02 v(vcn)=1.02 v(vcg)=1.02 v(vcgn)=1.02
+.nodeset v(spp)=0.25 v(spn)=0.25 v(dp)=0.22 v(dn)=0.22 v(vcb)=1.05 v(vcn)=1.05 v(vcg)=1.05 v(vcgn)=1.05
 
 .control
 set wr_singlescale
@@ -286,8 +288,8 @@ foreach vpnow $vps
     alter vholdn dc = vinlow
     op
     let margin = vector(14)
-    let margin[0] = v(outp) - v(dp) - @n.xcasp.nsg13_hv_nmos[vdss]
-    let margin[1] = v(outn) - v(dn) - @n.xcasn.nsg13_hv_nmos[vdss]
+    let margin[0] = v(outp) - v(spp) - @n.xcasp.nsg13_hv_nmos[vdss]
+    let margin[1] = v(outn) - v(spn) - @n.xcasn.nsg13_hv_nmos[vdss]
     let margin[2] = v(vdda) - v(xbstp.tail) - @n.xbstp.xtail.nsg13_hv_pmos[vdss]
     let margin[3] = v(xbstp.tail) - v(vcb) - @n.xbstp.xsense.nsg13_hv_pmos[vdss]
     let margin[4] = v(xbstp.tail) - v(xbstp.mir) - @n.xbstp.xref.nsg13_hv_pmos[vdss]
@@ -318,7 +320,7 @@ alter vinn dc = 0
 alter vholdp dc = 0
 alter vholdn dc = 0
 op
-let sat_casp_mv = 1000*(v(outp) - v(dp) - @n.xcasp.nsg13_hv_nmos[vdss])
+let sat_casp_mv = 1000*(v(outp) - v(spp) - @n.xcasp.nsg13_hv_nmos[vdss])
 let sat_bstp_tail_mv = 1000*(v(vdda) - v(xbstp.tail) - @n.xbstp.xtail.nsg13_hv_pmos[vdss])
 let sat_bstp_sense_mv = 1000*(v(xbstp.tail) - v(vcb) - @n.xbstp.xsense.nsg13_hv_pmos[vdss])
 let sat_bstp_ref_mv = 1000*(v(xbstp.tail) - v(xbstp.mir) - @n.xbstp.xref.nsg13_hv_pmos[vdss])

@@ -14,12 +14,15 @@ xdp     vbp   vbp   vdda  vdda  sg13_hv_pmos w=6u  l=2u            $ the PMOS bi
 xcbp1   vbp   vdda              cap_cmim     w=20u l=20u
 
 * ---- Common-mode reference ----------------------------------------------------
-* vref is one V_GS near threshold plus a drop of 10 uA on rppd, so vcm follows
-* the hv NMOS threshold with about 1 V of overdrive above it. The drop holds
-* 0.1 V of triode margin at ff_hot with the +20% C vprog and 0.42 V of swing.
+* vref is the V_GS of a narrow diode in strong inversion plus a drop of 10 uA on
+* rppd, so vcm follows the hv NMOS threshold. The diode's overdrive grows as its
+* mobility falls with temperature, so vcm sits about 1.0 V above the triode
+* devices' threshold at tt, 0.9 V at ss_cold and 1.1 V at ff_hot. The hot
+* corner gains the overdrive that its triode devices need for linearity, where
+* the supply leaves room, and ss_cold keeps its headroom at 3.0 V.
 xsref   vref  vbp   vdda  vdda  sg13_hv_pmos w=6u  l=2u            $ one PMOS unit
-xrsh    vref  vth   vss         rppd         w=1u  l=330u          $ 0.88 V at 10 uA
-xdth    vth   vth   vss   vss   sg13_hv_nmos w=20u l=2u            $ wide, V_GS close to V_T
+xrsh    vref  vth   vss         rppd         w=1u  l=135u          $ 0.35 V at 10 uA
+xdth    vth   vth   vss   vss   sg13_hv_nmos w=1u  l=2u            $ narrow, about 0.6 V of overdrive at 10 uA
 xcref   vref  vss               cap_cmim     w=20u l=20u
 
 * ---- Common-mode buffer -------------------------------------------------------

@@ -6,14 +6,16 @@
 
 * ---- Replica branch -----------------------------------------------------------
 xtri    dr    vcm   vss   vss   sg13_hv_nmos w=10u l=4u  ng=2      $ same as one array device
-xcas    vbpff vc    dr    vss   sg13_hv_nmos w=40u l=1u  ng=4      $ same as a unit cascode
-xbst    vdda  vss   dr    vprog vc    vbp   regcas
+xdeg    sr    dr    vss         rppd         w=1u  l=1.5u          $ same as a unit's degeneration
+xcas    vbpff vc    sr    vss   sg13_hv_nmos w=40u l=1u  ng=4      $ same as a unit cascode
+xbst    vdda  vss   sr    vprog vc    vbp   regcas
 
 * ---- Mirror diode -------------------------------------------------------------
 xdiode  vbpff vbpff vdda  vdda  sg13_hv_pmos w=72u l=4u  ng=6      $ six fingers against five in each unit
 
 * ---- Estimated wiring --------------------------------------------------------
-cw_dr     dr     vss   5f                                         $ triode drain, cascode source, booster sense
+cw_dr     dr     vss   2f                                         $ triode drain and resistor
+cw_sr     sr     vss   4f                                         $ resistor, cascode source, booster sense
 cw_vc     vc     vss   3f                                         $ booster output and cascode gate
 
 .ends cmff
