@@ -36,8 +36,8 @@ import spice_run  # noqa: E402
 from spice_run import BenchError, need  # noqa: E402
 
 # ---- Operating point and stimulus ------------------------------------------------
-VPROG_V        = 0.2065          # tuned vprog at tt (ac bench)
-VTUNE_START_V  = 0.9337          # master's balance point at tt, near that vprog
+VPROG_V        = 0.2590          # tuned vprog at tt (ac bench)
+VTUNE_START_V  = 1.0015          # master's balance point at tt, near that vprog
 VPROG_MATCH_V  = 0.05e-3
 VPROG_STEPS    = 6
 VCM_GUESS_V    = 1.6
