@@ -29,9 +29,11 @@ CAP_POINTS  = (("1.2e-15", "-20% C", "--"), ("1.8e-15", "+20% C", ":"))
 COLOURS     = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 TRANSISTORS = "schematic with extracted array"
 
-# ---- Two-tone record of the model bench --------------------------------------
-TONES        = (300e3, 400e3)
-TONE_SPACING = 100e3
+# ---- Two-tone records --------------------------------------------------------
+TONES            = (300e3, 400e3)
+TWO_TONE_PANELS  = (("im3",   "im3_wave.dat",       TRANSISTORS),
+                    ("model", "model_two_tone.dat", "model"))
+TWO_TONE_TOP_KHZ = 1550
 
 # ---- Picture size, 800 x 500 pixels ------------------------------------------
 SIZE = (8, 5)
@@ -59,12 +61,10 @@ def read_vtune(path):
     return time, data[:, 1], data[:, 3]
 
 
-def read_two_tone(path):
+def read_two_tone(path, bench):
     if not os.path.isfile(path):
-        raise RecordError(f"{path}: no two-tone record of the model bench in this run")
-    data = fft.read_table(path, 2)
-    fft.check_uniform(path, data[:, 0])
-    return data[:, 0], data[:, 1]
+        raise RecordError(f"{path}: no two-tone record of the {bench} bench in this run")
+    return fft.read_two_column(path)
 
 
 def spectrum_window(config):
@@ -95,19 +95,17 @@ def settling_error_pct(vtune):
     return 100 * (vtune - final) / final
 
 
-def last_whole_periods(time, signal, spacing):
-    """The whole periods of the tone spacing in the second half of a record."""
-    step = time[1] - time[0]
-    span = (time[-1] - time[0]) / 2
-    periods = int(np.floor(span * spacing + 1e-6))
-    if periods < 1:
-        raise RecordError(f"record of {time[-1] - time[0]:.4g} s is too short for two periods of {spacing:.4g} Hz")
-    start = time[-1] - periods / spacing
-    keep = time >= start - step / 2
-    kept = time[keep]
-    if abs((kept[-1] - kept[0]) * spacing - periods) > 1e-6:
-        raise RecordError(f"time step {step:.4g} s does not divide the period of {spacing:.4g} Hz")
-    return kept, signal[keep]
+def two_tone_panel(run, bench, record):
+    """IM3 and spectrum of a bench's whole two-tone record, as the bench reads it."""
+    path = os.path.join(run, "spec", bench, "tt", record)
+    time, vout = read_two_tone(path, bench)
+    try:
+        figures = fft.analyse_tones(time, vout, TONES)
+    except RecordError as error:
+        raise RecordError(f"{path}: {error}")
+    frequency, lines = fft.spectrum(time, vout)
+    return {"figures": figures, "frequency": frequency, "lines": lines,
+            "start": time[0], "stop": time[-1]}
 
 
 # ---- Picture helpers ---------------------------------------------------------
@@ -261,30 +259,37 @@ def plot_vtune(run, run_name, output):
     return missing
 
 
-# ---- Two-tone spectrum of the model ------------------------------------------
+# ---- Two-tone spectra on transistors and of the model ------------------------
 
 def plot_two_tone(run, run_name, output):
-    path = os.path.join(run, "spec", "model", "tt", "model_two_tone.dat")
-    time, vout = read_two_tone(path)
-    time, vout = last_whole_periods(time, vout, TONE_SPACING)
-    frequency, lines = fft.spectrum(time, vout)
+    panels = [(bench, kind, two_tone_panel(run, bench, record))
+              for bench, record, kind in TWO_TONE_PANELS]
 
-    figure, spectrum = plt.subplots(figsize=SIZE)
-    shown = (frequency > 0) & (frequency <= 1.55e6)
-    stems(spectrum, frequency[shown], level_dbv(lines[shown]), "tab:blue")
+    figure, axes = plt.subplots(1, len(panels), figsize=SIZE, sharey=True)
     low, high = TONES
-    for product in (2 * low - high, 2 * high - low):
-        spectrum.annotate("IM3", (product / 1e3, FLOOR_DBV), xytext=(0, 4),
-                          textcoords="offset points", ha="center", fontsize=8)
-    spectrum.set_xlim(0, 1550)
-    spectrum.set_ylim(FLOOR_DBV, 0)
-    spectrum.set_xlabel("frequency (kHz)")
-    spectrum.set_ylabel("vout (dBV peak)")
-    spectrum.grid(True, linewidth=0.3)
+    for spectrum, (bench, kind, panel) in zip(axes, panels):
+        frequency, lines = panel["frequency"], panel["lines"]
+        shown = (frequency > 0) & (frequency <= TWO_TONE_TOP_KHZ * 1e3)
+        stems(spectrum, frequency[shown], level_dbv(lines[shown]), "tab:blue")
+        for product in (2 * low - high, 2 * high - low):
+            spectrum.annotate("IM3", (product / 1e3, FLOOR_DBV), xytext=(0, 4),
+                              textcoords="offset points", ha="center", fontsize=8)
 
-    periods = round((time[-1] - time[0]) * TONE_SPACING)
-    title = (f"model bench, tt, model: tones at {low / 1e3:g} and {high / 1e3:g} kHz, "
-             f"last {periods} periods of {1e6 / TONE_SPACING:g} us")
+        figures = panel["figures"]
+        spectrum.text(0.97, 0.97,
+                      f"IM3 {figures['im3_dbc']:.2f} dBc\n"
+                      f"{figures['tones_vpp']:.3f} Vpp combined\n"
+                      f"{panel['start'] * 1e6:g} to {panel['stop'] * 1e6:g} us",
+                      transform=spectrum.transAxes, ha="right", va="top", fontsize=8,
+                      bbox={"facecolor": "white", "edgecolor": "0.7", "linewidth": 0.5})
+        spectrum.set_title(f"{bench} bench, tt, {kind}", fontsize=9)
+        spectrum.set_xlim(0, TWO_TONE_TOP_KHZ)
+        spectrum.set_ylim(FLOOR_DBV, 0)
+        spectrum.set_xlabel("frequency (kHz)")
+        spectrum.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("vout (dBV peak)")
+
+    title = f"two-tone output spectrum at {low / 1e3:g} and {high / 1e3:g} kHz, whole record of each bench"
     finish(figure, title, f"run {run_name}", output, run_name)
 
 

@@ -18,12 +18,25 @@ SCRIPT = os.path.join(ROOT, "scripts", "plot_datasheet.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 PICTURES = ("datasheet_response.png", "datasheet_thd.png", "datasheet_vtune.png", "datasheet_two_tone.png")
 
+# ---- Known IM3 of the synthetic records --------------------------------------
+# The lower product is the worse one on transistors and the upper one in the model.
+IM3_PRODUCTS   = (2.5e-3, 1.25e-3)
+IM3_DBC        = -40.0
+MODEL_PRODUCTS = (0.25e-3, 0.5e-3)
+MODEL_DBC      = 20 * math.log10(0.5e-3 / 0.25)
+
 specification = importlib.util.spec_from_file_location("plot_datasheet", SCRIPT)
 plot_datasheet = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(plot_datasheet)
 
 
 # ---- Synthetic run -----------------------------------------------------------
+
+def two_tone(time, lower, upper, tone=0.25):
+    """Tones at 300 and 400 kHz with products at 200 and 500 kHz, in V peak."""
+    vout = tone * (np.sin(2 * math.pi * 300e3 * time) + np.sin(2 * math.pi * 400e3 * time))
+    return vout + lower * np.sin(2 * math.pi * 200e3 * time) + upper * np.sin(2 * math.pi * 500e3 * time)
+
 
 def write_columns(path, *columns):
     os.makedirs(os.path.dirname(path), exist_ok=True)
@@ -49,9 +62,13 @@ def make_run(folder, corners=("tt", "ss_cold", "ff_hot")):
     vout = 0.55 * np.sin(2 * math.pi * 100e3 * time - 0.5) + 1e-3 * np.sin(6 * math.pi * 100e3 * time)
     write_columns(os.path.join(folder, "spec", "top", "tt", "top_wave.dat"), time, vout, time, vin)
 
+    time = np.arange(70e-6, 90e-6 + 5e-9, 10e-9)
+    write_columns(os.path.join(folder, "spec", "im3", "tt", "im3_wave.dat"),
+                  time, two_tone(time, *IM3_PRODUCTS))
+
     time = np.arange(0, 40e-6 + 5e-9, 10e-9)
-    vout = 0.25 * (np.sin(2 * math.pi * 300e3 * time) + np.sin(2 * math.pi * 400e3 * time))
-    write_columns(os.path.join(folder, "spec", "model", "tt", "model_two_tone.dat"), time, vout)
+    write_columns(os.path.join(folder, "spec", "model", "tt", "model_two_tone.dat"),
+                  time, two_tone(time, *MODEL_PRODUCTS))
 
 
 def run(folder, output):
@@ -101,6 +118,40 @@ def test_missing_two_tone_record_fails(tmp_path):
     result = run(tmp_path / "run", tmp_path)
     assert result.returncode != 0
     assert "model_two_tone.dat: no two-tone record of the model bench" in result.stderr
+    assert not (tmp_path / "datasheet_two_tone.png").exists()
+
+
+def test_missing_im3_record_fails_only_its_picture(tmp_path):
+    make_run(tmp_path / "run")
+    os.remove(tmp_path / "run" / "spec" / "im3" / "tt" / "im3_wave.dat")
+    result = run(tmp_path / "run", tmp_path)
+    assert result.returncode != 0
+    assert "im3_wave.dat: no two-tone record of the im3 bench" in result.stderr
+    assert not (tmp_path / "datasheet_two_tone.png").exists()
+    for name in PICTURES[:3]:
+        assert (tmp_path / name).exists()
+
+
+def test_garbled_im3_record_fails(tmp_path):
+    make_run(tmp_path / "run")
+    path = tmp_path / "run" / "spec" / "im3" / "tt" / "im3_wave.dat"
+    lines = path.read_text().splitlines()
+    lines[700] = lines[700].split()[0] + "  -"
+    path.write_text("\n".join(lines) + "\n")
+    result = run(tmp_path / "run", tmp_path)
+    assert result.returncode != 0
+    assert "im3_wave.dat:701: not a number" in result.stderr
+    assert not (tmp_path / "datasheet_two_tone.png").exists()
+
+
+def test_im3_record_of_a_partial_period_fails(tmp_path):
+    make_run(tmp_path / "run")
+    time = np.arange(70e-6, 85e-6 + 5e-9, 10e-9)
+    write_columns(str(tmp_path / "run" / "spec" / "im3" / "tt" / "im3_wave.dat"),
+                  time, two_tone(time, *IM3_PRODUCTS))
+    result = run(tmp_path / "run", tmp_path)
+    assert result.returncode != 0
+    assert "im3_wave.dat: record spans 4.5000 periods of 300000 Hz" in result.stderr
     assert not (tmp_path / "datasheet_two_tone.png").exists()
 
 
@@ -165,26 +216,20 @@ def test_settling_error_against_the_last_sample():
     assert error == pytest.approx([300, 100, 0])
 
 
-def test_two_tone_window_and_levels():
-    time = np.arange(0, 35e-6 + 5e-9, 10e-9)
-    vout = 0.25 * np.sin(2 * math.pi * 300e3 * time) + 0.125 * np.sin(2 * math.pi * 400e3 * time)
-    vout += 1e-3 * np.sin(2 * math.pi * 500e3 * time)
-    kept, signal = plot_datasheet.last_whole_periods(time, vout, 100e3)
-    assert kept[0] == pytest.approx(25e-6)
-    assert kept[-1] == pytest.approx(35e-6)
+def test_two_tone_panels_print_the_known_im3(tmp_path):
+    make_run(tmp_path / "run")
+    im3 = plot_datasheet.two_tone_panel(str(tmp_path / "run"), "im3", "im3_wave.dat")
+    model = plot_datasheet.two_tone_panel(str(tmp_path / "run"), "model", "model_two_tone.dat")
+    assert im3["figures"]["im3_dbc"] == pytest.approx(IM3_DBC, abs=1e-3)
+    assert model["figures"]["im3_dbc"] == pytest.approx(MODEL_DBC, abs=1e-3)
+    assert im3["figures"]["tones_vpp"] == pytest.approx(1.0, rel=1e-6)
+    assert (im3["start"], im3["stop"]) == pytest.approx((70e-6, 90e-6))
 
-    frequency, lines = plot_datasheet.fft.spectrum(kept, signal)
-    level = {round(f): abs(line) for f, line in zip(frequency, lines)}
+    level = {round(f): abs(line) for f, line in zip(im3["frequency"], im3["lines"])}
     assert level[300000] == pytest.approx(0.25, rel=1e-6)
-    assert level[400000] == pytest.approx(0.125, rel=1e-6)
-    assert level[500000] == pytest.approx(1e-3, rel=1e-4)
-    assert level[200000] < 1e-9
-
-
-def test_two_tone_window_needs_a_whole_period():
-    time = np.arange(0, 35e-6, 30e-9)
-    with pytest.raises(plot_datasheet.RecordError):
-        plot_datasheet.last_whole_periods(time, np.zeros(len(time)), 100e3)
+    assert level[200000] == pytest.approx(IM3_PRODUCTS[0], rel=1e-4)
+    assert level[500000] == pytest.approx(IM3_PRODUCTS[1], rel=1e-4)
+    assert level[100000] < 1e-9
 
 
 def test_spectrum_window_of_the_top_bench():
