@@ -24,14 +24,13 @@ crst    rst_n    0  100f
 
 * ---- Driver ------------------------------------------------------------------
 * Each tone is sized for 0.25 V peak differential at the output at tt. The
-* gains are 9.887 dB (3.122) at 300 kHz and 10.140 dB (3.214) at 400 kHz,
+* gains are 9.743 dB (3.070) at 300 kHz and 10.004 dB (3.164) at 400 kHz,
 * from inp/inn to outp/outn (ac bench, tt, schematic with extracted array,
 * ac_response.dat interpolated in log frequency). They leave out the drop
-* across the 1 kOhm sources, and the tt run of this bench read 1.004 Vpp of
-* combined tones at the output.
+* across the 1 kOhm sources, which is small.
 evcm    vcm_buf  0  vcm  0  1
-vlow    drive  mid  dc 0  sin(0 80.09m 300k)
-vhigh   mid    0    dc 0  sin(0 77.79m 400k)
+vlow    drive  mid  dc 0  sin(0 81.43m 300k)
+vhigh   mid    0    dc 0  sin(0 79.02m 400k)
 einp    src_p  vcm_buf  drive  0   0.5
 einn    src_n  vcm_buf  drive  0  -0.5
 rinp    src_p  inp  1k

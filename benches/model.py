@@ -84,7 +84,7 @@ xtest   gp1   gn1   d1p   d1n   vcmc  vcmc  u1bp  u1bn  vcmc  vcmc  u1cp  u1cn
 +       vcmc  vcmc  u6p   u6n   {rep_gates} urp   urn   0
 +       gm_array
 xtcmff  vdda  0     vcm   vprog vbpfft vbp   cmff
-xu1     vdda  0     d1p   d1n   o1p   o1n   vprog vbpfft vbpfft vbn   vbp   gm_unit wmain=64.2u ldeg=1.4u
+xu1     vdda  0     d1p   d1n   o1p   o1n   vprog vbpfft vbpfft vbn   vbp   gm_unit wmain=64.2u ldeg=2.1u
 xu2     vdda  0     d2p   d2n   o2p   o2n   vprog vbpfft vbpfft vbn   vbp   gm_unit
 vo1p    o1p   vcmc  0
 vo1n    o1n   vcmc  0
@@ -155,27 +155,50 @@ wrdata {folder}/model_sweep.dat v(vprog) i(vx) i(vo1p) i(vo1n) i(vo2p) i(vo2n)
 echo "sweep_done = 1"
 
 * ---- Balance point ----------------------------------------------------------------
-* Secant steps on vtune from the preset, X at vcm
-set vt_old = $vtune0_set
+* Secant steps on vtune, X at vcm, from the sweep's first sign change of the
+* error. A start at the preset stepped into points where the operating point
+* did not converge.
+let sweep_err = i(vx)
+let index = 0
+let bracket = -1
+while index lt {points} - 1
+  if bracket lt 0
+    if sweep_err[index]*sweep_err[index + 1] le 0
+      let bracket = index
+    end
+  end
+  let index = index + 1
+end
+if bracket lt 0
+  echo "model bench: the sweep holds no balance point of the master"
+  quit 1
+end
+let vt_low = {vt_start} + bracket*{vt_step}
+let vt_high = vt_low + {vt_step}
+set vt_old = "$&vt_low"
+set vt_new = "$&vt_high"
 alter vtn dc = $vt_old
 op
 let err = i(vx)
 set err_old = "$&err"
-let guess = $vt_old + 0.05
-set vt_new = "$&guess"
 set searching = 1
 repeat 10
   if $searching = 1
     alter vtn dc = $vt_new
     op
     let err = i(vx)
-    let slope = (err - $err_old)/($vt_new - $vt_old)
-    let guess = $vt_new - err/slope
-    set vt_old = $vt_new
-    set err_old = "$&err"
-    set vt_new = "$&guess"
-    if abs(guess - $vt_old) < 1e-6
+    let step_vt = $vt_new - $vt_old
+    if abs(step_vt) lt 1e-9
       set searching = 0
+    else
+      let slope = (err - $err_old)/step_vt
+      let guess = $vt_new - err/slope
+      set vt_old = $vt_new
+      set err_old = "$&err"
+      set vt_new = "$&guess"
+      if abs(guess - $vt_old) < 1e-6
+        set searching = 0
+      end
     end
   end
 end
@@ -345,10 +368,14 @@ def read_columns(path, columns):
 
 # ---- Extraction -------------------------------------------------------------------
 
+def sweep_points():
+    return round((VTUNE_SWEEP[1] - VTUNE_SWEEP[0]) / VTUNE_SWEEP[2]) + 1
+
+
 def master_tables(folder, figures):
     """G of a Gm1 unit, a plain unit and the replica over vtune."""
     data = read_columns(os.path.join(folder, "model_sweep.dat"), 7)
-    points = round((VTUNE_SWEEP[1] - VTUNE_SWEEP[0]) / VTUNE_SWEEP[2]) + 1
+    points = sweep_points()
     if data.shape[0] != 2 * points:
         raise BenchError(f"model_sweep.dat: {data.shape[0]} rows, {2 * points} expected")
     vtune = data[:points, 0]
@@ -473,7 +500,7 @@ def extract_and_run(root, folder, header, netlist, corner):
     common = COMMON.format(vtune=1.0, rep_gates="gpr   gnr  ", **settings)
     deck = os.path.join(folder, "model_master.sp")
     with open(deck, "w") as handle:
-        handle.write(MASTER_DECK.format(common=common, vt_start=VTUNE_SWEEP[0],
+        handle.write(MASTER_DECK.format(common=common, vt_start=VTUNE_SWEEP[0], points=sweep_points(),
                                         vt_stop=VTUNE_SWEEP[1], vt_step=VTUNE_SWEEP[2],
                                         swing=2 * SWING_SIDE_V, f_probe=F_PROBE, **settings))
     master = run_ngspice(deck, folder)

@@ -81,8 +81,8 @@ let vprog_ripple_mv = 1000 * (vprog_max - vprog_min)
 echo "vprog_ripple_mv = $&vprog_ripple_mv"
 
 * ---- vprog after the preset -------------------------------------------------
-* Every unit is checked for triode and saturation margin up to 0.40 V of
-* vprog, so the loop's start from the preset must stay below it.
+* The loop's start from the preset must keep vprog below 0.40 V, inside the
+* tuned span over which the gm bench checks every unit's margins.
 meas tran vdda_pre find v(vdda) at=3u
 let half_pre = vdda_pre / 2
 meas tran t_pre when v(xcore.pre)=$&half_pre fall=1

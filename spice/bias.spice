@@ -21,8 +21,8 @@ xcbp1   vbp   vdda              cap_cmim     w=20u l=20u
 * corner gains the overdrive that its triode devices need for linearity, where
 * the supply leaves room, and ss_cold keeps its headroom at 3.0 V.
 xsref   vref  vbp   vdda  vdda  sg13_hv_pmos w=6u  l=2u            $ one PMOS unit
-xrsh    vref  vth   vss         rppd         w=1u  l=135u          $ 0.35 V at 10 uA
-xdth    vth   vth   vss   vss   sg13_hv_nmos w=1u  l=2u            $ narrow, about 0.6 V of overdrive at 10 uA
+xrsh    vref  vth   vss         rppd         w=1u  l=126u          $ 0.33 V at 10 uA
+xdth    vth   vth   vss   vss   sg13_hv_nmos w=2u  l=4u            $ narrow, about 0.6 V of overdrive at 10 uA
 xcref   vref  vss               cap_cmim     w=20u l=20u
 
 * ---- Common-mode buffer -------------------------------------------------------
