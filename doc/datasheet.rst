@@ -13,8 +13,8 @@ ourwin-lpf is the channel-select lowpass filter of one zero-IF baseband path (I 
 Bluetooth Low Energy receiver, built of sg13_hv devices and cap_cmim capacitors on IHP SG13G2. It
 is a third-order Gm-C ladder with a 0.5 dB-ripple Chebyshev response, a −3 dB cutoff of 500 kHz
 and 10 dB of gain. Every transconductor is pseudo-differential. Its input devices work in triode,
-and a regulated cascode holds their drains at vprog, so that G = μCox(W/L)·vprog and the
-transconductance stays linear over the whole signal swing. A master-slave loop compares a replica
+and a regulated cascode holds their drains at vprog through a 0.65 kΩ resistor, so that G follows
+μCox(W/L)·vprog and the resistor's drop offsets most of the triode devices' own compression. A master-slave loop compares a replica
 transconductor with switched capacitors clocked at 2 MHz and sets vprog, which holds the cutoff
 over process, supply, temperature and capacitor spread with no trim.
 
@@ -47,6 +47,10 @@ vddd, and level shifters move its phases to vdda.
                                                                          │ vprog to every unit
    inp, inn ─► Gm1 ─► node 1 ─► Gm3 ─► node 2 ─► Gm5 ─► node 3 ─► outp, outn
                       (C1, Gm2) ◄── Gm4 ──┘      (C2)    (C3, Gm6)
+
+Gm1 is three units, Gm4 and Gm5 are two units each and every other transconductor is one unit, so
+that node 2 swings about half as far as it would with one unit each (design notes, node scaling
+of node 2).
 
 The pins of lpf_top are listed in the table below.
 

@@ -24,9 +24,9 @@ xcmff   vdda  vss   vcm   vprog vbpff vbp   cmff
 * That doubles the positive common-mode loop from node 1 through Gm3 and Gm4 back
 * to node 1, so Gm3 takes a third of its current from its CMFB part (trims of
 * two units, main sources of four fingers) and node 2 has a cmfb of two units.
-xgm1a   vdda  vss   dp1a  dn1a  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u ldeg=2.1u
-xgm1b   vdda  vss   dp1b  dn1b  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u ldeg=2.1u
-xgm1c   vdda  vss   dp1c  dn1c  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u ldeg=2.1u
+xgm1a   vdda  vss   dp1a  dn1a  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u ldeg=9.33u
+xgm1b   vdda  vss   dp1b  dn1b  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u ldeg=9.33u
+xgm1c   vdda  vss   dp1c  dn1c  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u ldeg=9.33u
 xgm2    vdda  vss   dp2   dn2   n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit
 xgm3    vdda  vss   dp3   dn3   n2p   n2n   vprog vbpff cmi2  vbn   vbp   gm_unit
 +       wmain=48u ngmain=4 wtrim=8u
@@ -45,9 +45,11 @@ xcmfb3  vdda  vss   outp  outn  vcm   cmo3  vbn   vbp   cmfb units=3
 * ---- Capacitors ---------------------------------------------------------------
 * Built of one unit, cap_cmim w=20u l=20u (0.603 pF), with one trim pair where
 * needed. Each floating capacitor is two equal halves in anti-parallel.
-* Differential values count half of every grounded capacitance.
+* Differential values count half of every grounded capacitance. The three
+* banks sit 1.3% above the prototype's values, which puts the tuned cutoff
+* near 500 kHz at every corner.
 *
-* Node 1: C1 = 23.73 pF. Floating 2 x 17 units and a trim pair (21.36 pF),
+* Node 1: C1 = 24.04 pF. Floating 2 x 17 units and a trim pair (21.67 pF),
 * grounded 6 units a side, one a cmfb unit (1.81 pF), absorbed
 * parasitics about 1.12 pF a side (0.56 pF): six unit outputs, two unit gates,
 * the cmfb pair and wiring.
@@ -68,7 +70,7 @@ xc1a14 n1p   n1n             cap_cmim     w=20u l=20u
 xc1a15 n1p   n1n             cap_cmim     w=20u l=20u
 xc1a16 n1p   n1n             cap_cmim     w=20u l=20u
 xc1a17 n1p   n1n             cap_cmim     w=20u l=20u
-xc1at  n1p   n1n             cap_cmim     w=20u l=14.1u
+xc1at  n1p   n1n             cap_cmim     w=20u l=19.2u
 xc1b1  n1n   n1p             cap_cmim     w=20u l=20u
 xc1b2  n1n   n1p             cap_cmim     w=20u l=20u
 xc1b3  n1n   n1p             cap_cmim     w=20u l=20u
@@ -86,7 +88,7 @@ xc1b14 n1n   n1p             cap_cmim     w=20u l=20u
 xc1b15 n1n   n1p             cap_cmim     w=20u l=20u
 xc1b16 n1n   n1p             cap_cmim     w=20u l=20u
 xc1b17 n1n   n1p             cap_cmim     w=20u l=20u
-xc1bt  n1n   n1p             cap_cmim     w=20u l=14.1u
+xc1bt  n1n   n1p             cap_cmim     w=20u l=19.2u
 xcg1p1  n1p   vss             cap_cmim     w=20u l=20u
 xcg1p2  n1p   vss             cap_cmim     w=20u l=20u
 xcg1p3  n1p   vss             cap_cmim     w=20u l=20u
@@ -100,7 +102,7 @@ xcg1n4  n1n   vss             cap_cmim     w=20u l=20u
 xcg1n5  n1n   vss             cap_cmim     w=20u l=20u
 xcg1n6  n1n   vss             cap_cmim     w=20u l=20u
 
-* Node 2: C2 = 16.30 pF. Floating 2 x 12 units and a trim pair (15.27 pF),
+* Node 2: C2 = 16.51 pF. Floating 2 x 12 units and a trim pair (15.48 pF),
 * grounded 2 units a side (0.60 pF), absorbed parasitics about 0.85 pF a side
 * (0.43 pF): one unit output, four unit gates, the cmfb pair and wiring.
 xc2a1  n2p   n2n             cap_cmim     w=20u l=20u
@@ -115,7 +117,7 @@ xc2a9  n2p   n2n             cap_cmim     w=20u l=20u
 xc2a10 n2p   n2n             cap_cmim     w=20u l=20u
 xc2a11 n2p   n2n             cap_cmim     w=20u l=20u
 xc2a12 n2p   n2n             cap_cmim     w=20u l=20u
-xc2at  n2p   n2n             cap_cmim     w=20u l=13.1u
+xc2at  n2p   n2n             cap_cmim     w=20u l=16.6u
 xc2b1  n2n   n2p             cap_cmim     w=20u l=20u
 xc2b2  n2n   n2p             cap_cmim     w=20u l=20u
 xc2b3  n2n   n2p             cap_cmim     w=20u l=20u
@@ -128,13 +130,13 @@ xc2b9  n2n   n2p             cap_cmim     w=20u l=20u
 xc2b10 n2n   n2p             cap_cmim     w=20u l=20u
 xc2b11 n2n   n2p             cap_cmim     w=20u l=20u
 xc2b12 n2n   n2p             cap_cmim     w=20u l=20u
-xc2bt  n2n   n2p             cap_cmim     w=20u l=13.1u
+xc2bt  n2n   n2p             cap_cmim     w=20u l=16.6u
 xcg2p1  n2p   vss             cap_cmim     w=20u l=20u
 xcg2p2  n2p   vss             cap_cmim     w=20u l=20u
 xcg2n1  n2n   vss             cap_cmim     w=20u l=20u
 xcg2n2  n2n   vss             cap_cmim     w=20u l=20u
 
-* Node 3: C3 = 23.73 pF. Floating 2 x 18 units and a trim pair (22.14 pF),
+* Node 3: C3 = 24.04 pF. Floating 2 x 18 units and a trim pair (22.45 pF),
 * grounded 3 units a side (0.90 pF), absorbed parasitics about 1.37 pF a side
 * (0.69 pF): the next stage's 1 pF, three unit outputs, one unit gate, the cmfb
 * pair and wiring.
@@ -156,7 +158,7 @@ xc3a15 outp  outn            cap_cmim     w=20u l=20u
 xc3a16 outp  outn            cap_cmim     w=20u l=20u
 xc3a17 outp  outn            cap_cmim     w=20u l=20u
 xc3a18 outp  outn            cap_cmim     w=20u l=20u
-xc3at  outp  outn            cap_cmim     w=20u l=7u
+xc3at  outp  outn            cap_cmim     w=20u l=12.1u
 xc3b1  outn  outp            cap_cmim     w=20u l=20u
 xc3b2  outn  outp            cap_cmim     w=20u l=20u
 xc3b3  outn  outp            cap_cmim     w=20u l=20u
@@ -175,7 +177,7 @@ xc3b15 outn  outp            cap_cmim     w=20u l=20u
 xc3b16 outn  outp            cap_cmim     w=20u l=20u
 xc3b17 outn  outp            cap_cmim     w=20u l=20u
 xc3b18 outn  outp            cap_cmim     w=20u l=20u
-xc3bt  outn  outp            cap_cmim     w=20u l=7u
+xc3bt  outn  outp            cap_cmim     w=20u l=12.1u
 xcg3p1  outp  vss             cap_cmim     w=20u l=20u
 xcg3p2  outp  vss             cap_cmim     w=20u l=20u
 xcg3p3  outp  vss             cap_cmim     w=20u l=20u

@@ -153,6 +153,8 @@ The runs below are outside CI, and their results are in the design notes.
 | `make presets` | rst_n released with the supply ramp, at 20 µs and at 60 µs, at tt |
 | `make crossings` | ota, gm, cmfb, phases and one ac run at the crossing corners of `benches/sweeps.toml` |
 | `make line-load` | the filter's capacitance on vprog, vbp, vcm and vbn at tt, lumped in the ac bench's tuning transient |
+| `make im3` | the im3 bench, two tones of the whole IP on transistors, at ss_cold and ff_hot |
+| `make distortion` | the distortion budget of the ladder at tt: node swings, each unit's share of HD3 and IM3, and the leading unit's mechanisms |
 
 In the clean-clone run above, one run took 2.2 to 3.4 minutes for the ac bench (33 runs, each a
 tuning transient of the tuning side to 39.75 µs and the whole filter at its tuned point), 13.9 to
