@@ -51,7 +51,7 @@ cw_vcb  vcb   0     3f
 cw_vcn  vcn   0     3f
 
 * ---- Side p, with a Tian probe at the cascode gate --------------------------
-xdegp   spp   dp    0           rppd         w=4u  l=10u
+xdegp   spp   dp    0           rppd         w=4u  l=6.2u
 xbstp   vdda  0     spp   vprog vcb   vbp   regcas
 vprbp   vcb   vcg   dc 0 ac 0
 iprbp   0     vcb   dc 0 ac 0
@@ -60,7 +60,7 @@ xmainp  outp  vbpff vdda  vdda  sg13_hv_pmos w=60u l=4u  ng=5
 xtrimp  outp  vcmfb vdda  vdda  sg13_hv_pmos w=4u  l=1.5u
 
 * ---- Side n, probed the same way ----------------------------------------------
-xdegn   spn   dn    0           rppd         w=4u  l=10u
+xdegn   spn   dn    0           rppd         w=4u  l=6.2u
 xbstn   vdda  0     spn   vprog vcn   vbp   regcas
 vprbn   vcn   vcgn  dc 0 ac 0
 iprbn   0     vcn   dc 0 ac 0

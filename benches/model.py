@@ -84,7 +84,7 @@ xtest   gp1   gn1   d1p   d1n   vcmc  vcmc  u1bp  u1bn  vcmc  vcmc  u1cp  u1cn
 +       vcmc  vcmc  u6p   u6n   {rep_gates} urp   urn   0
 +       gm_array
 xtcmff  vdda  0     vcm   vprog vbpfft vbp   cmff
-xu1     vdda  0     d1p   d1n   o1p   o1n   vprog vbpfft vbpfft vbn   vbp   gm_unit wmain=64.2u ldeg=9.33u
+xu1     vdda  0     d1p   d1n   o1p   o1n   vprog vbpfft vbpfft vbn   vbp   gm_unit wmain=64.2u ldeg=5.8u
 xu2     vdda  0     d2p   d2n   o2p   o2n   vprog vbpfft vbpfft vbn   vbp   gm_unit
 vo1p    o1p   vcmc  0
 vo1n    o1n   vcmc  0

@@ -129,7 +129,7 @@ cvac    vprog 0     1e-18
 
 * ---- vprog clamp --------------------------------------------------------------
 xclr    vcl   pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4
-xclrr   vcl   0     0           rppd         w=0.5u l=331u
+xclrr   vcl   0     0           rppd         w=0.5u l=404u
 xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=64u  l=32u ng=8
 xcla    0     vprog ctl   ctl   sg13_hv_pmos w=10u  l=1u
 xclb    cmr   vcl   ctl   ctl   sg13_hv_pmos w=10u  l=1u

@@ -630,99 +630,3 @@ kept: ngspice runs no .noise with it, and the model bench's operating point at s
 converge with it (local runs on the same netlists). A clean-clone `.ci/run` at commit c0bfa96,
 whose decks are the same, ended SIGNOFF PASS in 30.7 minutes, and its cutoffs lay within −0.10% to
 +0.17% and its THD within 0.15 dB of the 24002bf run's, from the array's new extraction.
-
-1.41 Distortion budget of the ladder
-------------------------------------
-
-`make distortion` (benches/distortion.py) solves the whole filter at tt with vprog held at its tuned
-value through vtune, finds every node's swing for tones sized to 1 Vpp differential at the output,
-and runs each unit alone with its input and output forced to its nodes' waveforms. Each unit's
-distortion current, carried to the output by the node's transimpedance, gives its share of the
-output's HD3 at 100 kHz and of IM3 at 200 kHz and 500 kHz (tones at 300 kHz and 400 kHz, 0.25 V
-each). It does so twice, with the differential swing alone and with each node's common mode from the
-whole filter added, and checks both sums against a transient of the whole filter at the same point.
-The table below compares the design before the linearity work (commit d441381) with the present one
-(@FINAL@), both `make distortion`, tt, schematic with extracted array.
-
-=======================================  ==============  ==============
-Figure at tt                             before          present
-=======================================  ==============  ==============
-node 2 swing at 300 and 400 kHz          1.50 and 1.79   @N2@
-node 1 swing at 300 and 400 kHz          0.58 and 0.92   @N1@
-a3/a1 of a plain unit (/V²)              −0.132          @A3@
-HD3 at 1 Vpp, swing alone (dB)           −51.4           @HDA@
-HD3 at 1 Vpp, with common mode (dB)      −53.0           @HDC@
-HD3 at 1.13 Vpp, whole filter (dB)       −50.9           @HDF@
-IM3, swing alone (dBc)                   −41.2           @IMA@
-IM3, with common mode (dBc)              −45.5           @IMC@
-IM3, whole filter (dBc)                  −45.2           @IMF@
-unit that sets the output's HD3          Gm4 (66%)       @LEAD@
-=======================================  ==============  ==============
-
-In the old design the triode devices set g3 by their own mobility degradation. With Gm4's two
-devices replaced by a square-law equation fitted to their G and current, its HD3 fell from −52.5 dB
-to −100.3 dB, while an ideal booster, outputs held at DC, and fixed CMFB and CMFF outputs each moved
-it by 0.05 dB or less. The cubic falls with overdrive, about 2.2 dB of HD3 for each 0.1 V of gate.
-The pseudo-differential units also put an even-order common mode on the nodes (7.2 mV at 200 kHz on
-node 2), which mixes with the differential swing through the units' dependence of G on their input
-common mode. In the old design it cancelled part of the cubic, 1.6 dB of HD3 and 4.3 dB of IM3, and
-the real-number model, which has no common mode, reads the IM3 that much worse.
-
-1.42 Node scaling of node 2
----------------------------
-
-Node 2 swung 1.50 and 1.79 times the output at 300 and 400 kHz, and Gm4 and Gm5, which read it, set
-two thirds of the output's HD3. Its voltage is scaled down by two while the transfer function stays:
-v2 = G1·vin/G4 at DC and ω0² = G3·G4/(C1·C2), so G4 and G5 double and G3/C2 halves. Gm4 and Gm5 are
-now two units each (array positions 4a, 4b, 5a and 5b), Gm3 stays one unit, and C2 doubles to 16.30
-pF. The cmfb units on nodes 1 and 3 follow their units (6 and 3). The array grew to 22 unit devices
-and 4 replica fingers, 6,888 µm² (133.3 µm by 51.7 µm, DRC clean, LVS match, array_match 0.24% at
-every corner, `signoff run signoff/gm_array.toml`). Node scaling alone raised the supply current at
-tt from 1.87 mA to 2.22 mA (top bench, tt) and the top bench's THD at tt from −50.9 dB to −55.1 dB,
-and the model's IM3 by about 9 dB at every corner.
-
-With Gm4 doubled, cmfb_stability read −180° at every corner. A common-mode rise on node 1 is carried
-by Gm3 to node 2 and back by Gm4, a positive loop whose gain had been about 0.5 and is now about 1.
-Node 1's open CMFB loop then changes sign between capacitor points, and the loop reader, which
-expects a right-half-plane pole only on node 2, reads it as unstable. Gm3 now takes a third of its
-current from its CMFB part (trims of 8u, main sources of four fingers) and node 2 has a cmfb of two
-units, so that node 2's common mode answers twice as strongly and the loop gain falls back well
-below one. cmfb_stability then read 54.4° at tt and 52.8° at ff_hot, with cm_release 16.7 mV and
-13.3 mV (cmfb bench, schematic with extracted array).
-
-1.43 Linearity of the unit
---------------------------
-
-With node 2 scaled, the output's HD3 is set by Gm6, which reads the output itself, so the unit's own
-cubic must fall. Three designs were run, all with node 2 scaled except the first.
-
-Half-size units with full degeneration. Every filter unit was halved (triode devices 5u/4u, half the
-current) with C1 and C3 halved, to free current for overdrive, and a resistor between each booster's
-sense node and the triode drain cancelled the cubic: the drain falls as the current rises, which
-offsets the mobility's compression. The differential HD3 fell to −95 dB (`make distortion`, tt, before
-node scaling), but the common-mode mixing rose to −58.2 dB of HD3 and −33.7 dBc of IM3 (whole filter),
-because the degeneration makes G depend strongly on the input common mode. Without the resistor the
-half-size units read 85.3 µV of noise at tt against 67.9 µV (ac bench, tt). Neither was kept.
-
-Full units, partial degeneration. Each unit keeps its size and has 0.45 kΩ of rppd above each triode
-drain, and vcm is set by a narrow diode in strong inversion plus 0.35 V on rppd, whose overdrive grows
-with temperature. The top bench read −61.0, −54.9 and −64.9 dB of THD at tt, ss_cold and ff_hot, and
-2.33 mA at tt (schematic with extracted array).
-
-Full units, 0.65 kΩ of degeneration (present). The resistor is rppd w=1u l=2.25u (2.1u for the wider
-input units), the same in the tuning replica and in the cmff, and the diode is 2u/4u with 0.33 V on
-rppd, which puts vcm @VCM@ above the triode threshold at tt, ss_cold and ff_hot. The drop across the
-resistor raises the triode devices' own V_DS at a given G, so the boosters' noise gain
-(V_ov − V_DS)/V_DS falls and the noise at ss_cold with −20% C fell from 104.0 µV to @NOISE@ µV. The
-tuned vprog rises to @VPROG@. The figures of the clean-clone run are in the README.
-
-1.44 IM3 on transistors and in the model
-----------------------------------------
-
-The im3 bench runs the whole IP from supply-up as the top bench does, with tones at 300 and 400 kHz
-sized to 0.25 V each at the output at tt (source amplitudes from the ac bench's gain at tt, 9.89 dB
-and 10.14 dB), and analyses 70 µs to 90 µs with benches/fft.py. Before the linearity work it read
-−45.07 dBc at tt against the model's −40.9 dBc. The present design reads @IM3TT@ at tt in CI, and
-`make im3` reads @IM3SS@ at ss_cold and @IM3FF@ at ff_hot. The model reads @MIM3@ at tt, ss_cold and
-ff_hot, more than 3 dB worse than the transistors, because it has no node common mode: the budget of
-note 1.41 reads the same gap between its sums with the swing alone and with the common mode.

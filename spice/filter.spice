@@ -24,9 +24,9 @@ xcmff   vdda  vss   vcm   vprog vbpff vbp   cmff
 * That doubles the positive common-mode loop from node 1 through Gm3 and Gm4 back
 * to node 1, so Gm3 takes a third of its current from its CMFB part (trims of
 * two units, main sources of four fingers) and node 2 has a cmfb of two units.
-xgm1a   vdda  vss   dp1a  dn1a  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u ldeg=9.33u
-xgm1b   vdda  vss   dp1b  dn1b  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u ldeg=9.33u
-xgm1c   vdda  vss   dp1c  dn1c  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u ldeg=9.33u
+xgm1a   vdda  vss   dp1a  dn1a  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u ldeg=5.8u
+xgm1b   vdda  vss   dp1b  dn1b  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u ldeg=5.8u
+xgm1c   vdda  vss   dp1c  dn1c  n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit wmain=64.2u ldeg=5.8u
 xgm2    vdda  vss   dp2   dn2   n1p   n1n   vprog vbpff cmi1  vbn   vbp   gm_unit
 xgm3    vdda  vss   dp3   dn3   n2p   n2n   vprog vbpff cmi2  vbn   vbp   gm_unit
 +       wmain=48u ngmain=4 wtrim=8u

@@ -139,13 +139,13 @@ xfsd    vfb   vfb   vss   vss   sg13_hv_nmos w=40u  l=1u  ng=2
 xfss    vfb   vbp   vdda  vdda  sg13_hv_pmos w=12u  l=2u  ng=2     $ two PMOS units, 20 uA
 
 * ---- vprog clamp --------------------------------------------------------------
-* Past vcl (0.57 V) the pair steers its tail into a mirror that pulls vtune down
+* Past vcl (0.70 V) the pair steers its tail into a mirror that pulls vtune down
 * harder than the amplifier can pull it up. xclk sinks half the tail ahead of
 * the mirror diode, so the mirror stays dead until vprog reaches vcl. Without
 * it the subthreshold share of xclb, times 16, loads vtune in normal operation
 * and costs the amplifier nearly 60 dB of gain at ff_hot.
 xclr    vcl   pref  vdda  vdda  sg13_hv_pmos w=32u  l=32u ng=4     $ 3.33 uA
-xclrr   vcl   vss   vss         rppd         w=0.5u l=331u         $ 172 kOhm, 0.57 V, clear of the 0.42 V that ff_hot needs
+xclrr   vcl   vss   vss         rppd         w=0.5u l=404u         $ 210 kOhm, 0.70 V, clear of the 0.47 V that ff_hot needs
 xclt    ctl   pref  vdda  vdda  sg13_hv_pmos w=64u  l=32u ng=8     $ 6.67 uA
 xcla    vss   vprog ctl   ctl   sg13_hv_pmos w=10u  l=1u
 xclb    cmr   vcl   ctl   ctl   sg13_hv_pmos w=10u  l=1u
