@@ -36,16 +36,16 @@ import spice_run  # noqa: E402
 from spice_run import BenchError, need  # noqa: E402
 
 # ---- Operating point and stimulus ------------------------------------------------
-VPROG_V        = 0.2590          # tuned vprog at tt (ac bench)
-VTUNE_START_V  = 1.0015          # master's balance point at tt, near that vprog
+VPROG_V        = 0.2549          # tuned vprog at tt (ac bench)
+VTUNE_START_V  = 0.9900          # master's balance point at tt, near that vprog
 VPROG_MATCH_V  = 0.05e-3
 VPROG_STEPS    = 6
 VCM_GUESS_V    = 1.6
 DHALF_V        = 0.26
 OUTPUT_VPP     = 1.0
 TOP_VPP        = 1.13
-TOP_HD3_DB     = -50.98          # top bench, tt
-MODEL_IM3_DBC  = -40.9           # model bench, tt
+TOP_HD3_DB     = -60.37          # top bench, tt, clean-clone run at commit e2f6a27
+MODEL_IM3_DBC  = -51.2           # model bench, tt, the same run
 TONE_HZ        = 100e3
 TONES_HZ       = (300e3, 400e3)
 TONE_OUTPUT_V  = 0.25

@@ -22,12 +22,14 @@ The main features are listed below.
 
 - Third-order 0.5 dB Chebyshev lowpass with its ripple edge near 428 kHz and −3 dB at 500 kHz
 - 10 dB of gain, set by a Gm1 of three unit transconductors
-- THD of −49.8 dB or better at 1.13 Vpp differential output and 100 kHz
+- THD of −56.2 dB or better at 1.13 Vpp differential output and 100 kHz, −60 dB or better at tt
+  and ff_hot
+- IM3 of −56.5 dBc at tt on transistors for tones at 300 kHz and 400 kHz, 0.25 V each at the output
 - Automatic tuning from a 2 MHz clock and a 10 µA reference, with tune_ready asserted 130 clock
   periods after reset release
 - vdda from 3.0 V to 3.6 V, vddd from 1.08 V to 1.32 V, −40 °C to 125 °C
-- 1.87 mA from all supplies at the typical corner
-- Triode input devices of all units in one drawn common-centroid array (gm_array), 5,298.7 µm²
+- 2.32 mA from all supplies at the typical corner
+- Triode input devices of all units in one drawn common-centroid array (gm_array), 6,888.3 µm²
 
 2. Block diagram and pins
 =========================
@@ -104,7 +106,7 @@ The pins of lpf_top are listed in the table below.
 =============================
 
 The figures below come from the last whole sign-off run on a clean clone (`signoff run
-signoff/lpf.toml` in `.ci/run`, at commit 24002bf), and every limit is the specification's unless
+signoff/lpf.toml` in `.ci/run`, at commit e2f6a27), and every limit is the specification's unless
 a row says that it is the design's own. Transistor figures are simulated with
 the drawn gm_array extracted with wiring R and C and every other block as its schematic netlist,
 which the tables call "schematic with extracted array". The phase logic runs as XSPICE gates of
@@ -163,87 +165,93 @@ The characteristics of the filter are listed in the table below.
      - Bench, netlist
    * - −3 dB cutoff (kHz)
      - 470 to 530
-     - 505.2
-     - 507.0
-     - 503.9
+     - 501.7
+     - 505.3
+     - 498.1
      - ac, schematic with extracted array
    * - −3 dB cutoff, six mismatch seeds (kHz)
      - 470 to 530
-     - 500.9 to 511.5
-     - 501.9 to 517.0
-     - 500.2 to 508.2
+     - 500.7 to 510.3
+     - 502.9 to 515.9
+     - 498.5 to 504.9
      - ac, schematic with extracted array
    * - −3 dB cutoff, cap_cmim −20% and +20% (kHz)
      - 470 to 530
-     - 504.8 to 505.7
-     - 506.3 to 507.1
-     - 503.5 to 504.5
+     - 499.1 to 503.2
+     - 501.8 to 506.2
+     - 496.6 to 500.4
      - ac, schematic with extracted array
    * - Gain at 1 kHz (dB)
      - 9 to 11
-     - 10.08
      - 10.03
-     - 10.11
+     - 9.99
+     - 10.05
      - ac, schematic with extracted array
    * - Attenuation at 1.5 MHz against the gain at 1 kHz (dB)
      - ≥ 26
-     - 34.78
-     - 34.65
-     - 34.86
+     - 34.96
+     - 34.73
+     - 35.16
      - ac, schematic with extracted array
    * - Input-referred noise, 1 kHz to 500 kHz, estimate from .noise with vtune held (µV rms)
      - ≤ 150
-     - 67.9
-     - 72.3
-     - 59.8
+     - 67.1
+     - 61.5
+     - 71.4
      - ac, schematic with extracted array
    * - Gain at 100 kHz, tuned from supply-up (dB)
      - 9 to 11
-     - 9.93
-     - 9.91
-     - 9.95
+     - 9.85
+     - 9.84
+     - 9.86
      - top, schematic with extracted array
    * - THD at 100 kHz, harmonics 2 to 10 (dB)
      - ≤ −40
-     - −50.91
-     - −49.86
-     - −50.55
+     - −60.08
+     - −56.23
+     - −63.12
      - top, schematic with extracted array
    * - Output level of the THD row (Vpp differential)
      - ≥ 1
-     - 1.129
-     - 1.127
-     - 1.132
+     - 1.119
+     - 1.118
+     - 1.121
      - top, schematic with extracted array
    * - vtune at 100 µs against 120 µs after supply-up (%)
      - ≤ 1
-     - 0.085
-     - 0.097
-     - 0.085
+     - 0.002
+     - 0.127
+     - 0.032
      - top, schematic with extracted array
    * - Supply current, all supplies and iref, tuned (mA)
      - ≤ 2.4
-     - 1.87
+     - 2.32
      - not a row
      - not a row
      - top, schematic with extracted array
    * - −3 dB cutoff of the model against the transistors (%)
      - ≤ 3
-     - 0.180
-     - 0.370
-     - 0.041
+     - 0.869
+     - 1.134
+     - 0.591
      - model, model against schematic with extracted array
    * - IM3, tones at 300 kHz and 400 kHz, 1 Vpp combined output (dBc), stretch
      - ≤ −55
-     - −40.9
-     - −38.6
-     - −41.7
+     - −51.2
+     - −47.4
+     - −55.2
      - model, model
+   * - IM3 of the whole IP on transistors, same tones (dBc), the design's own row at tt
+     - ≤ −55
+     - −56.5
+     - −56.8
+     - −54.7
+     - im3, schematic with extracted array (ss_cold and ff_hot by `make im3`)
    * - −3 dB cutoff within ±3%, six mismatch seeds (kHz), stretch
      - 485 to 515
-     - 500.9 to 511.5
-     - 501.9 to 517.0
-     - 500.2 to 508.2
+     - 500.7 to 510.3
+     - 502.9 to 515.9
+     - 498.5 to 504.9
      - ac, schematic with extracted array
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and the clocked
@@ -269,39 +277,39 @@ benches find their corner's tuned vprog themselves and give the worst of three c
      - Bench, netlist
    * - Gain of the tuning amplifier ota_fc (dB)
      - ≥ 60
-     - 62.5
-     - 62.5
-     - 62.2
+     - 64.1
+     - 63.6
+     - 64.9
      - ota, schematic with extracted array
    * - Phase margin of ota_fc in the tuning loop (°)
      - ≥ 45
-     - 56.0
-     - 55.3
-     - 52.9
+     - 57.4
+     - 59.2
+     - 51.3
      - ota, schematic with extracted array
    * - Phase margin of the regulated cascode (°)
      - ≥ 45
-     - 55.2
-     - 56.0
-     - 54.2
+     - 54.5
+     - 54.5
+     - 54.5
      - gm, schematic
    * - Saturation margin of boosters, cascodes and sources (mV)
      - ≥ 100 (own row)
-     - 272
-     - 276
-     - 214
+     - 241
+     - 250
+     - 171
      - gm, schematic
    * - Triode margin of the input devices (mV)
      - ≥ 100 (own row)
-     - 348
-     - 484
-     - 161
+     - 296
+     - 341
+     - 248
      - gm, schematic
    * - Phase margin of the CMFB, worst node (°)
      - ≥ 45
-     - 55.7
-     - 57.6
-     - 55.0
+     - 52.1
+     - 52.3
+     - 52.8
      - cmfb, schematic with extracted array
    * - Common-mode error 20 µs after release from the rails (mV)
      - ≤ 50 (own row)
@@ -329,15 +337,15 @@ benches find their corner's tuned vprog themselves and give the worst of three c
      - gm_array, extracted layout
    * - −3 dB cutoff of the real-number model, tuned by its own master (kHz)
      - 470 to 530 (own row)
-     - 504.0
-     - 505.3
-     - 502.9
+     - 496.8
+     - 498.8
+     - 494.4
      - model, model
    * - Least G/go of a Gm1 unit and a plain unit at the master's balance point
      - ≥ 200 (own row)
-     - 470
-     - 310
-     - 676
+     - 444
+     - 355
+     - 508
      - model, schematic
 
 The phase logic and its flow are judged by the rows below, each at one corner. The logic bench and
@@ -375,7 +383,7 @@ own slow and fast Liberty corners with a 5% derate.
 
 The gm bench builds one unit from its leaf cells with plain triode devices of the array's size,
 so that the booster loop can be opened, and holds no gm_array. The array's own configuration
-gives zero DRC errors, an LVS match and an area of 5,298.7 µm² (111.7 µm by 47.4 µm).
+gives zero DRC errors, an LVS match and an area of 6,888.3 µm² (133.3 µm by 51.7 µm).
 
 4. Typical curves
 =================
@@ -407,9 +415,11 @@ is missing.
 
 .. figure:: datasheet_two_tone.png
 
-   Figure 4. Output spectrum for tones at 300 kHz and 400 kHz of 0.25 V each at the output, over
-   the whole 10 µs periods in the second half of the record, model bench at tt, model. The IM3
-   products fall at 200 kHz and 500 kHz.
+   Figure 4. Output spectra for tones at 300 kHz and 400 kHz of 0.25 V each at the output, each
+   over its bench's whole record: the whole IP on transistors from 70 µs to 90 µs (im3 bench at
+   tt, schematic with extracted array) beside the real-number model (model bench at tt, model).
+   The IM3 products fall at 200 kHz and 500 kHz. The model leaves out the nodes' common mode,
+   which cancels part of the units' cubic on transistors.
 
 .. figure:: gm_array.png
 
@@ -474,9 +484,15 @@ sign-off until it is closed.
        booster pair (`make crossings`). One other pair was tried and not kept, because it cost
        the tuning loop its phase margin at ss_bcs.
    * - IM3 at 300 kHz and 400 kHz (stretch)
-     - The model reads about −41 dBc against −55 dBc (Table 3). It comes from the cubic term of
-       the units, and the model's HD3 at 100 kHz reads about 2 dB worse than the top bench's
-       transistors. The stretch row gates nothing.
+     - The model reads −51.2 and −47.4 dBc at tt and ss_cold against −55 dBc (Table 3). It has no
+       node common mode, which cancels part of the units' cubic on transistors, where the im3
+       bench reads −56.5 dBc at tt. The stretch row gates nothing.
+   * - THD margin at ss_cold
+     - The design's own row of −60 dB reads −56.2 dB at ss_cold (Table 3). More degeneration
+       meets it there but costs IM3 at tt and supply current.
+   * - Crossing corners of the present design
+     - `make crossings` and `make clamp` have not been rerun since node 2 was scaled, the units
+       degenerated and the clamp raised to 0.70 V.
    * - Cutoff within ±3% with mismatch (stretch)
-     - Sample 4 at ss_cold gives 517.0 kHz, inside the binding ±6% but outside ±3% (Table 3).
+     - Sample 5 at ss_cold gives 515.9 kHz, inside the binding ±6% but outside ±3% (Table 3).
        The stretch row gates nothing.

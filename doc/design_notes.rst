@@ -630,3 +630,115 @@ kept: ngspice runs no .noise with it, and the model bench's operating point at s
 converge with it (local runs on the same netlists). A clean-clone `.ci/run` at commit c0bfa96,
 whose decks are the same, ended SIGNOFF PASS in 30.7 minutes, and its cutoffs lay within −0.10% to
 +0.17% and its THD within 0.15 dB of the 24002bf run's, from the array's new extraction.
+
+1.41 Distortion budget of the ladder
+------------------------------------
+
+`make distortion` (benches/distortion.py) solves the whole filter at tt with vprog held at its tuned
+value through vtune, finds every node's swing for tones sized to 1 Vpp differential at the output,
+and runs each unit alone with its input and output forced to its nodes' waveforms. Each unit's
+distortion current, carried to the output by its node's transimpedance, gives its share of the
+output's HD3 at 100 kHz and of IM3 at 200 kHz and 500 kHz (tones at 300 kHz and 400 kHz, 0.25 V
+each). The sums are taken with the differential swing alone and with each node's common mode from
+the whole filter added, and both are checked against a transient of the whole filter at the same
+point. The table below compares the design before the linearity work (commit d441381) with the
+present one (commit e2f6a27), both from `make distortion`, tt, schematic with extracted array.
+
+=============================================  =============  =============
+Figure at tt                                   before         present
+=============================================  =============  =============
+node 2 swing at 300 and 400 kHz (× output)     1.50 and 1.79  0.75 and 0.90
+node 1 swing at 300 and 400 kHz (× output)     0.58 and 0.92  0.58 and 0.93
+a3/a1 of Gm6 (/V²)                             −0.133         −0.106
+HD3 at 1 Vpp, swing alone (dB)                 −51.4          −57.8
+HD3 at 1 Vpp, with common mode (dB)            −53.0          −62.6
+HD3 at 1.13 Vpp, whole filter (dB)             −50.9          −60.5
+IM3, swing alone (dBc)                         −41.2          −52.0
+IM3, with common mode (dBc)                    −45.5          −62.1
+IM3, whole filter (dBc)                        −45.2          −62.0
+unit that sets the output's HD3                Gm4 (66%)      Gm6 (114%)
+=============================================  =============  =============
+
+The triode devices set g3 by their own mobility degradation. With Gm4's two devices replaced by a
+square-law equation fitted to their G and current, its HD3 fell from −52.5 dB to −100.3 dB, while
+an ideal booster, outputs held at DC, and fixed CMFB and CMFF outputs each moved it by 0.05 dB or
+less. The cubic falls with overdrive, by about 2.2 dB of HD3 for each 0.1 V of gate. The
+pseudo-differential units also put an even-order common mode on the nodes (7.2 mV at 200 kHz on
+node 2 before), which mixes with the differential swing because a unit's G depends on its input
+common mode. Before the work it cancelled part of the cubic, 1.6 dB of HD3 and 4.3 dB of IM3.
+
+1.42 Node scaling of node 2
+---------------------------
+
+Node 2 swung 1.50 and 1.79 times the output at 300 and 400 kHz, and Gm4 and Gm5, which read it, set
+two thirds of the output's HD3. Its voltage is scaled down by two while the response stays, since
+v2 = G1·vin/G4 at DC and ω0² = G3·G4/(C1·C2): G4 and G5 double and G3/C2 halves. Gm4 and Gm5 are
+now two units each (array positions 4a, 4b, 5a and 5b), Gm3 stays one unit, and C2 doubles. The
+cmfb units of nodes 1 and 3 follow their units (6 and 3). The array holds 22 unit devices and the
+replica pair, 6,888 µm² (133.3 µm by 51.7 µm). Node scaling alone raised the supply current at tt
+from 1.87 mA to 2.22 mA and the top bench's THD at tt from −50.9 dB to −55.1 dB, and the model's IM3
+by about 9 dB at every corner (top and model benches, schematic with extracted array).
+
+With Gm4 doubled, cmfb_stability read −180° at every corner. A common-mode rise on node 1 is carried
+by Gm3 to node 2 and back by Gm4, a positive loop whose gain had been about 0.5 and became about 1,
+so node 1's open CMFB loop changed sign between capacitor points and the loop reader, which expects
+a right-half-plane pole on node 2 only, read it as unstable. Gm3 now takes a third of its current
+from its CMFB part (trims of 8u, main sources of four fingers) and node 2 has a cmfb of two units.
+Node 2's common mode then answers twice as strongly, and cmfb_stability read 54.4° at tt (cmfb bench,
+tt, schematic with extracted array).
+
+1.43 Linearity of the unit
+--------------------------
+
+With node 2 scaled, Gm6, which reads the output itself, sets the output's HD3, so the unit's own
+cubic must fall. The unit now has rppd between each booster's sense node and the triode drain: the
+drain falls as the current rises, which offsets the mobility's compression. vcm is set by a narrow
+diode in strong inversion plus 0.33 V on rppd, whose overdrive grows with temperature, so that vcm
+sits about the same above the triode threshold at tt, 0.02 V lower at ss_cold and 0.07 V higher at
+ff_hot than before, where ff_hot's cubic is the least helped by the resistor. The resistor also
+raises the triode devices' own V_DS at a given G, which lowers the boosters' noise gain
+(V_ov − V_DS)/V_DS. The designs below were run for the row thd_margin (top bench, schematic with
+extracted array).
+
+==============================================  =======  =======  =======  ==========  ==========
+Design                                          tt (dB)  ss_cold  ff_hot   IM3 at tt   supply tt
+==============================================  =======  =======  =======  ==========  ==========
+before (commit d441381)                         −50.91   −49.86   −50.55   −45.07 dBc  1.87 mA
+half-size units, full cancellation              −46.52                     −31.00 dBc      1.49 mA
+node scaling, 0.45 kΩ of 1u rppd                −61.00   −54.87   −64.87               2.33 mA
+node scaling, 0.58 kΩ of 1u rppd                −63.44   −59.37   −64.76               2.36 mA
+node scaling, 0.65 kΩ of 1u rppd                −64.04   −60.07            −53.55 dBc  2.38 mA
+present, 0.45 kΩ of 4u rppd                     −60.08     −56.23     −63.12     −56.52 dBc      2.32 mA
+==============================================  =======  =======  =======  ==========  ==========
+
+The half-size units (5u/4u triode devices, half the current, C1 and C3 halved, before node scaling)
+were tried to free current for overdrive. With full cancellation their differential HD3 fell to
+−95 dB (`make distortion`, tt), but the common-mode mixing rose to −58.2 dB of HD3 and −33.7 dBc
+of IM3, because a strong resistor makes G depend strongly on the input common mode, and without the
+resistor they read 85.3 µV of noise at tt against 67.9 µV (ac bench, tt). They were not kept. More
+resistance helps ss_cold's THD and costs IM3 at tt, through the same common-mode mixing, and supply
+current, since the triode devices need more V_DS. The clean-clone run at commit b468f4d, with 0.65 kΩ,
+failed three rows: im3_transistors (−53.55 dBc), cutoff_3sigma at ss_cold (541.8 kHz) and ota_gain
+at ff_hot with +20% C (47.3 dB). Sample 5 at ss_cold read 529.7 kHz, and 519.9 kHz with the
+resistors' mismatch switched off (525.0 kHz without the array's, 524.1 kHz without the boosters'),
+because a 1u by 2.25u rppd has a σ of 1.23% (0.24% at 4u by 9u, 40 instances each at ss_cold). The
+present resistor is 4u by 6.2u. At ff_hot with +20% C vprog reached 0.445 V, where the vprog clamp,
+set at 0.57 V, already loaded the amplifier. The clamp now acts at 0.70 V, and ota_gain there read
+64.9 dB (ota bench, ff_hot, with 0.45 kΩ). The present design meets im3_transistors at tt and misses
+thd_margin at ss_cold, with the best figure of −60.07 dB from the 0.65 kΩ design, which failed the
+rows above. `make clamp` has not been rerun with the clamp at 0.70 V.
+
+1.44 IM3 on transistors and in the model
+----------------------------------------
+
+The im3 bench runs the whole IP from supply-up as the top bench does, with tones at 300 and 400 kHz
+sized to 0.25 V each at the output from the ac bench's gain at tt (9.74 dB and 10.00 dB), and
+analyses 70 µs to 90 µs with benches/fft.py. Before the linearity work it read −45.07 dBc at tt
+against the model's −40.9 dBc. The present design reads −56.52 dBc at tt in the clean-clone run, and
+the `make im3` runs (ss_cold and ff_hot side by side, same commit) read −56.81 dBc at ss_cold and −54.72
+dBc at ff_hot, 0.28 dB short of −55 dBc there, where the row is not judged. The model reads −51.2,
+−47.4 and −55.2 dBc at tt, ss_cold and ff_hot, 5.3 dB and 9.4 dB worse than the transistors at tt
+and ss_cold and within 0.5 dB at ff_hot. The model has no node common mode, and the budget of note
+1.41 shows the same gap at tt between its sums with the swing alone and with the common mode. The
+budget's own whole-filter transient at the held vprog reads −62.0 dBc at tt, 5.5 dB below the im3
+bench, which runs the tuning loop from supply-up. That difference has not been traced.
