@@ -32,8 +32,8 @@ The signal path is at the bottom and the tuning master above it.
 ## 2. Results
 
 The table below gives the figures of a whole `.ci/run` on a clean clone at commit e2f6a27
-(`signoff run signoff/lpf.toml`, which ended SIGNOFF OPEN: thd_margin misses at ss_cold and is on
-the pending list), with the drawn array extracted with wiring R and C in every bench that holds it
+(`signoff run signoff/lpf.toml`, which ended SIGNOFF FAIL with thd_margin at ss_cold as its only
+failed item, which the pending list now holds), with the drawn array extracted with wiring R and C in every bench that holds it
 and the other blocks as schematic netlists. The ac rows give each corner's nominal run, and the
 mismatch and capacitor rows the span over their six seeds or their two capacitor points.
 
@@ -159,17 +159,11 @@ The runs below are outside CI, and their results are in the design notes.
 | `make im3` | the im3 bench, two tones of the whole IP on transistors, at ss_cold and ff_hot |
 | `make distortion` | the distortion budget of the ladder at tt: node swings, each unit's share of HD3 and IM3, and the leading unit's mechanisms |
 
-In the clean-clone run above, one run took 2.2 to 3.4 minutes for the ac bench (33 runs, each a
-tuning transient of the tuning side to 39.75 µs and the whole filter at its tuned point), 13.9 to
-14.0 for the top bench, 7.3 to 8.3 for the phases bench, 4.1 to 5.4 for the cmfb bench, 1.7 to 4.1
-for the ota bench, 1.5 to 2.8 for the model bench, under a minute for the logic and flow benches and
-a few seconds for the gm bench, with eight runs at a time on 8 cores. The specification's rows took
-24.9 minutes, the planted faults 3.4 minutes, and the whole `.ci/run` 29.0 minutes, within the 45
-minutes set for this design and the aim of 30 minutes. The top bench's three runs start once the 27 ac
-runs of the locked rows are under way, 8.4 minutes in, and end at 22.6 minutes, and the six ac runs
-of the project's own low-C row, which start last, end the rows (design notes, hold time of the ac
-bench, second pass). Earlier clean-clone runs with the hold at 69.75 µs, at commits 0238585, 641f7bc and f600973, took
-41.4, 45.7 and 47.7 minutes.
+The clean-clone run above took 37.9 minutes for the whole `.ci/run` on 8 cores, with the
+im3 bench's 15-minute run starting 18 minutes in, and the runs of `make im3` and `make distortion`
+shared the machine for its last 10 minutes. The last clean-clone run of the design before the
+linearity work, at commit 24002bf, took 29.0 minutes, with ac runs of 2.2 to 3.4 minutes and top runs
+of 14 minutes (design notes, hold time of the ac bench, second pass).
 
 ## 4. Contents
 
