@@ -742,3 +742,15 @@ and ss_cold and within 0.5 dB at ff_hot. The model has no node common mode, and 
 1.41 shows the same gap at tt between its sums with the swing alone and with the common mode. The
 budget's own whole-filter transient at the held vprog reads −62.0 dBc at tt, 5.5 dB below the im3
 bench, which runs the tuning loop from supply-up. That difference has not been traced.
+
+1.45 Crossing corners of the present design
+-------------------------------------------
+
+The `make crossings` commands for ss_cold_high and ff_hot_low were run side by side on the present
+design (commit 47046ff, schematic array). At ff_hot_low every row is met except gm_headroom, which
+reads 30.7 mV against 100 mV (74.4 mV before the units were degenerated and vcm raised at hot). At
+ss_cold_high every row is met except ota_stability, which reads −180°, with every working point of
+the ota bench from ngspice's transient fallback and X within 1.31 mV of vcm at the three capacitor
+points. The cutoff there reads 508.5 kHz and the noise 62.2 µV. Neither miss has been investigated
+yet, and the other four crossings and `make clamp` have not been rerun, so the table of note 1.27
+is of the design before.
