@@ -311,26 +311,7 @@ def subckt_text(cell, name=None, replace=None):
 
 def read_ac(path, vectors, frequencies):
     """Complex columns of a wrdata .ac table with one scale column."""
-    columns = 1 + 2 * vectors
-    rows = []
-    try:
-        handle = open(path)
-    except OSError as error:
-        raise BenchError(f"{path}: {error}")
-    with handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != columns:
-                raise BenchError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
-            try:
-                rows.append([float(word) for word in fields])
-            except ValueError:
-                raise BenchError(f"{path}:{number}: not a number: {line.strip()}")
-    data = np.array(rows)
-    if len(rows) != len(frequencies) or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: expected {len(frequencies)} finite rows")
+    data = read_table_small(path, 1 + 2 * vectors, len(frequencies))
     if not np.allclose(data[:, 0], frequencies, rtol=1e-6):
         raise BenchError(f"{path}: frequencies {data[:, 0]} are not {list(frequencies)}")
     return {frequency: [complex(row[1 + 2 * k], row[2 + 2 * k]) for k in range(vectors)]

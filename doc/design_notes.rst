@@ -754,3 +754,14 @@ the ota bench from ngspice's transient fallback and X within 1.31 mV of vcm at t
 points. The cutoff there reads 508.5 kHz and the noise 62.2 µV. Neither miss has been investigated
 yet, and the other four crossings and `make clamp` have not been rerun, so the table of note 1.27
 is of the design before.
+
+1.46 Balance search of the model bench
+--------------------------------------
+
+With the degenerated units the model bench ran past its time-out at tt. Its secant search on vtune
+started at the preset and stepped into points whose operating point did not converge, and once the
+error was solved to the printed digits the next step divided by zero. The search now starts from
+the first sign change of the error in the bench's own vtune sweep and stops when a step no longer
+moves vtune. The model bench then ran at tt, ss_cold and ff_hot in the clean-clone run at commit
+e2f6a27, and its patience was raised from 6 to 12 minutes because the ss_cold run took close to 6
+minutes on a loaded machine.
