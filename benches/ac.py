@@ -152,6 +152,9 @@ while again
   meas tran vtune_hold  avg v(vtune) from=$&t_cycle to=$&t_hold
   meas tran vtune_back  avg v(vtune) from=$&t_back to=$&t_back_end
   let drift_pct = 100 * (vtune_hold - vtune_back) / vtune_hold
+  * A measure that fails leaves the flag at 0 and ends the loop, where it
+  * would otherwise spin until the bench's time-out.
+  let again = 0
   let again = (abs(drift_pct) gt 0.1) and (extra lt {steps})
   if again
     let extra = extra + 1
@@ -238,6 +241,7 @@ while again
   op
   let vprog_err = v(xcore.vprog) - vprog_target
   let step = step + 1
+  let again = 0
   let again = (abs(vprog_err) gt {match_v}) and (step lt {steps})
   if again
     let vtune_held = vtune_held - vprog_err

@@ -477,6 +477,7 @@ while again
   op
   let vprog_err = v(vprog) - vprog_target
   let step = step + 1
+  let again = 0
   let again = (abs(vprog_err) gt {match_v}) and (step lt {steps})
   if again
     let vtune_held = vtune_held - vprog_err

@@ -175,3 +175,47 @@ def test_missing_environment_fails(tmp_path):
                             text=True)
     assert result.returncode == 1
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+# ---- Loops of the decks in ngspice ------------------------------------------
+
+LOOP_CIRCUIT = """\
+loop of the ac bench on a circuit without its nets
+v1 a 0 dc 1
+r1 a 0 1k
+.control
+{analysis}
+{loop}
+echo "loop ended"
+.endc
+.end
+"""
+
+
+def loop_text(deck, first, last):
+    start = deck.index(first)
+    return deck[start:deck.index(last, start)]
+
+
+def run_loop(folder, analysis, loop):
+    deck = folder / "loop.sp"
+    deck.write_text(LOOP_CIRCUIT.format(analysis=analysis, loop=loop))
+    env = dict(os.environ, HOME=str(folder))
+    return subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_failed_measure_ends_the_hold_loop(tmp_path):
+    deck = written_deck(tmp_path, "ac_tune.sp")
+    loop = loop_text(deck, "let extra = 0", "delete all\nmeas tran vprog_tran")
+    result = run_loop(tmp_path, "tran 1n 10n", loop)
+    assert "loop ended" in result.stdout
+    assert result.stdout.count("vtune_hold") <= 2
+
+
+def test_failed_operating_point_ends_the_vtune_loop(tmp_path):
+    deck = written_deck(tmp_path, "ac_filter.sp")
+    loop = loop_text(deck, "let step = 0", "let vprog_op_err_mv")
+    result = run_loop(tmp_path, "", loop)
+    assert "loop ended" in result.stdout
+    assert result.stdout.count("No. of Data Rows") <= 1
