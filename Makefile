@@ -134,8 +134,8 @@ presets: all layout
 	  --corner tt --at trelease=0,20u,60u
 
 # ---- Two-tone IM3 of the whole IP at the extreme corners, outside CI ----------
-# One 90 us run a corner, about fifteen minutes at tt on one core, one after the
-# other, each into its own folder.
+# One 115 us run a corner, about twelve minutes at tt on one core, one after
+# the other, each into its own folder.
 IM3_CORNERS := ss_cold ff_hot
 
 im3: all layout

@@ -15,7 +15,13 @@ iref    vdda  iref  dc 10u  pwl(0 0 1u 10u)
 ciref   iref  0  1p
 
 * ---- Clock and reset ---------------------------------------------------------
-vclk    clk_src  0  pulse(0 {vddd} 1.25u 2n 2n 248n 500n)
+* The clock stops after its 137th pulse, which falls at 69.5 us, 1.75 us
+* after tune_ready and just after ph3. With the phases held low C_H keeps its
+* charge and vprog holds. With the clock running, the simulator's own error
+* moves vprog by about 0.1 mV from one tuning cycle to the next, and the
+* sidebands that this spreads reach -65 dBc (design notes, vprog wander in
+* the whole-IP transients).
+vclk    clk_src  0  pulse(0 {vddd} 1.25u 2n 2n 248n 500n 137)
 rclk    clk_src  clk  50
 cclk    clk      0  100f
 vrst    rst_src  0  dc {vddd}  pwl(0 0 3u 0 3.002u {vddd})
@@ -65,30 +71,46 @@ set xtrtol=7
 option reltol=1e-4 rshunt=1e12
 option klu
 
-save v(outp) v(outn) v(tune_ready)
-tran 10n 90u 0 10n
+save v(outp) v(outn) v(tune_ready) v(xcore.vprog) v(xcore.ph1) v(xcore.ph2)
++    v(xcore.ph3)
+tran 10n 115u 0 10n
 
 * ---- Tuning ------------------------------------------------------------------
 meas tran t_ready when v(tune_ready)=0.6 rise=1
 let t_ready_us = 1e6 * t_ready
 echo "t_ready_us = $&t_ready_us"
 
+* ---- Held tuning -------------------------------------------------------------
+meas tran vprog_start find v(xcore.vprog) at=75u
+meas tran vprog_end   find v(xcore.vprog) at=115u
+meas tran ph1_max     max v(xcore.ph1) from=75u to=115u
+meas tran ph2_max     max v(xcore.ph2) from=75u to=115u
+meas tran ph3_max     max v(xcore.ph3) from=75u to=115u
+let vprog_drift_uv = 1e6 * (vprog_end - vprog_start)
+let phases_low = (ph1_max lt 0.1) and (ph2_max lt 0.1) and (ph3_max lt 0.1)
+echo "vprog_tuned_v = $&vprog_start"
+echo "vprog_drift_uv = $&vprog_drift_uv"
+
 * ---- Record for the spectrum -------------------------------------------------
-* 70 us to 90 us holds two periods of the 100 kHz tone spacing, six of
-* 300 kHz and eight of 400 kHz. The window is cut by index from the
-* linearized 10 ns grid, and no record is written when tune_ready comes after
-* the window starts, which fails the spectrum.
-if t_ready < 70u
+* 75 us to 115 us holds four periods of the 100 kHz tone spacing, twelve of
+* 300 kHz and sixteen of 400 kHz, and starts 5.5 us after the last clock
+* edge. The window is cut by index from the linearized 10 ns grid. No record
+* is written, which fails the spectrum, when tune_ready comes after the clock
+* stops, a phase is high in the window or vprog moves by 0.5 mV or more. At
+* ff_hot the held vprog drifts by about 0.17 mV over the window, and 0.5 mV,
+* 0.15% of vprog there, spreads the tones by less than -75 dBc onto the
+* products.
+if (t_ready lt 69.5u) and phases_low and (abs(vprog_drift_uv) lt 500)
   linearize v(outp) v(outn)
   let vout = v(outp) - v(outn)
-  let first = floor(70u / 10n + 0.5)
-  let last = floor(90u / 10n + 0.5)
+  let first = floor(75u / 10n + 0.5)
+  let last = floor(115u / 10n + 0.5)
   let record_time = time[first, last]
   let record_vout = vout[first, last]
   setscale record_time
   wrdata im3_wave.dat record_vout
 else
-  echo "im3.sp: tune_ready later than the spectrum window"
+  echo "im3.sp: the tuning is not held over the spectrum window"
 end
 .endc
 
