@@ -726,22 +726,24 @@ present resistor is 4u by 6.2u. At ff_hot with +20% C vprog reached 0.445 V, whe
 set at 0.57 V, already loaded the amplifier. The clamp now acts at 0.70 V, and ota_gain there read
 64.9 dB (ota bench, ff_hot, with 0.45 kΩ). The present design meets im3_transistors at tt and misses
 thd_margin at ss_cold, with the best figure of −60.07 dB from the 0.65 kΩ design, which failed the
-rows above. `make clamp` has not been rerun with the clamp at 0.70 V.
+rows above. The IM3 figures of the table were read with the clock running, which adds the
+simulator's own vprog wander (note 1.48), and the held im3 bench reads −61.88 dBc for the present
+design.
 
 1.44 IM3 on transistors and in the model
 ----------------------------------------
 
 The im3 bench runs the whole IP from supply-up as the top bench does, with tones at 300 and 400 kHz
-sized to 0.25 V each at the output from the ac bench's gain at tt (9.74 dB and 10.00 dB), and
-analyses 70 µs to 90 µs with benches/fft.py. Before the linearity work it read −45.07 dBc at tt
-against the model's −40.9 dBc. The present design reads −56.52 dBc at tt in the clean-clone run, and
-the `make im3` runs (ss_cold and ff_hot side by side, same commit) read −56.81 dBc at ss_cold and −54.72
-dBc at ff_hot, 0.28 dB short of −55 dBc there, where the row is not judged. The model reads −51.2,
-−47.4 and −55.2 dBc at tt, ss_cold and ff_hot, 5.3 dB and 9.4 dB worse than the transistors at tt
-and ss_cold and within 0.5 dB at ff_hot. The model has no node common mode, and the budget of note
-1.41 shows the same gap at tt between its sums with the swing alone and with the common mode. The
-budget's own whole-filter transient at the held vprog reads −62.0 dBc at tt, 5.5 dB below the im3
-bench, which runs the tuning loop from supply-up. That difference has not been traced.
+sized to 0.25 V each at the output from the ac bench's gain at tt (9.74 dB and 10.00 dB). The clock
+stops 1.75 µs after tune_ready, and benches/fft.py analyses 75 µs to 115 µs with the tuning held
+(note 1.48). Before the linearity work the bench, then with the clock running, read −45.07 dBc at tt
+against the model's −40.9 dBc. The present design reads −61.88 dBc at tt, twice on two extractions,
+and −57.32 dBc and −65.61 dBc at ss_cold and ff_hot (im3 bench and `make im3`, schematic with
+extracted array, commit 4fc51f7). The model reads −51.2, −47.4 and −55.2 dBc at tt, ss_cold and
+ff_hot, 10.7 dB, 9.9 dB and 10.4 dB worse than the transistors. The model has no node
+common mode, and the budget of note 1.41 shows the same gap at tt between its sums with the swing
+alone (−52.0 dBc) and with the common mode (−62.1 dBc). The budget's own whole-filter transient at
+the held vprog reads −62.0 dBc at tt, 0.1 dB from the im3 bench.
 
 1.45 Crossing corners of the present design
 -------------------------------------------
@@ -765,3 +767,46 @@ the first sign change of the error in the bench's own vtune sweep and stops when
 moves vtune. The model bench then ran at tt, ss_cold and ff_hot in the clean-clone run at commit
 e2f6a27, and its patience was raised from 6 to 12 minutes because the ss_cold run took close to 6
 minutes on a loaded machine.
+
+1.47 Top runs past their time-out
+---------------------------------
+
+The CI run at landing of commit a268d33 took 59 minutes, and the three top runs stopped at their
+25-minute time-out, where they took 16.4 to 17.0 minutes each in the clean-clone run at commit
+e2f6a27 with every core busy. The same top deck at tt took from 16 to 28.5 minutes here as the
+host's load changed, so the landing host was at least 1.5 times slower. A tuning cycle of the tt run
+holds about 1,000 time points. About 780 of them fall in its six phase edges, each a burst of 8 ps
+to 30 ps steps over about 3 ns while the level shifter, the ph1 latch and the drivers switch in
+turn, and about 200 are the 10 ns step limit between edges. Raising chgtol to 0.1 pC took 38% of the
+points out of the tt run, but the ss_cold top run then stopped with "timestep too small" at 97.75 µs
+and an ac tuning run at 21.75 µs, so it was dropped. The extracted array costs 1.75 times the
+schematic array per iteration (12 µs of the tt deck, 154 s against 88 s), and leaving out its 52
+shorted dummies saved a tenth of the run. The top deck is unchanged, and a host more than 1.5 times
+slower than this one still stops it.
+
+In the failed ac tuning run the hold loop found no vtune, its flag kept its last value and the loop
+repeated the failed measures until the time-out. The ac and distortion benches now clear the flag
+before each test, and tests/test_ac_bench.py runs both loops of the ac decks in ngspice on a circuit
+without their nets.
+
+1.48 vprog wander in the whole-IP transients
+--------------------------------------------
+
+The im3 bench read −54.24 dBc at tt in the CI run at landing, −56.52 dBc in the clean-clone run at
+commit e2f6a27 and −59.27 dBc in a rerun at commit a268d33, with one deck on three extractions of
+one layout. Magic names the pieces of a net differently from run to run, which reorders the matrix
+and changes the step sequence. Over each 2 µs tuning cycle the mean of vprog moves by 0.08 mV rms
+from cycle to cycle in the top run at tt, and three runs that differ only in step control give
+uncorrelated sequences, so the wander is the simulator's own. Newton's tolerance on vtune is 0.1 mV
+at reltol 1e-4. The wander moves every unit's G by about 0.03% and spreads sidebands of −64 dBc to
+−74 dBc over the bins between the products, and it adds to the products with a random phase. With
+the filter's vprog taken from the master through an ideal 10 µs lowpass the bench read −59.7 dBc,
+and the 100 kHz line fell from −60 dBc to −75.5 dBc. A 40 µs window alone read −57.0 dBc.
+
+The im3 bench now stops the clock after its 137th pulse, 1.75 µs after tune_ready and just after
+ph3, and analyses 75 µs to 115 µs. With every phase low C_H holds, and vprog moved by 14 µV over the
+window at tt, 4.7 µV at ss_cold and about 0.17 mV at ff_hot, where leakage at 125 °C moves the held
+loop. The bench writes no record when vprog moves by 0.5 mV or a phase is high. The lines between
+the products fell to −94 dBc to −126 dBc, and the tt run took 11.7 minutes, against 22.8 minutes for
+the deck with the clock running on this machine. The top bench keeps the clock running, so its THD
+includes the wander, which moved THD at tt between −60.08 dB and −60.53 dB over three step settings.
