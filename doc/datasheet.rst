@@ -24,7 +24,8 @@ The main features are listed below.
 - 10 dB of gain, set by a Gm1 of three unit transconductors
 - THD of −56.2 dB or better at 1.13 Vpp differential output and 100 kHz, −60 dB or better at tt
   and ff_hot
-- IM3 of −56.5 dBc at tt on transistors for tones at 300 kHz and 400 kHz, 0.25 V each at the output
+- IM3 of −61.9 dBc at tt on transistors for tones at 300 kHz and 400 kHz, 0.25 V each at the output,
+  with the tuning held
 - Automatic tuning from a 2 MHz clock and a 10 µA reference, with tune_ready asserted 130 clock
   periods after reset release
 - vdda from 3.0 V to 3.6 V, vddd from 1.08 V to 1.32 V, −40 °C to 125 °C
@@ -241,11 +242,11 @@ The characteristics of the filter are listed in the table below.
      - −47.4
      - −55.2
      - model, model
-   * - IM3 of the whole IP on transistors, same tones (dBc), the design's own row at tt
+   * - IM3 of the whole IP on transistors, same tones, tuning held (dBc), the design's own row at tt
      - ≤ −55
-     - −56.5
-     - −56.8
-     - −54.7
+     - −61.9
+     - −57.3
+     - −65.6
      - im3, schematic with extracted array (ss_cold and ff_hot by `make im3`)
    * - −3 dB cutoff within ±3%, six mismatch seeds (kHz), stretch
      - 485 to 515
@@ -416,8 +417,9 @@ is missing.
 .. figure:: datasheet_two_tone.png
 
    Figure 4. Output spectra for tones at 300 kHz and 400 kHz of 0.25 V each at the output, each
-   over its bench's whole record: the whole IP on transistors from 70 µs to 90 µs (im3 bench at
-   tt, schematic with extracted array) beside the real-number model (model bench at tt, model).
+   over its bench's whole record: the whole IP on transistors from 75 µs to 115 µs with the clock
+   stopped and the tuning held (im3 bench at tt, schematic with extracted array) beside the
+   real-number model (model bench at tt, model).
    The IM3 products fall at 200 kHz and 500 kHz. The model leaves out the nodes' common mode,
    which cancels part of the units' cubic on transistors.
 
@@ -486,10 +488,11 @@ sign-off until it is closed.
    * - IM3 at 300 kHz and 400 kHz (stretch)
      - The model reads −51.2 and −47.4 dBc at tt and ss_cold against −55 dBc (Table 3). It has no
        node common mode, which cancels part of the units' cubic on transistors, where the im3
-       bench reads −56.5 dBc at tt. The stretch row gates nothing.
+       bench reads −61.9 dBc at tt with the tuning held. The stretch row gates nothing.
    * - THD margin at ss_cold
      - The design's own row of −60 dB reads −56.2 dB at ss_cold (Table 3). More degeneration
-       meets it there but costs IM3 at tt and supply current.
+       meets it there by 0.07 dB, less than the 0.45 dB by which step control alone moves THD,
+       with 2.38 mA of supply current at tt.
    * - Crossing corners of the present design
      - `make crossings` and `make clamp` have not been rerun since node 2 was scaled, the units
        degenerated and the clamp raised to 0.70 V.
