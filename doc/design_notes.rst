@@ -358,56 +358,115 @@ each ac run took about 9.3 minutes and the whole `.ci/run` 50 minutes.
 
 `make crossings` runs the ota, gm, cmfb, phases and ac benches at the six crossings of
 `benches/sweeps.toml` (schematic array). ss_cold_high is ss at −40 °C and 3.6 V with wcs passives,
-ff_hot_low ff at 125 °C and 3.0 V with bcs passives, and the other four tt, ss or ff transistors at
-the nominal supplies with the passive corner named. Every ac run holds vtune one tuning cycle after
-tune_ready (69.75 µs). The figures of the ac bench are at the corner's own capacitors, and the block
-rows are the worst of their three capacitor points, as given below. cm_release is the worse of
+and ff_hot_low ff at 125 °C and 3.0 V with bcs passives. tt_wcs and tt_bcs are tt at 27 °C and 3.3
+V, ss_bcs is ss at −40 °C and 3.0 V and ff_wcs is ff at 125 °C and 3.6 V, each with the passive
+corner named. The figures of the ac bench are at the corner's own capacitors with the hold at 39.75
+µs, and the block rows are the worst of their three capacitor points. cm_release is the worse of
 cm_release_high and cm_release_low, which read the same at every crossing.
+
+All six crossings below were run on the design of commit a268d33, one corner after the other with
+the command of `make crossings`.
 
 =======================  ============  ==========  ======  ======  ======  ======
 Row                      ss_cold_high  ff_hot_low  tt_wcs  tt_bcs  ss_bcs  ff_wcs
 =======================  ============  ==========  ======  ======  ======  ======
-cutoff (kHz)             510.8         505.7       508.8   509.2   513.2   503.9
-gain (dB)                10.05         10.10       10.05   10.10   10.10   10.07
-attenuation (dB)         34.53         34.75       34.59   34.61   34.40   34.85
-noise (µV)               73.5          59.2        66.4    69.1    73.7    56.9
-ota_gain (dB)            65.63         62.04       63.66   61.87   60.43   64.44
-ota_stability (°)        withheld      48.0        51.3    47.4    45.3    53.4
-cmfb_stability (°)       57.3          54.9        56.6    54.3    54.9    56.3
-cm_release (mV)          31.3          8.3         32.8    8.7     5.5     35.1
-gm_loop_stability (°)    55.9          54.4        55.6    54.7    55.1    55.1
-gm_headroom (mV)         417.0         74.4        261.4   282.4   273.5   190.7
-gm_triode (mV)           502.2         147.8       430.1   264.5   319.9   332.0
+cutoff (kHz)             508.5         501.1       505.7   503.9   506.9   503.2
+gain (dB)                9.99          10.03       9.99    10.05   10.05   10.00
+attenuation (dB)         34.65         34.98       34.76   34.89   34.71   34.90
+noise (µV)               62.2          71.1        61.8    73.7    73.1    59.5
+ota_gain (dB)            62.86         65.68       64.79   63.47   62.17   66.11
+ota_stability (°)        −180          52.5        59.4    54.6    55.2    58.3
+cmfb_stability (°)       51.7          50.9        51.9    51.5    51.7    51.5
+cm_release (mV)          12.1          11.7        17.6    5.6     1.9     27.4
+gm_loop_stability (°)    54.3          54.8        54.6    54.4    54.3    54.7
+gm_headroom (mV)         393.9         30.7        232.1   250.2   267.1   151.4
+gm_triode (mV)           352.8         237.5       322.1   269.5   287.9   301.0
 ph1_window (ns)          499.87        499.84      499.86  499.86  499.84  499.87
 phase_gap (ns)           247.7         245.6       247.0   247.0   247.0   246.4
 pre_gap (ns)             247.6         245.5       246.9   246.9   247.1   246.3
 =======================  ============  ==========  ======  ======  ======  ======
 
-The noise reads 26% to 37% below the old figures at every crossing, and the preset is released 245.5
-ns to 247.6 ns ahead of ph3. gm_headroom misses at ff_hot_low with 74.4 mV against 100 mV, where the
-old boosters left 149.2 mV. The gm bench prints the least margin over the span without naming its
-device. At the middle of the span with no swing the least margin is the booster's sense device, with
-201.4 mV. At the other five crossings ota_stability is set by the tuning loop at −20% C, and at
-ss_bcs it is 0.3° above the row's 45°.
+Every row is met except gm_headroom at ff_hot_low and ota_stability at ss_cold_high, and both
+crossings read the same figures as in their first run on this design (note 1.45). The cutoff lies
+between 501.1 and 508.5 kHz. Elsewhere the least margins are ota_stability at ff_hot_low (52.5°, the
+tuning loop at −20% C) and cmfb_stability at ff_hot_low (50.9°).
 
-At ss_cold_high every working point of the ota bench converged only by ngspice's transient fallback.
-The point agrees with the expected state at the corner's own C and at +20% (X 0.88 mV and 1.80 mV
-from vcm). At −20% C it does not. X sits 308.5 mV above vcm with vtune at 2.261 V and vprog at 0.338
-V, while the ac bench with cap_carea at 1.2e-15 tunes to vtune 0.9092 V and vprog 0.1219 V and reads
-511.1 kHz. The operating points of the integrator's local loop also came from the fallback at all
-three points, and there the loop reads about −98 dB at 10 kHz and rises with frequency, as a loop
-whose amplifier has no gain. The bench prints no state for those points. They are solved with vprog
-grounded through 1 F, which the 10 µs fallback cannot charge. That is the likely cause, and it has
-not been checked. The figures of the −20% point and of the integrator's loop are withheld, so
-ota_stability has no figure at ss_cold_high and signoff reports the row as missed there. The old
-runs read −180° at −20% C alone. Now the integrator's loop fails at every capacitor point, and the
-worst reading is the tuning loop at −20% C. The tuning loop at the own C and at +20% reads 59.5° and
-62.2°, but one of the two sweeps behind each figure started from a fallback point whose state is not
-printed. ota_gain at ss_cold_high is the worse of the own and +20% points, since the −20% point is
-withheld.
+At ff_hot_low the least saturation margin is the sense device of a booster at the top of the span
+(vprog 0.445 V) with its unit's input 0.42 V above vcm, where the triode device carries 120.5 µA.
+The margin is the sense device's V_SG (1.071 V) less the cascode's V_GS (0.888 V) and the sense
+device's V_DSsat (0.152 V). Copies of the gm bench that print every device's margin were run at
+ff_hot_low on the present cells, on the cells of commit 4bbba6a (before the degeneration) and on the
+present cells with that commit's vcm reference. The old cells read 74.4 mV at the same device and
+point. The degeneration alone brings it to 53.4 mV, because the 48 mV drop on rppd raises the top of
+the span from 0.391 V to 0.432 V, which lifts the cascode's V_GS by 11.1 mV through its body effect
+and lowers the sense device's V_SG by 9.7 mV. The new reference then raises vcm from 1.402 V to
+1.532 V, the current at that point from 106.5 µA to 120.5 µA and the top of the span to 0.445 V,
+which costs another 22.6 mV. The sense device's well is at vdda, so its V_SG falls with the supply.
+At ff_hot (3.6 V) the same point leaves 170.9 mV with a V_SG of 1.214 V.
 
-The same ac run at ss_cold_high with −20% C reads 105.4 µV of noise, below the 150 µV of the
-specification, where the old design read 171.9 µV.
+A cascode with more W/L lowers its V_GS at that current. Three were tried on the gm bench alone,
+with the cascodes of the bench changed and the unit, the cmff replica and every other bench left as
+they are. The table below gives their figures (gm bench, schematic).
+
+==============================  =================  ==========  =====  =======  ======
+Cascode                         Row                ff_hot_low  tt     ss_cold  ff_hot
+==============================  =================  ==========  =====  =======  ======
+40u/1u, 4 fingers (present)     gm_headroom (mV)   30.7        241.4  250.4    170.9
+40u/1u, 4 fingers (present)     gm_loop_stability  54.8        54.5   54.5     54.5
+80u/1u, 8 fingers               gm_headroom (mV)   122.5       319.9  305.4    263.2
+80u/1u, 8 fingers               gm_loop_stability  56.0        55.7   55.7     55.8
+40u/0.5u, 4 fingers             gm_headroom (mV)   141.4       335.3  305.4    282.4
+40u/0.5u, 4 fingers             gm_loop_stability  54.6        54.1   53.9     54.3
+40u/0.6u, 4 fingers             gm_headroom (mV)   102.1       304.0  305.4    242.9
+40u/0.6u, 4 fingers             gm_loop_stability  54.6        54.1   54.0     54.3
+==============================  =================  ==========  =====  =======  ======
+
+gm_triode is unchanged within 0.2 mV by every cascode (237.5, 296.1, 340.9 and 247.8 mV at the four
+corners). At ss_cold every candidate is set by the booster's reference device at the bottom of the
+span, with 305.4 mV. The shorter cascodes lower the ratio of g_dev to the output conductance at
+ff_hot_low from 376 to 372 (0.5u) and 374 (0.6u). The cmff replica's booster works at the point of a
+unit side with no swing, which the gm bench reads at 91.2 mV at the top of the span at ff_hot_low,
+and no row covers it. A fix would change its cascode with the unit's. With the 0.5u cascode in the
+unit and the cmff replica the ac bench at ff_hot_low reads 498.7 kHz against 501.1 kHz, 10.03 dB of
+gain, 35.05 dB of attenuation and 71.1 µV of noise. No other bench has been run with any candidate,
+so gm_headroom at ff_hot_low stays missed.
+
+At ss_cold_high every working point of the ota bench came from ngspice's transient fallback. Once
+the two helpers are released, the analyses there alternate: each analysis that follows a Newton
+solution fails in Newton, gmin stepping and source stepping and falls back, and each one that
+follows a fallback converges by Newton. No analysis of the ota bench falls back at the other five
+crossings. The working points are the expected state (X within 1.31 mV of vcm at the three capacitor
+points). The integrator's local loop, however, is read with vprog grounded through 1 F, and the
+operating point of its first sweep is a fallback, which cannot charge the 1 F in 10 µs. A copy of
+the bench that solves that point as an op and prints it finds vprog at 1.3 mV, vtune at 3.58 V and X
+1.667 V below vcm at every capacitor point, an amplifier at its rail, so the loop reads −97.8 dB at
+10 kHz and −180°. A second copy keeps the bench's sweeps, which read −180° again, and adds a reading
+in which an operating point with the 1 F left out is solved ahead of each of the two sweeps. That
+point is the working point, the sweeps then converge by Newton, and the loop reads 72.4°, 75.4° and
+74.8° at −20% C, +20% C and the corner's own C, as at the other five crossings (72.2° to 76.9°). The
+−180° is therefore the bench's and not the circuit's. Read that way, the worst ota_stability at
+ss_cold_high is the tuning loop at −20% C with 56.0°. The points that Newton finds for the sweeps
+are not printed, because an ac sweep does not report its operating point, and the bench has not been
+changed.
+
+`make clamp` (schematic, commit a268d33) holds vtune at the rail until 2 µs, now with the clamp at
+0.70 V. The run at ss_cold did not finish within the bench's 20 minutes, after its operating point
+had come from the transient fallback, so `make clamp` stopped there and ff_hot was run with the same
+command on its own. The table below gives vprog, and the tuned vprog of the ota bench at the
+corner's own C (same commit).
+
+=========================  =======  =======
+vprog (V)                  tt       ff_hot
+=========================  =======  =======
+at the rail (1.9 µs)       1.795    2.489
+at 4 µs                    0.878    1.034
+at 20 µs                   0.2553   0.3255
+at 99 µs                   0.2549   0.3245
+tuned, ota bench           0.2543   0.3236
+=========================  =======  =======
+
+vtune was down to 0.100 V at tt and 0.097 V at ff_hot at 4 µs. At 99 µs vprog lies 0.6 mV and 0.9 mV
+above its tuned value.
 
 1.28 Real-number model
 ----------------------
@@ -748,14 +807,9 @@ the held vprog reads −62.0 dBc at tt, 0.1 dB from the im3 bench.
 1.45 Crossing corners of the present design
 -------------------------------------------
 
-The `make crossings` commands for ss_cold_high and ff_hot_low were run side by side on the present
-design (commit 47046ff, schematic array). At ff_hot_low every row is met except gm_headroom, which
-reads 30.7 mV against 100 mV (74.4 mV before the units were degenerated and vcm raised at hot). At
-ss_cold_high every row is met except ota_stability, which reads −180°, with every working point of
-the ota bench from ngspice's transient fallback and X within 1.31 mV of vcm at the three capacitor
-points. The cutoff there reads 508.5 kHz and the noise 62.2 µV. Neither miss has been investigated
-yet, and the other four crossings and `make clamp` have not been rerun, so the table of note 1.27
-is of the design before.
+ss_cold_high and ff_hot_low were first run on the present design at commit 47046ff, whose benches
+and cells are those of the runs in note 1.27, and read the same figures. Note 1.27 holds all six
+crossings and the causes of the two misses.
 
 1.46 Balance search of the model bench
 --------------------------------------
