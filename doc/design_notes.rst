@@ -450,23 +450,24 @@ are not printed, because an ac sweep does not report its operating point, and th
 changed.
 
 `make clamp` (schematic, commit a268d33) holds vtune at the rail until 2 µs, now with the clamp at
-0.70 V. The run at ss_cold did not finish within the bench's 20 minutes, after its operating point
-had come from the transient fallback, so `make clamp` stopped there and ff_hot was run with the same
-command on its own. The table below gives vprog, and the tuned vprog of the ota bench at the
-corner's own C (same commit).
+0.70 V. Its run at ss_cold, whose operating point came from the transient fallback, did not finish
+within the bench's 20 minutes while the crossings ran beside it, so `make clamp` stopped there.
+ff_hot was then run with the same command on its own, and ss_cold from a copy of the configuration
+with 32 minutes, where it took 18 minutes. The table below gives vprog, and the tuned vprog of the
+ota bench at the corner's own C (same commit).
 
-=========================  =======  =======
-vprog (V)                  tt       ff_hot
-=========================  =======  =======
-at the rail (1.9 µs)       1.795    2.489
-at 4 µs                    0.878    1.034
-at 20 µs                   0.2553   0.3255
-at 99 µs                   0.2549   0.3245
-tuned, ota bench           0.2543   0.3236
-=========================  =======  =======
+=========================  =======  =======  =======
+vprog (V)                  tt       ss_cold  ff_hot
+=========================  =======  =======  =======
+at the rail (1.9 µs)       1.795    1.191    2.489
+at 4 µs                    0.878    0.850    1.034
+at 20 µs                   0.2553   0.2190   0.3255
+at 99 µs                   0.2549   0.2190   0.3245
+tuned, ota bench           0.2543   0.2185   0.3236
+=========================  =======  =======  =======
 
-vtune was down to 0.100 V at tt and 0.097 V at ff_hot at 4 µs. At 99 µs vprog lies 0.6 mV and 0.9 mV
-above its tuned value.
+vtune was down to 0.100 V at tt and 0.097 V at ff_hot at 4 µs, and to 1.389 V at ss_cold. At 99 µs
+vprog lies 0.6 mV, 0.5 mV and 0.9 mV above its tuned value at tt, ss_cold and ff_hot.
 
 1.28 Real-number model
 ----------------------
