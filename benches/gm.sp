@@ -55,7 +55,7 @@ xdegp   spp   dp    0           rppd         w=4u  l=6.2u
 xbstp   vdda  0     spp   vprog vcb   vbp   regcas
 vprbp   vcb   vcg   dc 0 ac 0
 iprbp   0     vcb   dc 0 ac 0
-xcasp   outp  vcg   spp   0     sg13_hv_nmos w=40u l=1u  ng=4
+xcasp   outp  vcg   spp   0     sg13_hv_nmos w=40u l=0.5u ng=4
 xmainp  outp  vbpff vdda  vdda  sg13_hv_pmos w=60u l=4u  ng=5
 xtrimp  outp  vcmfb vdda  vdda  sg13_hv_pmos w=4u  l=1.5u
 
@@ -64,7 +64,7 @@ xdegn   spn   dn    0           rppd         w=4u  l=6.2u
 xbstn   vdda  0     spn   vprog vcn   vbp   regcas
 vprbn   vcn   vcgn  dc 0 ac 0
 iprbn   0     vcn   dc 0 ac 0
-xcasn   outn  vcgn  spn   0     sg13_hv_nmos w=40u l=1u  ng=4
+xcasn   outn  vcgn  spn   0     sg13_hv_nmos w=40u l=0.5u ng=4
 xmainn  outn  vbpff vdda  vdda  sg13_hv_pmos w=60u l=4u  ng=5
 xtrimn  outn  vcmfb vdda  vdda  sg13_hv_pmos w=4u  l=1.5u
 

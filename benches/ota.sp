@@ -256,17 +256,39 @@ end
 * ---- Integrator's local loop ---------------------------------------------------
 * vprog is grounded through 1 F, which leaves the replica path 170 dB down at
 * 10 kHz but not at 1 Hz, where that path has 125 dB of gain. The sweep starts
-* at 10 kHz for that reason.
+* at 10 kHz for that reason. Each sweep starts from a working point solved
+* with the 1 F left out, because where Newton fails (ss, -40 C, 3.6 V) the
+* transient fallback cannot charge 1 F and leaves the amplifier at a rail.
+* The loop gain is withheld when that point is not the locked one.
+op
+let x_seed_mv = 1000*(v(x) - v(vcm))
+echo "x_seed_v_{$capname}_mv = $&x_seed_mv"
+set seeded = 1
+if abs(x_seed_mv) ge 20
+  set seeded = 0
+end
 alter @cvac[capacitance] = 1
 ac dec 40 10k 1g
 let vx = v(x)
 let ix = i(vprba)
 set vplot = $curplot
 alter @vprba[acmag] = 0
+alter @cvac[capacitance] = 1e-18
+op
+let x_seed_mv = 1000*(v(x) - v(vcm))
+echo "x_seed_i_{$capname}_mv = $&x_seed_mv"
+if abs(x_seed_mv) ge 20
+  set seeded = 0
+end
+alter @cvac[capacitance] = 1
 alter @iprba[acmag] = 1
 ac dec 40 10k 1g
 let t = -1/(1 - 1/(2*({$vplot}.ix*v(x) - {$vplot}.vx*i(vprba)) + {$vplot}.vx + i(vprba)))
-wrdata loopgain_integrator{$suffix}.dat t
+if $seeded = 1
+  wrdata loopgain_integrator{$suffix}.dat t
+else
+  echo "ota.sp: the integrator's working point is not the locked one, no loop gain"
+end
 alter @iprba[acmag] = 0
 alter @cvac[capacitance] = 1e-18
 

@@ -183,7 +183,8 @@ raised from 0.5 V to 0.57 V, because at 0.5 V the stronger mirror loaded vtune a
 and cut ota_gain to 49.9 dB. `make clamp` holds vtune at the rail until 2 µs and lets the amplifier
 drive it at its full output (schematic). With the present boosters and the 20 µA follower vprog
 read 0.874, 0.714 and 0.990 V at 4 µs at tt, ss_cold and ff_hot, and 0.2065, 0.1656 and 0.2788 V
-at 99 µs, within 1 mV of the ota bench's tuned 0.2059, 0.1652 and 0.2778 V.
+at 99 µs, within 1 mV of the ota bench's tuned 0.2059, 0.1652 and 0.2778 V. The runs of the
+present design, with the clamp at 0.70 V, are in note 1.27.
 
 1.15 Block benches at the tuned point
 -------------------------------------

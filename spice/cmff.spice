@@ -7,7 +7,7 @@
 * ---- Replica branch -----------------------------------------------------------
 xtri    dr    vcm   vss   vss   sg13_hv_nmos w=10u l=4u  ng=2      $ same as one array device
 xdeg    sr    dr    vss         rppd         w=4u  l=6.2u          $ same as a unit's degeneration
-xcas    vbpff vc    sr    vss   sg13_hv_nmos w=40u l=1u  ng=4      $ same as a unit cascode
+xcas    vbpff vc    sr    vss   sg13_hv_nmos w=40u l=0.5u ng=4     $ same as a unit cascode
 xbst    vdda  vss   sr    vprog vc    vbp   regcas
 
 * ---- Mirror diode -------------------------------------------------------------

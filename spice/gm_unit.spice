@@ -13,14 +13,14 @@
 + wmain=60u ngmain=5 wtrim=4u ldeg=6.2u
 
 * ---- Side p -------------------------------------------------------------------
-xcasp   outp  vcp   sp    vss   sg13_hv_nmos w=40u l=1u  ng=4      $ low V_DSsat, node 2 can swing to 1.08 V
+xcasp   outp  vcp   sp    vss   sg13_hv_nmos w=40u l=0.5u ng=4     $ short, its low V_GS keeps the booster's sense device in saturation at 125 C and 3.0 V
 xbstp   vdda  vss   sp    vprog vcp   vbp   regcas
 xdegp   sp    dp    vss         rppd         w=4u  l={ldeg}       $ about 0.45 kOhm, its drop offsets part of the triode cubic, 4u wide against mismatch
 xmainp  outp  vbpff vdda  vdda  sg13_hv_pmos w={wmain} l=4u ng={ngmain} $ 5/6 of the cmff replica current, long for flicker
 xtrimp  outp  vcmfb vdda  vdda  sg13_hv_pmos w={wtrim} l=1.5u        $ CMFB part, short for a fast CM loop
 
 * ---- Side n -------------------------------------------------------------------
-xcasn   outn  vcn   sn    vss   sg13_hv_nmos w=40u l=1u  ng=4
+xcasn   outn  vcn   sn    vss   sg13_hv_nmos w=40u l=0.5u ng=4
 xbstn   vdda  vss   sn    vprog vcn   vbp   regcas
 xdegn   sn    dn    vss         rppd         w=4u  l={ldeg}
 xmainn  outn  vbpff vdda  vdda  sg13_hv_pmos w={wmain} l=4u ng={ngmain}
