@@ -476,15 +476,6 @@ sign-off until it is closed.
        transistors the whole-IP transient stops with "timestep too small" at a clock edge (tt at
        84.25 µs, ff_hot at 15.75 µs). The phases bench runs the cells as transistors with their
        drivers at every corner.
-   * - ota_stability at the ss_cold_high crossing
-     - Every working point of the ota bench there comes from ngspice's transient fallback, and at
-       −20% C it is not the expected state (X 308.5 mV above vcm, vprog 0.338 V against the
-       0.122 V that the ac bench tunes to), so the bench withholds the figure. The whole IP
-       tunes there (ac bench, −20% C, vprog 0.1219 V, 511.1 kHz).
-   * - gm_headroom at the ff_hot_low crossing
-     - The gm bench reads 74.4 mV against 100 mV at ff, 125 °C and 3.0 V with the 160u/2u
-       booster pair (`make crossings`). One other pair was tried and not kept, because it cost
-       the tuning loop its phase margin at ss_bcs.
    * - IM3 at 300 kHz and 400 kHz (stretch)
      - The model reads −51.2 and −47.4 dBc at tt and ss_cold against −55 dBc (Table 3). It has no
        node common mode, which cancels part of the units' cubic on transistors, where the im3
@@ -493,9 +484,6 @@ sign-off until it is closed.
      - The design's own row of −60 dB reads −56.2 dB at ss_cold (Table 3). More degeneration
        meets it there by 0.07 dB, less than the 0.45 dB by which step control alone moves THD,
        with 2.38 mA of supply current at tt.
-   * - Crossing corners of the present design
-     - `make crossings` and `make clamp` have not been rerun since node 2 was scaled, the units
-       degenerated and the clamp raised to 0.70 V.
    * - Cutoff within ±3% with mismatch (stretch)
      - Sample 5 at ss_cold gives 515.9 kHz, inside the binding ±6% but outside ±3% (Table 3).
        The stretch row gates nothing.

@@ -365,90 +365,50 @@ corner named. The figures of the ac bench are at the corner's own capacitors wit
 µs, and the block rows are the worst of their three capacitor points. cm_release is the worse of
 cm_release_high and cm_release_low, which read the same at every crossing.
 
-All six crossings below were run on the design of commit a268d33, one corner after the other with
-the command of `make crossings`.
+All six crossings below were run on the design of commit f485f3c, with the 0.5 µm cascode and the
+seeded integrator sweeps of note 1.49, one corner after the other with the command of `make
+crossings`.
 
 =======================  ============  ==========  ======  ======  ======  ======
 Row                      ss_cold_high  ff_hot_low  tt_wcs  tt_bcs  ss_bcs  ff_wcs
 =======================  ============  ==========  ======  ======  ======  ======
-cutoff (kHz)             508.5         501.1       505.7   503.9   506.9   503.2
-gain (dB)                9.99          10.03       9.99    10.05   10.05   10.00
-attenuation (dB)         34.65         34.98       34.76   34.89   34.71   34.90
-noise (µV)               62.2          71.1        61.8    73.7    73.1    59.5
-ota_gain (dB)            62.86         65.68       64.79   63.47   62.17   66.11
-ota_stability (°)        −180          52.5        59.4    54.6    55.2    58.3
-cmfb_stability (°)       51.7          50.9        51.9    51.5    51.7    51.5
-cm_release (mV)          12.1          11.7        17.6    5.6     1.9     27.4
-gm_loop_stability (°)    54.3          54.8        54.6    54.4    54.3    54.7
-gm_headroom (mV)         393.9         30.7        232.1   250.2   267.1   151.4
-gm_triode (mV)           352.8         237.5       322.1   269.5   287.9   301.0
+cutoff (kHz)             505.8         498.7       503.4   501.1   504.3   500.9
+gain (dB)                9.99          10.03       9.99    10.05   10.04   10.00
+attenuation (dB)         34.73         35.05       34.83   34.98   34.79   34.97
+noise (µV)               62.3          71.1        61.8    73.8    73.2    59.6
+ota_gain (dB)            63.00         65.74       64.88   63.57   62.30   66.16
+ota_stability (°)        57.0          53.0        60.1    55.4    56.2    58.8
+cmfb_stability (°)       53.5          50.8        52.6    51.8    52.9    51.5
+cm_release (mV)          12.0          11.7        17.6    5.6     1.9     27.4
+gm_loop_stability (°)    53.6          54.6        54.1    54.0    53.7    54.5
+gm_headroom (mV)         447.5         141.4       328.0   342.1   296.9   267.2
+gm_triode (mV)           352.8         237.6       322.1   269.6   288.0   301.1
 ph1_window (ns)          499.87        499.84      499.86  499.86  499.84  499.87
 phase_gap (ns)           247.7         245.6       247.0   247.0   247.0   246.4
 pre_gap (ns)             247.6         245.5       246.9   246.9   247.1   246.3
 =======================  ============  ==========  ======  ======  ======  ======
 
-Every row is met except gm_headroom at ff_hot_low and ota_stability at ss_cold_high, and both
-crossings read the same figures as in their first run on this design (note 1.45). The cutoff lies
-between 501.1 and 508.5 kHz. Elsewhere the least margins are ota_stability at ff_hot_low (52.5°, the
-tuning loop at −20% C) and cmfb_stability at ff_hot_low (50.9°).
+Every row is met at every crossing. The cutoff lies between 498.7 and 505.8 kHz, and the least
+margins are cmfb_stability (50.8°), ota_stability (53.0°) and gm_headroom (141.4 mV), all at
+ff_hot_low. The ota bench fell back to the transient only at ss_cold_high, where its seeded
+integrator sweeps start from the working point (note 1.49).
 
-At ff_hot_low the least saturation margin is the sense device of a booster at the top of the span
-(vprog 0.445 V) with its unit's input 0.42 V above vcm, where the triode device carries 120.5 µA.
-The margin is the sense device's V_SG (1.071 V) less the cascode's V_GS (0.888 V) and the sense
-device's V_DSsat (0.152 V). Copies of the gm bench that print every device's margin were run at
-ff_hot_low on the present cells, on the cells of commit 4bbba6a (before the degeneration) and on the
-present cells with that commit's vcm reference. The old cells read 74.4 mV at the same device and
-point. The degeneration alone brings it to 53.4 mV, because the 48 mV drop on rppd raises the top of
-the span from 0.391 V to 0.432 V, which lifts the cascode's V_GS by 11.1 mV through its body effect
-and lowers the sense device's V_SG by 9.7 mV. The new reference then raises vcm from 1.402 V to
-1.532 V, the current at that point from 106.5 µA to 120.5 µA and the top of the span to 0.445 V,
-which costs another 22.6 mV. The sense device's well is at vdda, so its V_SG falls with the supply.
-At ff_hot (3.6 V) the same point leaves 170.9 mV with a V_SG of 1.214 V.
-
-A cascode with more W/L lowers its V_GS at that current. Three were tried on the gm bench alone,
-with the cascodes of the bench changed and the unit, the cmff replica and every other bench left as
-they are. The table below gives their figures (gm bench, schematic).
-
-==============================  =================  ==========  =====  =======  ======
-Cascode                         Row                ff_hot_low  tt     ss_cold  ff_hot
-==============================  =================  ==========  =====  =======  ======
-40u/1u, 4 fingers (present)     gm_headroom (mV)   30.7        241.4  250.4    170.9
-40u/1u, 4 fingers (present)     gm_loop_stability  54.8        54.5   54.5     54.5
-80u/1u, 8 fingers               gm_headroom (mV)   122.5       319.9  305.4    263.2
-80u/1u, 8 fingers               gm_loop_stability  56.0        55.7   55.7     55.8
-40u/0.5u, 4 fingers             gm_headroom (mV)   141.4       335.3  305.4    282.4
-40u/0.5u, 4 fingers             gm_loop_stability  54.6        54.1   53.9     54.3
-40u/0.6u, 4 fingers             gm_headroom (mV)   102.1       304.0  305.4    242.9
-40u/0.6u, 4 fingers             gm_loop_stability  54.6        54.1   54.0     54.3
-==============================  =================  ==========  =====  =======  ======
-
-gm_triode is unchanged within 0.2 mV by every cascode (237.5, 296.1, 340.9 and 247.8 mV at the four
-corners). At ss_cold every candidate is set by the booster's reference device at the bottom of the
-span, with 305.4 mV. The shorter cascodes lower the ratio of g_dev to the output conductance at
-ff_hot_low from 376 to 372 (0.5u) and 374 (0.6u). The cmff replica's booster works at the point of a
-unit side with no swing, which the gm bench reads at 91.2 mV at the top of the span at ff_hot_low,
-and no row covers it. A fix would change its cascode with the unit's. With the 0.5u cascode in the
-unit and the cmff replica the ac bench at ff_hot_low reads 498.7 kHz against 501.1 kHz, 10.03 dB of
-gain, 35.05 dB of attenuation and 71.1 µV of noise. No other bench has been run with any candidate,
-so gm_headroom at ff_hot_low stays missed.
-
-At ss_cold_high every working point of the ota bench came from ngspice's transient fallback. Once
-the two helpers are released, the analyses there alternate: each analysis that follows a Newton
-solution fails in Newton, gmin stepping and source stepping and falls back, and each one that
-follows a fallback converges by Newton. No analysis of the ota bench falls back at the other five
-crossings. The working points are the expected state (X within 1.31 mV of vcm at the three capacitor
-points). The integrator's local loop, however, is read with vprog grounded through 1 F, and the
-operating point of its first sweep is a fallback, which cannot charge the 1 F in 10 µs. A copy of
-the bench that solves that point as an op and prints it finds vprog at 1.3 mV, vtune at 3.58 V and X
-1.667 V below vcm at every capacitor point, an amplifier at its rail, so the loop reads −97.8 dB at
-10 kHz and −180°. A second copy keeps the bench's sweeps, which read −180° again, and adds a reading
-in which an operating point with the 1 F left out is solved ahead of each of the two sweeps. That
-point is the working point, the sweeps then converge by Newton, and the loop reads 72.4°, 75.4° and
-74.8° at −20% C, +20% C and the corner's own C, as at the other five crossings (72.2° to 76.9°). The
-−180° is therefore the bench's and not the circuit's. Read that way, the worst ota_stability at
-ss_cold_high is the tuning loop at −20% C with 56.0°. The points that Newton finds for the sweeps
-are not printed, because an ac sweep does not report its operating point, and the bench has not been
-changed.
+On the design before (commit a268d33, the same command) two rows missed. gm_headroom read 30.7 mV
+at ff_hot_low, set by the sense device of a booster at the top of the span (vprog 0.445 V) with its
+unit's input 0.42 V above vcm, where the triode device carries 120.5 µA. The margin is the sense
+device's V_SG (1.071 V) less the cascode's V_GS (0.888 V) and the sense device's V_DSsat (0.152
+V). Copies of the gm bench that print every margin, run on the cells of commit 4bbba6a and with that
+commit's vcm reference, put 21 mV of the fall from 74.4 mV on the drop across the degeneration,
+which raises the top of the span from 0.391 V to 0.432 V and lifts the cascode's V_GS through its
+body effect, and 22.6 mV on the new vcm reference, which raises vcm from 1.402 V to 1.532 V and the
+current from 106.5 µA to 120.5 µA. The sense device's well is at vdda, so the margin falls with the
+supply, and at ff_hot (3.6 V) the same point left 170.9 mV. ota_stability read −180° at
+ss_cold_high. There, once the helpers are released, each analysis that follows a Newton solution
+fails in Newton, gmin stepping and source stepping and falls back to the transient, and each one
+that follows a fallback converges by Newton. The working points were the expected state (X within
+1.31 mV of vcm), but the first sweep of the integrator's local loop, with vprog grounded through 1
+F, started from a fallback point that the 10 µs transient could not charge: vprog at 1.3 mV and X
+1.667 V below vcm, an amplifier at its rail.
 
 `make clamp` (schematic, commit a268d33) holds vtune at the rail until 2 µs, now with the clamp at
 0.70 V. Its run at ss_cold, whose operating point came from the transient fallback, did not finish
@@ -809,9 +769,9 @@ the held vprog reads −62.0 dBc at tt, 0.1 dB from the im3 bench.
 1.45 Crossing corners of the present design
 -------------------------------------------
 
-ss_cold_high and ff_hot_low were first run on the present design at commit 47046ff, whose benches
-and cells are those of the runs in note 1.27, and read the same figures. Note 1.27 holds all six
-crossings and the causes of the two misses.
+ss_cold_high and ff_hot_low were first run after the linearity work at commit 47046ff and read the
+figures of commit a268d33 that note 1.27 gives for the two misses. Note 1.27 holds all six crossings
+of the present design and the causes of those misses.
 
 1.46 Balance search of the model bench
 --------------------------------------
@@ -866,3 +826,21 @@ loop. The bench writes no record when vprog moves by 0.5 mV or a phase is high. 
 the products fell to −94 dBc to −126 dBc, and the tt run took 11.7 minutes, against 22.8 minutes for
 the deck with the clock running on this machine. The top bench keeps the clock running, so its THD
 includes the wander, which moved THD at tt between −60.08 dB and −60.53 dB over three step settings.
+
+1.49 Cascode length and the ota bench's integrator sweeps
+----------------------------------------------------------
+
+The cascode of every unit and of the cmff replica was shortened from 1 µm to 0.5 µm, which lowers
+its V_GS at the top of the span. Three cascodes were compared on the gm bench first (80u/1u with 8
+fingers, 40u/0.5u and 40u/0.6u), and the 0.5 µm one left the most margin. With it the gm bench
+reads 141.4 mV of gm_headroom at ff_hot_low and 335.3, 305.4 and 282.4 mV at tt, ss_cold and ff_hot,
+where ss_cold is now set by the booster's reference device, and gm_triode is unchanged within 0.2
+mV. The ratio of g_dev to the output conductance fell from 376 to 372 at ff_hot_low, and the cutoff
+at tt from 501.7 kHz to 499.0 kHz (ac bench, tt, schematic with extracted array, commit f485f3c).
+
+The ota bench now solves the working point with the 1 F left out before each of the integrator's
+two sweeps, so that each sweep starts from Newton's solution, and it withholds that loop when X is
+20 mV or more from vcm at either point. At ss_cold_high both points are the working point and
+ota_stability reads 56.95°, set by the tuning loop at −20% C. At tt, ss_cold and ff_hot the bench
+reads 58.06°, 60.1° and 51.83° (ota bench, schematic, commit f485f3c). The distortion budget and
+`make im3` at ss_cold and ff_hot have not been rerun with the shorter cascode.

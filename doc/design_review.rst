@@ -143,10 +143,10 @@ run in the project today.
      - serious
      - The gm bench takes vcm from the bias block and sweeps the vprog span that its corner
        commands. vcm raised by 73 mV (xrsh 330 µm).
-     - Row gm_triode of the project at every corner, and gm_headroom checked at ff_hot with
-       3.0 V by hand (149 mV). `make crossings` at all six crossings: gm_triode at least
-       148 mV and gm_headroom at least 149 mV (gm bench, ff_hot_low, 3.0 V, schematic); two
-       misses of other rows stay open (design notes, crossing corners).
+     - Rows gm_triode and gm_headroom of the project at every corner. `make crossings` at all
+       six crossings (commit f485f3c): gm_triode at least 237.6 mV and gm_headroom at least
+       141.4 mV, both at ff_hot_low (gm bench, 3.0 V, 125 °C, schematic), and every other row
+       met (design notes, crossing corners).
    * - R15
      - The gm and cmfb benches hold vprog at 0.20 V at every corner instead of the corner's tuned
        value.
