@@ -797,8 +797,8 @@ turn, and about 200 are the 10 ns step limit between edges. Raising chgtol to 0.
 points out of the tt run, but the ss_cold top run then stopped with "timestep too small" at 97.75 µs
 and an ac tuning run at 21.75 µs, so it was dropped. The extracted array costs 1.75 times the
 schematic array per iteration (12 µs of the tt deck, 154 s against 88 s), and leaving out its 52
-shorted dummies saved a tenth of the run. The top deck is unchanged, and a host more than 1.5 times
-slower than this one still stops it.
+shorted dummies saved a tenth of the run. The top deck is unchanged, and the filter's benches now
+take the array's capacitance alone (note 1.50).
 
 In the failed ac tuning run the hold loop found no vtune, its flag kept its last value and the loop
 repeated the failed measures until the time-out. The ac and distortion benches now clear the flag
@@ -844,3 +844,19 @@ two sweeps, so that each sweep starts from Newton's solution, and it withholds t
 ota_stability reads 56.95°, set by the tuning loop at −20% C. At tt, ss_cold and ff_hot the bench
 reads 58.06°, 60.1° and 51.83° (ota bench, schematic, commit f485f3c). The distortion budget and
 `make im3` at ss_cold and ff_hot have not been rerun with the shorter cascode.
+
+1.50 Array extraction in the filter benches
+-------------------------------------------
+
+Two later clean-clone runs, at commits a0a41fa and f485f3c, were stopped before their top runs ended,
+because their ac runs took 243 s to 393 s against 115 s to 173 s at commit e2f6a27, so the host was
+again about 1.6 to 2 times slower and the top runs would have passed 25 minutes. The filter's
+benches therefore take the drawn array's extraction with its capacitance alone (parasitics "c"),
+while the array's own sign-off keeps the wiring resistance, where array_match judges its systematic
+error between the replica and the units. With the capacitance alone the first 12 µs of the tt top
+deck took 97.9 s against 143.0 s, run side by side. The ac bench at tt read 503.5 kHz against 501.7
+kHz with the resistance (+0.37%), 500.4 and 504.9 kHz against 499.1 and 503.2 kHz at −20% and +20%
+C, 10.02 dB against 10.03 dB of gain and 67.1 µV of noise in both (ac bench, tt, commit a0a41fa
+against the clean-clone run at commit e2f6a27, whose filter is the same). The wiring resistance of
+the array thus lowers the cutoff by about 0.3%, which the cutoff rows no longer include, and
+array_match judges the array's systematic error with the resistance (0.24% against 0.5%).
