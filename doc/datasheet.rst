@@ -22,9 +22,9 @@ The main features are listed below.
 
 - Third-order 0.5 dB Chebyshev lowpass with its ripple edge near 428 kHz and −3 dB at 500 kHz
 - 10 dB of gain, set by a Gm1 of three unit transconductors
-- THD of −56.2 dB or better at 1.13 Vpp differential output and 100 kHz, −60 dB or better at tt
+- THD of −56.5 dB or better at 1.13 Vpp differential output and 100 kHz, −60 dB or better at tt
   and ff_hot
-- IM3 of −61.9 dBc at tt on transistors for tones at 300 kHz and 400 kHz, 0.25 V each at the output,
+- IM3 of −62.2 dBc at tt on transistors for tones at 300 kHz and 400 kHz, 0.25 V each at the output,
   with the tuning held
 - Automatic tuning from a 2 MHz clock and a 10 µA reference, with tune_ready asserted 130 clock
   periods after reset release
@@ -107,10 +107,11 @@ The pins of lpf_top are listed in the table below.
 =============================
 
 The figures below come from the last whole sign-off run on a clean clone (`signoff run
-signoff/lpf.toml` in `.ci/run`, at commit e2f6a27), and every limit is the specification's unless
+signoff/lpf.toml` in `.ci/run`, at commit 544c36e), and every limit is the specification's unless
 a row says that it is the design's own. Transistor figures are simulated with
-the drawn gm_array extracted with wiring R and C and every other block as its schematic netlist,
-which the tables call "schematic with extracted array". The phase logic runs as XSPICE gates of
+the drawn gm_array extracted with its wiring capacitance and every other block as its schematic
+netlist, which the tables call "schematic with extracted array". The array's own sign-off, with
+its wiring resistance as well, gives array_match. The phase logic runs as XSPICE gates of
 its synthesised netlist in the ac and top benches. The corners are given in the table below.
 
 .. list-table:: Table 2. Corners
@@ -166,63 +167,63 @@ The characteristics of the filter are listed in the table below.
      - Bench, netlist
    * - −3 dB cutoff (kHz)
      - 470 to 530
-     - 501.7
-     - 505.3
-     - 498.1
+     - 500.7
+     - 504.9
+     - 496.7
      - ac, schematic with extracted array
    * - −3 dB cutoff, six mismatch seeds (kHz)
      - 470 to 530
-     - 500.7 to 510.3
-     - 502.9 to 515.9
-     - 498.5 to 504.9
+     - 500.4 to 509.6
+     - 502.6 to 515.6
+     - 496.6 to 503.7
      - ac, schematic with extracted array
    * - −3 dB cutoff, cap_cmim −20% and +20% (kHz)
      - 470 to 530
-     - 499.1 to 503.2
-     - 501.8 to 506.2
-     - 496.6 to 500.4
+     - 498.0 to 502.6
+     - 501.4 to 505.8
+     - 495.6 to 499.8
      - ac, schematic with extracted array
    * - Gain at 1 kHz (dB)
      - 9 to 11
-     - 10.03
-     - 9.99
+     - 10.02
+     - 9.98
      - 10.05
      - ac, schematic with extracted array
    * - Attenuation at 1.5 MHz against the gain at 1 kHz (dB)
      - ≥ 26
      - 34.96
-     - 34.73
-     - 35.16
+     - 34.70
+     - 35.18
      - ac, schematic with extracted array
    * - Input-referred noise, 1 kHz to 500 kHz, estimate from .noise with vtune held (µV rms)
      - ≤ 150
-     - 67.1
-     - 61.5
-     - 71.4
+     - 67.2
+     - 61.6
+     - 71.5
      - ac, schematic with extracted array
    * - Gain at 100 kHz, tuned from supply-up (dB)
      - 9 to 11
-     - 9.85
      - 9.84
-     - 9.86
+     - 9.82
+     - 9.85
      - top, schematic with extracted array
    * - THD at 100 kHz, harmonics 2 to 10 (dB)
      - ≤ −40
-     - −60.08
-     - −56.23
-     - −63.12
+     - −60.84
+     - −56.50
+     - −63.50
      - top, schematic with extracted array
    * - Output level of the THD row (Vpp differential)
      - ≥ 1
+     - 1.117
+     - 1.115
      - 1.119
-     - 1.118
-     - 1.121
      - top, schematic with extracted array
    * - vtune at 100 µs against 120 µs after supply-up (%)
      - ≤ 1
-     - 0.002
-     - 0.127
-     - 0.032
+     - 0.143
+     - 0.011
+     - 0.060
      - top, schematic with extracted array
    * - Supply current, all supplies and iref, tuned (mA)
      - ≤ 2.4
@@ -232,27 +233,28 @@ The characteristics of the filter are listed in the table below.
      - top, schematic with extracted array
    * - −3 dB cutoff of the model against the transistors (%)
      - ≤ 3
-     - 0.869
-     - 1.134
-     - 0.591
+     - 1.016
+     - 1.327
+     - 0.696
      - model, model against schematic with extracted array
    * - IM3, tones at 300 kHz and 400 kHz, 1 Vpp combined output (dBc), stretch
      - ≤ −55
-     - −51.2
+     - −51.1
      - −47.4
      - −55.2
      - model, model
    * - IM3 of the whole IP on transistors, same tones, tuning held (dBc), the design's own row at tt
      - ≤ −55
-     - −61.9
+     - −62.2
      - −57.3
      - −65.6
-     - im3, schematic with extracted array (ss_cold and ff_hot by `make im3`)
+     - im3, schematic with extracted array (ss_cold and ff_hot by `make im3` at commit 4fc51f7,
+       with the 1 µm cascode and the wiring resistance)
    * - −3 dB cutoff within ±3%, six mismatch seeds (kHz), stretch
      - 485 to 515
-     - 500.7 to 510.3
-     - 502.9 to 515.9
-     - 498.5 to 504.9
+     - 500.4 to 509.6
+     - 502.6 to 515.6
+     - 496.6 to 503.7
      - ac, schematic with extracted array
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and the clocked
@@ -278,27 +280,27 @@ benches find their corner's tuned vprog themselves and give the worst of three c
      - Bench, netlist
    * - Gain of the tuning amplifier ota_fc (dB)
      - ≥ 60
-     - 64.1
-     - 63.6
+     - 64.2
+     - 63.7
      - 64.9
      - ota, schematic with extracted array
    * - Phase margin of ota_fc in the tuning loop (°)
      - ≥ 45
-     - 57.4
-     - 59.2
-     - 51.3
+     - 58.0
+     - 60.0
+     - 51.8
      - ota, schematic with extracted array
    * - Phase margin of the regulated cascode (°)
      - ≥ 45
-     - 54.5
-     - 54.5
-     - 54.5
+     - 54.0
+     - 53.9
+     - 54.3
      - gm, schematic
    * - Saturation margin of boosters, cascodes and sources (mV)
      - ≥ 100 (own row)
-     - 241
-     - 250
-     - 171
+     - 335
+     - 305
+     - 282
      - gm, schematic
    * - Triode margin of the input devices (mV)
      - ≥ 100 (own row)
@@ -308,8 +310,8 @@ benches find their corner's tuned vprog themselves and give the worst of three c
      - gm, schematic
    * - Phase margin of the CMFB, worst node (°)
      - ≥ 45
-     - 52.1
-     - 52.3
+     - 54.3
+     - 55.5
      - 52.8
      - cmfb, schematic with extracted array
    * - Common-mode error 20 µs after release from the rails (mV)
@@ -338,15 +340,15 @@ benches find their corner's tuned vprog themselves and give the worst of three c
      - gm_array, extracted layout
    * - −3 dB cutoff of the real-number model, tuned by its own master (kHz)
      - 470 to 530 (own row)
-     - 496.8
-     - 498.8
-     - 494.4
+     - 495.2
+     - 497.3
+     - 492.5
      - model, model
    * - Least G/go of a Gm1 unit and a plain unit at the master's balance point
      - ≥ 200 (own row)
-     - 444
-     - 355
-     - 508
+     - 440
+     - 352
+     - 502
      - model, schematic
 
 The phase logic and its flow are judged by the rows below, each at one corner. The logic bench and
@@ -479,11 +481,11 @@ sign-off until it is closed.
    * - IM3 at 300 kHz and 400 kHz (stretch)
      - The model reads −51.2 and −47.4 dBc at tt and ss_cold against −55 dBc (Table 3). It has no
        node common mode, which cancels part of the units' cubic on transistors, where the im3
-       bench reads −61.9 dBc at tt with the tuning held. The stretch row gates nothing.
+       bench reads −62.2 dBc at tt with the tuning held. The stretch row gates nothing.
    * - THD margin at ss_cold
-     - The design's own row of −60 dB reads −56.2 dB at ss_cold (Table 3). More degeneration
+     - The design's own row of −60 dB reads −56.5 dB at ss_cold (Table 3). More degeneration
        meets it there by 0.07 dB, less than the 0.45 dB by which step control alone moves THD,
        with 2.38 mA of supply current at tt.
    * - Cutoff within ±3% with mismatch (stretch)
-     - Sample 5 at ss_cold gives 515.9 kHz, inside the binding ±6% but outside ±3% (Table 3).
+     - Sample 5 at ss_cold gives 515.6 kHz, inside the binding ±6% but outside ±3% (Table 3).
        The stretch row gates nothing.

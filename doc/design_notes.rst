@@ -761,10 +761,11 @@ stops 1.75 µs after tune_ready, and benches/fft.py analyses 75 µs to 115 µs w
 against the model's −40.9 dBc. The present design reads −61.88 dBc at tt, twice on two extractions,
 and −57.32 dBc and −65.61 dBc at ss_cold and ff_hot (im3 bench and `make im3`, schematic with
 extracted array, commit 4fc51f7). The model reads −51.2, −47.4 and −55.2 dBc at tt, ss_cold and
-ff_hot, 10.7 dB, 9.9 dB and 10.4 dB worse than the transistors. The model has no node
-common mode, and the budget of note 1.41 shows the same gap at tt between its sums with the swing
-alone (−52.0 dBc) and with the common mode (−62.1 dBc). The budget's own whole-filter transient at
-the held vprog reads −62.0 dBc at tt, 0.1 dB from the im3 bench.
+ff_hot, 10.7 dB, 9.9 dB and 10.4 dB worse than the transistors. The model has no node common mode,
+and the budget of note 1.41 shows the same gap at tt between its sums with the swing alone (−52.0
+dBc) and with the common mode (−62.1 dBc). The budget's own whole-filter transient at the held vprog
+reads −62.0 dBc at tt, 0.1 dB from the im3 bench. The clean-clone run at commit 544c36e, with the
+0.5 µm cascode of note 1.49 and the array's capacitance alone (note 1.50), reads −62.22 dBc at tt.
 
 1.45 Crossing corners of the present design
 -------------------------------------------

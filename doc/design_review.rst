@@ -187,7 +187,7 @@ run in the project today.
        6u/12u against flicker, compensation 0.5 pF for the same loop crossover near 10 MHz
        (design notes, booster offset and DC gain, noise contributions).
      - Row noise_cap_spread of the project (ac bench, both capacitor points, every corner):
-       at most 87.8 µV, at ss_cold with −20% C (clean-clone run at commit e2f6a27, extracted array).
+       at most 87.9 µV, at ss_cold with −20% C (clean-clone run at commit 544c36e, extracted array).
    * - R20
      - Booster offsets reach the cutoff divided by vprog. At ss_cold six seeds gave a mean + 3σ
        near 532 kHz, and seed 3's shift grew as vprog fell, so −20% C was expected near the
@@ -196,17 +196,20 @@ run in the project today.
      - The booster change of R19 cuts the booster offset (design notes, booster offset and DC
        gain). Replica chopping stays the fallback and is not built.
      - Rows cutoff_3sigma (mean ± 3σ of the six seeds at every corner) and
-       cutoff_mismatch_low_cap (six seeds at ss_cold with −20% C): 494.4 to 522.1 kHz at ss_cold as mean ± 3σ, and 497.5 to 513.4 kHz over the six seeds with −20% C (clean-clone run at commit e2f6a27). The stretch row cutoff_tight_mismatch misses there, 515.9 kHz at sample 5 (design notes, tuning transient of the ac bench, linearity of the unit).
+       cutoff_mismatch_low_cap (six seeds at ss_cold with −20% C): 494.0 to 521.8 kHz at
+       ss_cold as mean ± 3σ, and 497.2 to 513.0 kHz over the six seeds with −20% C (clean-clone
+       run at commit 544c36e). The stretch row cutoff_tight_mismatch misses there, 515.6 kHz at
+       sample 5 (design notes, tuning transient of the ac bench, linearity of the unit).
    * - R21
      - IM3 is set by node 2's peaking together with the unit's cubic term.
      - serious
      - Node 2 scaled down by two (Gm4 and Gm5 two units each, C2 doubled), 0.45 kΩ of rppd above
        every triode drain, and vcm raised at hot, from a distortion budget by unit (design notes,
        distortion budget, node scaling, linearity of the unit).
-     - Project rows im3_transistors (whole IP on transistors, tt, −56.5 dBc) and thd_margin
-       (every corner, missed at ss_cold with −56.2 dB and on the pending list), clean-clone run at
-       commit e2f6a27. `make im3` and `make distortion` record the other corners and the budget.
-       The stretch row im3 (model) prints its miss.
+     - Project rows im3_transistors (whole IP on transistors with the tuning held, tt,
+       −62.2 dBc) and thd_margin (every corner, missed at ss_cold with −56.5 dB and on the pending
+       list), clean-clone run at commit 544c36e. `make im3` and `make distortion` record the
+       other corners and the budget. The stretch row im3 (model) prints its miss.
    * - R22
      - Every operating point of the cmfb bench comes from ngspice's transient fallback, and the
        bench judged it without comparing it with the state that it expects.

@@ -31,52 +31,52 @@ The signal path is at the bottom and the tuning master above it.
 
 ## 2. Results
 
-The table below gives the figures of a whole `.ci/run` on a clean clone at commit e2f6a27
-(`signoff run signoff/lpf.toml`, which ended SIGNOFF FAIL with thd_margin at ss_cold as its only
-failed item, which the pending list now holds), with the drawn array extracted with wiring R and C in every bench that holds it
+The table below gives the figures of a whole `.ci/run` on a clean clone at commit 544c36e
+(`signoff run signoff/lpf.toml`, which ended SIGNOFF OPEN with thd_margin at ss_cold as its only
+open item), with the drawn array extracted with its wiring capacitance in every bench that holds it
 and the other blocks as schematic netlists. The ac rows give each corner's nominal run, and the
 mismatch and capacitor rows the span over their six seeds or their two capacitor points.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| cutoff | 470 to 530 kHz | 501.7 kHz | 505.3 kHz | 498.1 kHz | ac | met |
-| cutoff_mismatch, six seeds | 470 to 530 kHz | 500.7 to 510.3 kHz | 502.9 to 515.9 kHz | 498.5 to 504.9 kHz | ac | met |
-| cutoff_3sigma, mean ± 3σ of the six seeds (own row) | 470 to 530 kHz | 494.2 to 515.3 kHz | 494.4 to 522.1 kHz | 493.2 to 508.7 kHz | ac | met |
-| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 499.1 to 503.2 kHz | 501.8 to 506.2 kHz | 496.6 to 500.4 kHz | ac | met |
-| cutoff_mismatch_low_cap, six seeds at −20% C (own row) | 470 to 530 kHz |  | 497.5 to 513.4 kHz |  | ac | met |
-| gain | 9 to 11 dB | 10.03 dB | 9.99 dB | 10.05 dB | ac | met |
-| attenuation at 1.5 MHz | ≥ 26 dB | 34.96 dB | 34.73 dB | 35.16 dB | ac | met |
-| noise, estimate from .noise with vtune held | ≤ 150 µV | 67.1 µV | 61.5 µV | 71.4 µV | ac | met |
-| noise_cap_spread, −20% and +20% C (own row) | ≤ 150 µV | 54.4 to 86.5 µV | 55.7 to 87.8 µV | 50.9 to 82.0 µV | ac | met |
-| function, pass gain at 100 kHz | 9 to 11 dB | 9.85 dB | 9.84 dB | 9.86 dB | top | met |
-| thd | ≤ −40 dB | −60.08 dB | −56.23 dB | −63.12 dB | top | met |
-| thd_output_level | ≥ 1 Vpp | 1.119 Vpp | 1.118 Vpp | 1.121 Vpp | top | met |
-| thd_margin, 20 dB inside the limit (own row) | ≤ −60 dB | −60.08 dB | −56.23 dB | −63.12 dB | top | missed, open item |
-| vtune_settling | ≤ 1% | 0.002% | 0.127% | 0.032% | top | met |
+| cutoff | 470 to 530 kHz | 500.7 kHz | 504.9 kHz | 496.7 kHz | ac | met |
+| cutoff_mismatch, six seeds | 470 to 530 kHz | 500.4 to 509.6 kHz | 502.6 to 515.6 kHz | 496.6 to 503.7 kHz | ac | met |
+| cutoff_3sigma, mean ± 3σ of the six seeds (own row) | 470 to 530 kHz | 493.9 to 513.8 kHz | 494.0 to 521.8 kHz | 491.2 to 508.0 kHz | ac | met |
+| cutoff_cap_spread, −20% and +20% C | 470 to 530 kHz | 498.0 to 502.6 kHz | 501.4 to 505.8 kHz | 495.6 to 499.8 kHz | ac | met |
+| cutoff_mismatch_low_cap, six seeds at −20% C (own row) | 470 to 530 kHz |  | 497.2 to 513.0 kHz |  | ac | met |
+| gain | 9 to 11 dB | 10.02 dB | 9.98 dB | 10.05 dB | ac | met |
+| attenuation at 1.5 MHz | ≥ 26 dB | 34.96 dB | 34.70 dB | 35.18 dB | ac | met |
+| noise, estimate from .noise with vtune held | ≤ 150 µV | 67.2 µV | 61.6 µV | 71.5 µV | ac | met |
+| noise_cap_spread, −20% and +20% C (own row) | ≤ 150 µV | 54.4 to 86.6 µV | 55.7 to 87.9 µV | 50.9 to 82.0 µV | ac | met |
+| function, pass gain at 100 kHz | 9 to 11 dB | 9.84 dB | 9.82 dB | 9.85 dB | top | met |
+| thd | ≤ −40 dB | −60.84 dB | −56.50 dB | −63.50 dB | top | met |
+| thd_output_level | ≥ 1 Vpp | 1.117 Vpp | 1.115 Vpp | 1.119 Vpp | top | met |
+| thd_margin, 20 dB inside the limit (own row) | ≤ −60 dB | −60.84 dB | −56.50 dB | −63.50 dB | top | missed, open item |
+| vtune_settling | ≤ 1% | 0.143% | 0.011% | 0.060% | top | met |
 | supply_current | ≤ 2.4 mA | 2.32 mA |  |  | top | met |
-| vprog_peak, after the preset's release (own row) | ≤ 0.40 V | 0.256 V | 0.233 V | 0.343 V | top | met |
-| im3_transistors, whole IP on transistors (own row) | ≤ −55 dBc | −56.5 dBc |  |  | im3 | met |
-| ota_gain, worst of three capacitor points | ≥ 60 dB | 64.1 dB | 63.6 dB | 64.9 dB | ota | met |
-| ota_stability | ≥ 45° | 57.4° | 59.2° | 51.3° | ota | met |
-| gm_loop_stability | ≥ 45° | 54.5° | 54.5° | 54.5° | gm | met |
-| gm_headroom (own row) | ≥ 100 mV | 241 mV | 250 mV | 171 mV | gm | met |
+| vprog_peak, after the preset's release (own row) | ≤ 0.40 V | 0.255 V | 0.233 V | 0.342 V | top | met |
+| im3_transistors, whole IP on transistors (own row) | ≤ −55 dBc | −62.2 dBc |  |  | im3 | met |
+| ota_gain, worst of three capacitor points | ≥ 60 dB | 64.2 dB | 63.7 dB | 64.9 dB | ota | met |
+| ota_stability | ≥ 45° | 58.0° | 60.0° | 51.8° | ota | met |
+| gm_loop_stability | ≥ 45° | 54.0° | 53.9° | 54.3° | gm | met |
+| gm_headroom (own row) | ≥ 100 mV | 335 mV | 305 mV | 282 mV | gm | met |
 | gm_triode (own row) | ≥ 100 mV | 296 mV | 341 mV | 248 mV | gm | met |
-| cmfb_stability | ≥ 45° | 52.1° | 52.3° | 52.8° | cmfb | met |
-| cm_release_high and low (own rows) | ≤ 50 mV | 10.6 mV | 8.9 mV | 12.6 mV | cmfb | met |
+| cmfb_stability | ≥ 45° | 54.3° | 55.5° | 52.8° | cmfb | met |
+| cm_release_high and low (own rows) | ≤ 50 mV | 11.5 mV | 10.0 mV | 13.4 mV | cmfb | met |
 | ph1_window (own row) | 499 to 501 ns | 499.9 ns | 499.8 ns | 499.9 ns | phases | met |
 | phase_gap (own row) | ≥ 20 ns | 247.0 ns | 247.0 ns | 246.4 ns | phases | met |
 | pre_gap, pre falling to the next ph3 (own row) | ≥ 20 ns | 246.9 ns | 247.1 ns | 246.3 ns | phases | met |
-| model_agreement, model against transistors | ≤ 3% | 0.869% | 1.134% | 0.591% | model | met |
-| model_cutoff (own row) | 470 to 530 kHz | 496.8 kHz | 498.8 kHz | 494.4 kHz | model | met |
-| unit_gain_ratio (own row) | ≥ 200 | 444 | 355 | 508 | model | met |
+| model_agreement, model against transistors | ≤ 3% | 1.016% | 1.327% | 0.696% | model | met |
+| model_cutoff (own row) | 470 to 530 kHz | 495.2 kHz | 497.3 kHz | 492.5 kHz | model | met |
+| unit_gain_ratio (own row) | ≥ 200 | 440 | 352 | 502 | model | met |
 | logic_bench, failures | 0 | 0 |  |  | logic | met |
 | logic_reset, outputs unknown after reset | 0 | 0 |  |  | logic | met |
 | flow_routing, violations | 0 | 0 |  |  | flow | met |
 | flow_setup_slack, slow corner | ≥ 0 ns | 148.706 ns |  |  | flow | met |
 | flow_hold_slack, fast corner | ≥ 0 ns | 0.123 ns |  |  | flow | met |
 | array_match (gm_array) | ≤ 0.5% | 0.238% | 0.222% | 0.242% | gm_array | met |
-| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 500.7 to 510.3 kHz | 502.9 to 515.9 kHz | 498.5 to 504.9 kHz | ac | missed |
-| im3, model (stretch) | ≤ −55 dBc | −51.2 dBc | −47.4 dBc | −55.2 dBc | model | missed |
+| cutoff_tight_mismatch (stretch) | 485 to 515 kHz | 500.4 to 509.6 kHz | 502.6 to 515.6 kHz | 496.6 to 503.7 kHz | ac | missed |
+| im3, model (stretch) | ≤ −55 dBc | −51.1 dBc | −47.4 dBc | −55.2 dBc | model | missed |
 
 The array's own configuration passes DRC and LVS, with an area of 6,888.3 µm² (133.3 µm by 51.7
 µm), and catches its planted layout fault by LVS. The planted booster fault is caught by
@@ -86,7 +86,7 @@ the tuning side alone from supply-up, with the filter's load on the shared lines
 39.75 µs after supply-up, once the loop has settled, or up to three 10 µs windows later while vtune
 still moves by more than 0.1% over 10 µs, and solves the whole filter at that vprog for its .ac and .noise, with
 the logic in a defined state. Every run prints its operating point beside the tuned point (design
-notes, held operating point, hold time, tuning transient of the ac bench). The real-number model's cutoff lies within 1.2% of the transistors' at
+notes, held operating point, hold time, tuning transient of the ac bench). The real-number model's cutoff lies within 1.4% of the transistors' at
 every corner (design notes, real-number model). The phase logic's self-checking bench and its reset
 test run in Icarus on the RTL and on the kit-cell netlist, and the stock ORFS flow routes it with
 positive slack at the slow and fast corners (design notes, phase logic bench). `make crossings` has been run at all six crossings on the present design,
@@ -140,9 +140,9 @@ in Icarus Shim VPI" whenever ngspice rejects a time step after a clock edge, and
 restart for the .ac and .noise that follow. The design notes give the details.
 
 The drawn array (`layout/gm_array.py`) replaces the schematic of gm_array in every bench of
-`signoff/lpf.toml`, extracted with wiring R and C. Its own configuration holds DRC, LVS, its area
-and the row array_match, and plants a swapped replica drain in the layout script, which LVS
-catches. `make layout-plot` draws `doc/gm_array.png` (needs a Python with the klayout module).
+`signoff/lpf.toml`, extracted with its wiring capacitance. Its own configuration adds the wiring
+resistance and holds DRC, LVS, its area and the row array_match, and plants a swapped replica
+drain in the layout script, which LVS catches. `make layout-plot` draws `doc/gm_array.png` (needs a Python with the klayout module).
 
 The runs below are outside CI, and their results are in the design notes.
 
@@ -156,11 +156,9 @@ The runs below are outside CI, and their results are in the design notes.
 | `make im3` | the im3 bench, two tones of the whole IP on transistors, at ss_cold and ff_hot |
 | `make distortion` | the distortion budget of the ladder at tt: node swings, each unit's share of HD3 and IM3, and the leading unit's mechanisms |
 
-The clean-clone run above took 37.9 minutes for the whole `.ci/run` on 8 cores, with the
-im3 bench's 15-minute run starting 18 minutes in, and the runs of `make im3` and `make distortion`
-shared the machine for its last 10 minutes. The last clean-clone run of the design before the
-linearity work, at commit 24002bf, took 29.0 minutes, with ac runs of 2.2 to 3.4 minutes and top runs
-of 14 minutes (design notes, hold time of the ac bench, second pass).
+The clean-clone run above took 27.3 minutes for the whole `.ci/run` on 8 cores, with ac runs of
+1.8 to 3.1 minutes, top runs of 14.5 to 15.1 minutes and the im3 run of 9.4 minutes (design notes,
+top runs past their time-out, array extraction in the filter benches).
 
 ## 4. Contents
 
