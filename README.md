@@ -55,7 +55,7 @@ mismatch and capacitor rows the span over their six seeds or their two capacitor
 | vtune_settling | ≤ 1% | 0.143% | 0.011% | 0.060% | top | met |
 | supply_current | ≤ 2.4 mA | 2.32 mA |  |  | top | met |
 | vprog_peak, after the preset's release (own row) | ≤ 0.40 V | 0.255 V | 0.233 V | 0.342 V | top | met |
-| im3_transistors, whole IP on transistors (own row) | ≤ −55 dBc | −62.2 dBc |  |  | im3 | met |
+| im3_transistors, whole IP on transistors, tuning held (own row) | ≤ −55 dBc | −62.2 dBc |  |  | im3 | met |
 | ota_gain, worst of three capacitor points | ≥ 60 dB | 64.2 dB | 63.7 dB | 64.9 dB | ota | met |
 | ota_stability | ≥ 45° | 58.0° | 60.0° | 51.8° | ota | met |
 | gm_loop_stability | ≥ 45° | 54.0° | 53.9° | 54.3° | gm | met |
