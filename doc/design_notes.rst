@@ -725,11 +725,11 @@ extracted array).
 Design                                          tt (dB)  ss_cold  ff_hot   IM3 at tt   supply tt
 ==============================================  =======  =======  =======  ==========  ==========
 before (commit d441381)                         −50.91   −49.86   −50.55   −45.07 dBc  1.87 mA
-half-size units, full cancellation              −46.52                     −31.00 dBc      1.49 mA
+half-size units, full cancellation              −46.52                     −31.00 dBc  1.49 mA
 node scaling, 0.45 kΩ of 1u rppd                −61.00   −54.87   −64.87               2.33 mA
 node scaling, 0.58 kΩ of 1u rppd                −63.44   −59.37   −64.76               2.36 mA
 node scaling, 0.65 kΩ of 1u rppd                −64.04   −60.07            −53.55 dBc  2.38 mA
-present, 0.45 kΩ of 4u rppd                     −60.08     −56.23     −63.12     −56.52 dBc      2.32 mA
+0.45 kΩ of 4u rppd, 1 µm cascode                −60.08   −56.23   −63.12   −56.52 dBc  2.32 mA
 ==============================================  =======  =======  =======  ==========  ==========
 
 The half-size units (5u/4u triode devices, half the current, C1 and C3 halved, before node scaling)

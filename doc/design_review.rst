@@ -78,9 +78,9 @@ run in the project today.
      - Row ph1_window of the project (phases bench with the kit cells as transistors, every
        corner) and t1_ns of the top bench.
    * - R7
-     - A PMOS booster pair at vprog saturates only while V_GS3 ≤ |V_TP|.
+     - A PMOS booster pair at vprog saturates only while V_GS3 is at most the magnitude of V_TP.
      - minor
-     - The booster's PMOS wells sit on vdda, so body effect raises |V_TP|.
+     - The booster's PMOS wells sit on vdda, so body effect raises the magnitude of V_TP.
      - Row gm_headroom of the project: the gm bench prints every booster and cascode margin over
        vprog 0.11 V to 0.40 V and 0.42 V of swing, at every corner.
    * - R8
