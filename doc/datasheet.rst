@@ -246,10 +246,9 @@ The characteristics of the filter are listed in the table below.
    * - IM3 of the whole IP on transistors, same tones, tuning held (dBc), the design's own row at tt
      - ≤ −55
      - −62.2
-     - −57.3
-     - −65.6
-     - im3, schematic with extracted array (ss_cold and ff_hot by `make im3` at commit 4fc51f7,
-       with the 1 µm cascode and the wiring resistance)
+     - −57.7
+     - −65.8
+     - im3, schematic with extracted array (ss_cold and ff_hot by `make im3`, commit 6eed270)
    * - −3 dB cutoff within ±3%, six mismatch seeds (kHz), stretch
      - 485 to 515
      - 500.4 to 509.6

@@ -765,7 +765,9 @@ ff_hot, 10.7 dB, 9.9 dB and 10.4 dB worse than the transistors. The model has no
 and the budget of note 1.41 shows the same gap at tt between its sums with the swing alone (−52.0
 dBc) and with the common mode (−62.1 dBc). The budget's own whole-filter transient at the held vprog
 reads −62.0 dBc at tt, 0.1 dB from the im3 bench. The clean-clone run at commit 544c36e, with the
-0.5 µm cascode of note 1.49 and the array's capacitance alone (note 1.50), reads −62.22 dBc at tt.
+0.5 µm cascode of note 1.49 and the array's capacitance alone (note 1.50), reads −62.22 dBc at tt,
+and `make im3` on the same design (commit 6eed270) reads −57.73 dBc at ss_cold and −65.78 dBc at
+ff_hot.
 
 1.45 Crossing corners of the present design
 -------------------------------------------
@@ -833,18 +835,18 @@ includes the wander, which moved THD at tt between −60.08 dB and −60.53 dB o
 
 The cascode of every unit and of the cmff replica was shortened from 1 µm to 0.5 µm, which lowers
 its V_GS at the top of the span. Three cascodes were compared on the gm bench first (80u/1u with 8
-fingers, 40u/0.5u and 40u/0.6u), and the 0.5 µm one left the most margin. With it the gm bench
-reads 141.4 mV of gm_headroom at ff_hot_low and 335.3, 305.4 and 282.4 mV at tt, ss_cold and ff_hot,
-where ss_cold is now set by the booster's reference device, and gm_triode is unchanged within 0.2
-mV. The ratio of g_dev to the output conductance fell from 376 to 372 at ff_hot_low, and the cutoff
-at tt from 501.7 kHz to 499.0 kHz (ac bench, tt, schematic with extracted array, commit f485f3c).
+fingers, 40u/0.5u and 40u/0.6u), and the 0.5 µm one left the most margin. With it the gm bench reads
+141.4 mV of gm_headroom at ff_hot_low and 335.3, 305.4 and 282.4 mV at tt, ss_cold and ff_hot, where
+ss_cold is now set by the booster's reference device, and gm_triode is unchanged within 0.2 mV. The
+ratio of g_dev to the output conductance fell from 376 to 372 at ff_hot_low, and the cutoff at tt
+from 501.7 kHz to 499.0 kHz (ac bench, tt, schematic with extracted array, commit f485f3c).
 
-The ota bench now solves the working point with the 1 F left out before each of the integrator's
-two sweeps, so that each sweep starts from Newton's solution, and it withholds that loop when X is
-20 mV or more from vcm at either point. At ss_cold_high both points are the working point and
+The ota bench now solves the working point with the 1 F left out before each of the integrator's two
+sweeps, so that each sweep starts from Newton's solution, and it withholds that loop when X is 20 mV
+or more from vcm at either point. At ss_cold_high both points are the working point and
 ota_stability reads 56.95°, set by the tuning loop at −20% C. At tt, ss_cold and ff_hot the bench
-reads 58.06°, 60.1° and 51.83° (ota bench, schematic, commit f485f3c). The distortion budget and
-`make im3` at ss_cold and ff_hot have not been rerun with the shorter cascode.
+reads 58.06°, 60.1° and 51.83° (ota bench, schematic, commit f485f3c). The distortion budget has not
+been rerun with the shorter cascode.
 
 1.50 Array extraction in the filter benches
 -------------------------------------------
