@@ -851,15 +851,18 @@ been rerun with the shorter cascode.
 1.50 Array extraction in the filter benches
 -------------------------------------------
 
-Two later clean-clone runs, at commits a0a41fa and f485f3c, were stopped before their top runs ended,
-because their ac runs took 243 s to 393 s against 115 s to 173 s at commit e2f6a27, so the host was
-again about 1.6 to 2 times slower and the top runs would have passed 25 minutes. The filter's
-benches therefore take the drawn array's extraction with its capacitance alone (parasitics "c"),
-while the array's own sign-off keeps the wiring resistance, where array_match judges its systematic
-error between the replica and the units. With the capacitance alone the first 12 µs of the tt top
-deck took 97.9 s against 143.0 s, run side by side. The ac bench at tt read 503.5 kHz against 501.7
-kHz with the resistance (+0.37%), 500.4 and 504.9 kHz against 499.1 and 503.2 kHz at −20% and +20%
-C, 10.02 dB against 10.03 dB of gain and 67.1 µV of noise in both (ac bench, tt, commit a0a41fa
-against the clean-clone run at commit e2f6a27, whose filter is the same). The wiring resistance of
-the array thus lowers the cutoff by about 0.3%, which the cutoff rows no longer include, and
-array_match judges the array's systematic error with the resistance (0.24% against 0.5%).
+Two later clean-clone runs, at commits a0a41fa and f485f3c, were stopped before their top runs
+ended, because their ac runs took 243 s to 393 s against 115 s to 173 s at commit e2f6a27, so the
+host was again about 1.6 to 2 times slower and the top runs would have passed 25 minutes. The
+filter's benches therefore take the drawn array's extraction with its capacitance alone (parasitics
+"c"), while the array's own sign-off keeps the wiring resistance, where array_match judges its
+systematic error between the replica and the units. With the capacitance alone the first 12 µs of
+the tt top deck took 97.9 s against 143.0 s, run side by side. The ac bench at tt read 503.5 kHz
+against 501.7 kHz with the resistance (+0.37%), 500.4 and 504.9 kHz against 499.1 and 503.2 kHz at
+−20% and +20% C, 10.02 dB against 10.03 dB of gain and 67.1 µV of noise in both (ac bench, tt,
+commit a0a41fa against the clean-clone run at commit e2f6a27, whose filter is the same). The wiring
+resistance of the array thus lowers the cutoff by about 0.3%, which the cutoff rows no longer
+include, and array_match judges the array's systematic error with the resistance (0.24% against
+0.5%). The clean-clone runs at commits 544c36e and e078268 took 27.3 and 25.6 minutes and gave the
+same figures to every printed digit, where with the resistance the naming of the net pieces changed
+from one extraction to the next and the figures with it (note 1.48).
