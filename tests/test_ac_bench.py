@@ -6,6 +6,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "ac.py")
 
@@ -197,25 +199,20 @@ def loop_text(deck, first, last):
     return deck[start:deck.index(last, start)]
 
 
-def run_loop(folder, analysis, loop):
-    deck = folder / "loop.sp"
+LOOPS = [
+    # deck, first line, line after the loop, analysis ahead of it, line of each pass, passes
+    ("ac_tune.sp", "let extra = 0", "delete all\nmeas tran vprog_tran", "tran 1n 10n", "vtune_hold", 2),
+    ("ac_filter.sp", "let step = 0", "let vprog_op_err_mv", "", "No. of Data Rows", 1),
+]
+
+
+@pytest.mark.parametrize("name, first, last, analysis, repeated, passes", LOOPS)
+def test_failed_measure_ends_the_loop(tmp_path, name, first, last, analysis, repeated, passes):
+    loop = loop_text(written_deck(tmp_path, name), first, last)
+    deck = tmp_path / "loop.sp"
     deck.write_text(LOOP_CIRCUIT.format(analysis=analysis, loop=loop))
-    env = dict(os.environ, HOME=str(folder))
-    return subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env,
-                          capture_output=True, text=True, timeout=120)
-
-
-def test_failed_measure_ends_the_hold_loop(tmp_path):
-    deck = written_deck(tmp_path, "ac_tune.sp")
-    loop = loop_text(deck, "let extra = 0", "delete all\nmeas tran vprog_tran")
-    result = run_loop(tmp_path, "tran 1n 10n", loop)
+    env = dict(os.environ, HOME=str(tmp_path))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=env,
+                            capture_output=True, text=True, timeout=120)
     assert "loop ended" in result.stdout
-    assert result.stdout.count("vtune_hold") <= 2
-
-
-def test_failed_operating_point_ends_the_vtune_loop(tmp_path):
-    deck = written_deck(tmp_path, "ac_filter.sp")
-    loop = loop_text(deck, "let step = 0", "let vprog_op_err_mv")
-    result = run_loop(tmp_path, "", loop)
-    assert "loop ended" in result.stdout
-    assert result.stdout.count("No. of Data Rows") <= 1
+    assert result.stdout.count(repeated) <= passes
