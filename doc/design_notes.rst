@@ -790,79 +790,47 @@ minutes on a loaded machine.
 1.47 Top runs past their time-out
 ---------------------------------
 
-The CI run at landing of commit a268d33 took 59 minutes, and the three top runs stopped at their
-25-minute time-out, where they took 16.4 to 17.0 minutes each in the clean-clone run at commit
-e2f6a27 with every core busy. The same top deck at tt took from 16 to 28.5 minutes here as the
-host's load changed, so the landing host was at least 1.5 times slower. A tuning cycle of the tt run
-holds about 1,000 time points. About 780 of them fall in its six phase edges, each a burst of 8 ps
-to 30 ps steps over about 3 ns while the level shifter, the ph1 latch and the drivers switch in
-turn, and about 200 are the 10 ns step limit between edges. Raising chgtol to 0.1 pC took 38% of the
-points out of the tt run, but the ss_cold top run then stopped with "timestep too small" at 97.75 µs
-and an ac tuning run at 21.75 µs, so it was dropped. The extracted array costs 1.75 times the
-schematic array per iteration (12 µs of the tt deck, 154 s against 88 s), and leaving out its 52
-shorted dummies saved a tenth of the run. The top deck is unchanged, and the filter's benches now
-take the array's capacitance alone (note 1.50).
-
-In the failed ac tuning run the hold loop found no vtune, its flag kept its last value and the loop
-repeated the failed measures until the time-out. The ac and distortion benches now clear the flag
-before each test, and tests/test_ac_bench.py runs both loops of the ac decks in ngspice on a circuit
-without their nets.
+At landing of commit a268d33 the three top runs stopped at their 25-minute time-out, against 16.5
+minutes in the clean-clone run at commit e2f6a27. The host was at least 1.5 times slower, and the
+deck spends about 780 of the 1,000 time points of each tuning cycle in 8 ps to 30 ps steps at the
+six phase edges. chgtol at 0.1 pC removed 38% of the points but stopped the ss_cold top run with
+"timestep too small" at 97.75 µs, so it was dropped. The fix is note 1.50. In that chgtol run an ac
+hold loop repeated its failed measures until the time-out. The ac and distortion loops now clear
+their flag before each test, and tests/test_ac_bench.py runs both ac loops in ngspice.
 
 1.48 vprog wander in the whole-IP transients
 --------------------------------------------
 
-The im3 bench read −54.24 dBc at tt in the CI run at landing, −56.52 dBc in the clean-clone run at
-commit e2f6a27 and −59.27 dBc in a rerun at commit a268d33, with one deck on three extractions of
-one layout. Magic names the pieces of a net differently from run to run, which reorders the matrix
-and changes the step sequence. Over each 2 µs tuning cycle the mean of vprog moves by 0.08 mV rms
-from cycle to cycle in the top run at tt, and three runs that differ only in step control give
-uncorrelated sequences, so the wander is the simulator's own. Newton's tolerance on vtune is 0.1 mV
-at reltol 1e-4. The wander moves every unit's G by about 0.03% and spreads sidebands of −64 dBc to
-−74 dBc over the bins between the products, and it adds to the products with a random phase. With
-the filter's vprog taken from the master through an ideal 10 µs lowpass the bench read −59.7 dBc,
-and the 100 kHz line fell from −60 dBc to −75.5 dBc. A 40 µs window alone read −57.0 dBc.
-
-The im3 bench now stops the clock after its 137th pulse, 1.75 µs after tune_ready and just after
-ph3, and analyses 75 µs to 115 µs. With every phase low C_H holds, and vprog moved by 14 µV over the
-window at tt, 4.7 µV at ss_cold and about 0.17 mV at ff_hot, where leakage at 125 °C moves the held
-loop. The bench writes no record when vprog moves by 0.5 mV or a phase is high. The lines between
-the products fell to −94 dBc to −126 dBc, and the tt run took 11.7 minutes, against 22.8 minutes for
-the deck with the clock running on this machine. The top bench keeps the clock running, so its THD
-includes the wander, which moved THD at tt between −60.08 dB and −60.53 dB over three step settings.
+The im3 bench read −54.24, −56.52 and −59.27 dBc at tt on one deck in three runs, because the
+extraction's net pieces were named differently each time and the step sequence changed. With the
+clock running, the cycle mean of vprog wanders by 0.08 mV rms (top run, tt), uncorrelated between
+runs that differ only in step control, so the simulator causes it. The sidebands it spreads reach
+−64 dBc to −74 dBc. The im3 bench now stops the clock after its 137th pulse, 1.75 µs after
+tune_ready, and analyses 75 µs to 115 µs with the tuning held. It writes no record when a phase is
+high or vprog moves by 0.5 mV. The lines between the products fell to below −94 dBc, and the tt run
+took 11.7 minutes against 22.8 minutes. The top bench keeps its clock running, and its THD at tt moved
+between −60.08 dB and −60.53 dB over three step settings.
 
 1.49 Cascode length and the ota bench's integrator sweeps
-----------------------------------------------------------
+---------------------------------------------------------
 
-The cascode of every unit and of the cmff replica was shortened from 1 µm to 0.5 µm, which lowers
-its V_GS at the top of the span. Three cascodes were compared on the gm bench first (80u/1u with 8
-fingers, 40u/0.5u and 40u/0.6u), and the 0.5 µm one left the most margin. With it the gm bench reads
-141.4 mV of gm_headroom at ff_hot_low and 335.3, 305.4 and 282.4 mV at tt, ss_cold and ff_hot, where
-ss_cold is now set by the booster's reference device, and gm_triode is unchanged within 0.2 mV. The
-ratio of g_dev to the output conductance fell from 376 to 372 at ff_hot_low, and the cutoff at tt
-from 501.7 kHz to 499.0 kHz (ac bench, tt, schematic with extracted array, commit f485f3c).
-
-The ota bench now solves the working point with the 1 F left out before each of the integrator's two
-sweeps, so that each sweep starts from Newton's solution, and it withholds that loop when X is 20 mV
-or more from vcm at either point. At ss_cold_high both points are the working point and
-ota_stability reads 56.95°, set by the tuning loop at −20% C. At tt, ss_cold and ff_hot the bench
-reads 58.06°, 60.1° and 51.83° (ota bench, schematic, commit f485f3c). The distortion budget has not
+gm_headroom at ff_hot_low and ota_stability at ss_cold_high missed (note 1.27). The cascode of every
+unit and of the cmff replica is now 0.5 µm long instead of 1 µm, the best of three tried on the gm
+bench, which gives 141.4 mV at ff_hot_low and lowers the cutoff at tt by 0.54% (ac bench, tt,
+commit f485f3c). The ota bench now solves the working point with the 1 F left out before each
+integrator sweep, and it withholds the loop when X is 20 mV or more from vcm. ota_stability then
+reads 56.95° at ss_cold_high (ota bench, schematic, commit f485f3c). The distortion budget has not
 been rerun with the shorter cascode.
 
 1.50 Array extraction in the filter benches
 -------------------------------------------
 
-Two later clean-clone runs, at commits a0a41fa and f485f3c, were stopped before their top runs
-ended, because their ac runs took 243 s to 393 s against 115 s to 173 s at commit e2f6a27, so the
-host was again about 1.6 to 2 times slower and the top runs would have passed 25 minutes. The
-filter's benches therefore take the drawn array's extraction with its capacitance alone (parasitics
-"c"), while the array's own sign-off keeps the wiring resistance, where array_match judges its
-systematic error between the replica and the units. With the capacitance alone the first 12 µs of
-the tt top deck took 97.9 s against 143.0 s, run side by side. The ac bench at tt read 503.5 kHz
-against 501.7 kHz with the resistance (+0.37%), 500.4 and 504.9 kHz against 499.1 and 503.2 kHz at
-−20% and +20% C, 10.02 dB against 10.03 dB of gain and 67.1 µV of noise in both (ac bench, tt,
-commit a0a41fa against the clean-clone run at commit e2f6a27, whose filter is the same). The wiring
-resistance of the array thus lowers the cutoff by about 0.3%, which the cutoff rows no longer
-include, and array_match judges the array's systematic error with the resistance (0.24% against
-0.5%). The clean-clone runs at commits 544c36e and e078268 took 27.3 and 25.6 minutes and gave the
-same figures to every printed digit, where with the resistance the naming of the net pieces changed
-from one extraction to the next and the figures with it (note 1.48).
+Two later clean-clone runs ran their ac runs 1.6 to 2 times slower than at commit e2f6a27, and their
+top runs would have passed 25 minutes. The array's wiring resistance made each iteration 1.46 times
+as costly (first 12 µs of the tt top deck, 143.0 s against 97.9 s). The filter's benches now take the
+array's capacitance alone, and the array's own sign-off keeps the resistance for array_match (0.24%
+against 0.5%). Without the resistance the cutoff at tt reads 0.37% higher (503.5 kHz against 501.7
+kHz, ac bench, commit a0a41fa against the run at e2f6a27), with the same gain and noise. The
+clean-clone runs at commits 544c36e and e078268 took 27.3 and 25.6 minutes and gave the same figures
+to every printed digit.
+
