@@ -259,9 +259,10 @@ The characteristics of the filter are listed in the table below.
 The noise figure is an estimate, because ngspice has no periodic noise analysis and the clocked
 tuning master is held still for it. The source resistors are noiseless in that run, so the figure
 is the filter's own. The noise is also judged at cap_cmim −20% and +20% (row noise_cap_spread). In the
-ac runs behind Figure 1 the estimate with cap_cmim at −20% read 88.1 µV at tt, 104.0 µV at ss_cold
-and 69.0 µV at ff_hot, and with +20% 54.4 µV, 65.3 µV and 41.8 µV. The estimate is highest where
-the tuned vprog is lowest (0.122 V at ss_cold with −20% C).
+run behind Table 3 and Figure 1 (ac bench, schematic with extracted array) the two capacitor points
+read 54.4 to 86.6 µV at tt, 55.7 to 87.9 µV at ss_cold and 50.9 to 82.0 µV at ff_hot. The highest,
+87.9 µV, is at ss_cold with −20% C, where less capacitance tunes vprog lower and the boosters' noise
+reaches the drain current with the larger gain (V_ov − vprog)/vprog.
 
 The loops and blocks inside the filter are characterised by the rows below. The ota, gm and cmfb
 benches find their corner's tuned vprog themselves and give the worst of three capacitor points
